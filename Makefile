@@ -1,0 +1,37 @@
+# Edels primitive library and sampler: views from source, then sign-off.
+#   make views   every test cell's layout (build/mag/CELL.mag, Magic in batch) and netlist (build/spice/CELL.spice)
+#   make         make views, then signoff run signoff/sampler.toml (only a last line SIGNOFF PASS is signed off)
+#   make test    the project's own tests (tests/run.tcl), then make
+SHELL := /bin/bash
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF_FLAGS ?=
+CELLS := $(shell echo 'source prims/load.tcl; puts [prim::sets::names]' | tclsh)
+PRIMS := $(wildcard prims/*.tcl)
+
+.PHONY: all views test signoff clean
+all: views signoff
+
+views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice)
+
+build/mag/%.mag: $(PRIMS)
+	@mkdir -p build/mag build/log
+	CELL=$* OUT=build/mag $(MAGIC) prims/build.tcl </dev/null >build/log/$*.build.log 2>&1 || { cat build/log/$*.build.log; exit 1; }
+	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
+
+build/spice/%.spice: $(PRIMS)
+	@mkdir -p build/spice
+	tclsh prims/netlist.tcl $* >$@.tmp && mv $@.tmp $@
+
+signoff:
+	signoff run signoff/sampler.toml $(SIGNOFF_FLAGS)
+
+test:
+	tclsh tests/run.tcl
+	$(MAKE) all
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+# The project's own tests (tcltest): tclsh tests/run.tcl [PATTERN]
+# Sources every tests/*.test file. A failing test whose name stands in tests/misses.txt is a listed miss: it is
+# printed as such and does not fail the run; any other failure does. The last line is `N passed, N failed`.
+package require tcltest 2
+namespace import ::tcltest::*
+
+set ::test_dir [file dirname [file normalize [info script]]]
+set ::root [file dirname $::test_dir]
+cd $::root
+configure -verbose {error} -testdir $::test_dir
+if {$argc > 0} { configure -match [lindex $argv 0] }
+
+# One scratch folder per run; removed at the end unless KEEP_TEST_DIR is set.
+set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] edels-tests-[pid]]
+file mkdir $::scratch
+
+set ::failed_names {}
+proc ::tcltest::cleanupTestsHook {} {}
+# Record every failing test's name (tcltest keeps only counts).
+rename ::tcltest::test ::tcltest::test_orig
+proc ::tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test_orig $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} { lappend ::failed_names $name }
+}
+
+source [file join $::test_dir helpers.tcl]
+foreach f [lsort [glob -directory $::test_dir *.test]] {
+    if {[catch {source $f} err]} {
+        puts "run.tcl: $f did not load: $err"
+        incr ::tcltest::numTests(Failed)
+        lappend ::failed_names "load:[file tail $f]"
+    }
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set misses {}
+set fh [open [file join $::test_dir misses.txt]]
+foreach line [split [read $fh] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    lappend misses [lindex $line 0]
+}
+close $fh
+set unlisted {}
+foreach n $::failed_names {
+    if {$n in $misses} { puts "listed miss: $n (tests/misses.txt)" } else { lappend unlisted $n }
+}
+foreach n $misses {
+    if {$n ni $::failed_names} { puts "note: $n is listed in tests/misses.txt but did not fail in this run" }
+}
+if {![info exists ::env(KEEP_TEST_DIR)]} { file delete -force $::scratch }
+if {[llength $unlisted]} { puts "unlisted failures: [join $unlisted {, }]" }
+if {$passed + $failed == 0} { puts "run.tcl: no test ran" }
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] || $passed + $failed == 0 ? 1 : 0}]
