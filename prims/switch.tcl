@@ -36,17 +36,10 @@ namespace eval prim::switch {
         return [dict get {nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt} $flavour]
     }
 
-    proc isnum {x} { return [expr {[string is double -strict $x] && $x == $x}] }
-
     # Merge PARAMS over the defaults and refuse anything the layout or the models cannot take.
     # Returns the complete dict.
     proc check {params} {
-        set p [defaults]
-        if {[catch {dict size $params}]} { error "switch: parameters are not a dict: '$params'" }
-        dict for {k v} $params {
-            if {![dict exists $p $k]} { error "switch: unknown key '$k' (known: [dict keys $p])" }
-            dict set p $k $v
-        }
+        set p [merge switch [defaults] $params]
         set flavour [dict get $p flavour]
         if {$flavour ni {nfet pfet}} {
             error "switch: unknown flavour '$flavour' (nfet_01v8_lvt as nfet or pfet_01v8_lvt as pfet)"
@@ -113,8 +106,6 @@ namespace eval prim::switch {
         append out ".ends $name\n"
         return $out
     }
-
-    proc num {x} { return [format %.4g [snap $x]] }
 
     # ---- layout -------------------------------------------------------------------------------------------
 
@@ -315,7 +306,7 @@ namespace eval prim::switch {
         pin body 5 m1 {*}$tm
     }
 
-    # The via from a dummy's gate pad to the gn line (kept apart from gate_via, which is S1's gate path).
+    # The via from a dummy's gate pad to the gn line; a proc apart from gate_via, the switch's own gate path.
     proc gate_via_plain {x y} {
         set v [expr {[v via1] / 2.0}]
         rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
