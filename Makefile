@@ -10,6 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF_FLAGS ?=
 CELLS := $(shell echo 'source prims/load.tcl; puts [prim::sets::names]' | tclsh)
+ifeq ($(strip $(CELLS)),)
+$(error prims/sets.tcl gave no test cell: the primitive library does not load in tclsh)
+endif
 PRIMS := $(wildcard prims/*.tcl)
 
 .PHONY: all views test signoff clean

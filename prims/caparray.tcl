@@ -56,18 +56,13 @@ namespace eval prim::caparray {
         return $out
     }
 
-    # Every key, with its unit.
+    # Every key, with its unit:
+    #   caps   number of capacitors, integer >= 2
+    #   units  unit capacitors per capacitor, even integer >= 2 (placed in centre-symmetric pairs)
+    #   w      unit capm width, um, >= 2.0 (prim::mim_unit_min) and on the 0.005 um grid
+    #   l      unit capm length, um, >= 2.0 and on the 0.005 um grid
     proc defaults {} {
-        return {
-            caps  2
-            units 4
-            w     2.0
-            l     2.0
-        }
-        # caps   number of capacitors, integer >= 2
-        # units  unit capacitors per capacitor, even integer >= 2 (placed in centre-symmetric pairs)
-        # w      unit capm width, um, >= 2.0 (prim::mim_unit_min) and on the 0.005 um grid
-        # l      unit capm length, um, >= 2.0 and on the 0.005 um grid
+        return {caps 2 units 4 w 2.0 l 2.0}
     }
 
     # Merge PARAMS over the defaults and refuse anything the layout or the model cannot take.

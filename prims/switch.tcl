@@ -16,20 +16,14 @@ namespace eval prim::switch {
 
     proc ports {} { return {a b g gn body} }
 
-    # Every key, with its unit.
+    # Every key, with its unit:
+    #   flavour  nfet (nfet_01v8_lvt) or pfet (pfet_01v8_lvt); no unit
+    #   w        total channel width of the switch, um; each finger is w/nf wide
+    #   l        channel length, um (nfet >= 0.15, pfet >= 0.35: the kit's model bins)
+    #   nf       number of gate fingers; integer >= 1
+    #   dummies  dict {a N b N}: half-size dummies on side a and on side b, N = 0 or 1 each
     proc defaults {} {
-        return {
-            flavour nfet
-            w       1.0
-            l       0.15
-            nf      1
-            dummies {a 1 b 1}
-        }
-        # flavour  nfet (nfet_01v8_lvt) or pfet (pfet_01v8_lvt); no unit
-        # w        total channel width of the switch, um; each finger is w/nf wide
-        # l        channel length, um (nfet >= 0.15, pfet >= 0.35: the kit's model bins)
-        # nf       number of gate fingers; integer >= 1
-        # dummies  dict {a N b N}: half-size dummies on side a and on side b, N = 0 or 1 each
+        return {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 1 b 1}}
     }
 
     proc model {flavour} {

@@ -19,3 +19,12 @@ row stands in signoff/pending.
 | DR-10 | A large boot-cap ratio hides the planted `boot_cap_fifth` fault | boot-cap ratio from bootcap.tcl's own criteria; signoff's faults check on boot_cap_fifth at every short-form corner | open (issue 4; todo:sizing:bootcap, todo:fault:boot_cap_fifth) |
 | R2-1 | No row or bench checks that the held output equals the sampled input: 60 fF of parasitic on each output halves the gain, and crossed outputs pass every row | tests/cases/review2_held_gain.sp (ideal switches): held gain -0.5 with 60 fF on each output, -1 without (tests review2-case1-*); the rule for sfdr.tcl (signed held gain, printed at every corner, bounded) in benches/README.md | case holds for the plan; fix open with the sfdr bench (todo:bench:held_gain) |
 | R2-2 | SFDR read 19 ns into hold never checks the planned 5 ns settling of S3 | tests/cases/review2_settling.sp (ideal switches, S3 time constant 3 ns): -0.1217 V at 5 ns against -0.1497 V at 19 ns, as exp(-t/3 ns) says (test review2-case2-read-at-5ns); the rule (outputs valid from 5 ns; read at 5 and 19 ns; the worse SFDR reported) in benches/README.md | case holds for the plan; fix open with the sfdr bench (todo:bench:sfdr_5ns) |
+
+## Weaknesses found while building, not findings of a review
+
+| what | seen in | state |
+|---|---|---|
+| Magic's extraction of a MIM unit counts the metal4 pad over the metal3 plate straight through the capm: about 2.3 fF of the 4.1 fF that the `c` extraction of caparray_mid puts between t1 and b1, so a simulation of the extracted netlist sees each 60 fF capacitor about 7 % larger. The kit's MIM generator draws the same full contact, so this is the kit's extraction, not the layout. | `signoff extract` of caparray_mid, read by the helper that drew caparray | open: to be weighed when the sampler's benches run on the extracted netlist (todo:bench:track, todo:bench:sfdr) |
+| Coupling between the two holding capacitors of caparray_mid in that extraction: 2.6 fF b1-b2 and 3.2 fF t1-t2 (neighbouring lanes and plates). Differential, so it scales the held gain rather than adding distortion; wider lane spacing would cut it at some area. | the same extraction | open: the held-gain bound of the sfdr bench (R2-1) will show it |
+| LVS drops a capacitor whose two plates share one net, so it checks neither the count nor the wiring of caparray's dummies. | a copy of the project with dummies removed from the schematic still matched | covered by the project's own tests caparray-drawn-devices-* (every extracted unit, dummies included, against the netlist, plates and sizes) |
+| caparray's check sets no upper bound on the unit side (no design rule found behind the kit generator's 30 um). | reading of the check | open, no rule to hold it to |
