@@ -222,6 +222,8 @@ namespace eval prim::switch {
         set nf [dict get $p nf]; set l [dict get $p l]
         set wf [expr {double([dict get $p w]) / $nf}]
         lassign [dummy_fingers $nf $wf] nfd wfd
+        # Islands sit 0.8 um apart: more than difftap.3, and room for the ends of the m2 lines (via.5a past the
+        # last via) and of the gate bars of two neighbours without a spacing rule binding.
         set gap 0.8
         set ytb [expr {$wf + $ybus}]
         set ybb [expr {-$ybus}]
@@ -257,6 +259,7 @@ namespace eval prim::switch {
         set gn {}
         if {[llength $gnpads_bot] && [llength $gnpads_top]} {
             # bottom line from dummy a's pads past the b bus's end, a riser, and a top segment to dummy b's pads
+            # the riser keeps met2.2 plus 0.2 um from the b bus's end
             set xr [expr {[lindex $bbus 2] + [r met2.2] + 0.2}]
             set bot [line2 $ygn_bot [concat $gnpads_bot [list $xr]] 0]
             foreach xp $gnpads_bot { gate_via_plain $xp $ygn_bot }
@@ -272,7 +275,7 @@ namespace eval prim::switch {
             set gn [line2 $ygn_top $gnpads_top 0]
             foreach xp $gnpads_top { gate_via_plain $xp $ygn_top }
         } else {
-            # no dummy: gn is a port of the uniform interface with nothing on it
+            # no dummy: gn is a port of the uniform interface with nothing on it, a short m2 stub 0.2 um in
             set y [expr {-$ygc}]
             set gn [line2 $y [list [expr {[dict get $m x0] + 0.2}]] 0]
         }
