@@ -134,10 +134,11 @@ namespace eval prim::caparray {
         set p [check $params]
         set g [plan $p]
         set rows [dict get $g rows]; set cols [dict get $g cols]
+        set ndum [expr {2 * ($rows + $cols) + 4}]
         set w [num [dict get $p w]]; set l [num [dict get $p l]]
         set out "* $name: caparray [dict get $p caps] capacitors x [dict get $p units] units of $w x $l um\
             (${rows} x ${cols} grid, [format %.2f [cap_fF $p]] fF each by the model), ring of\
-            [expr {2 * ($rows + $cols) + 4}] dummies\n"
+            $ndum dummies\n"
         append out "* written by prims/caparray.tcl (prim::caparray::netlist) from prims/sets.tcl\n"
         append out ".subckt $name [ports $p]\n"
         set i 0
@@ -147,7 +148,7 @@ namespace eval prim::caparray {
                 incr i
             }
         }
-        for {set i 0} {$i < 2 * ($rows + $cols) + 4} {incr i} {
+        for {set i 0} {$i < $ndum} {incr i} {
             append out [format "XD%d dum dum sky130_fd_pr__cap_mim_m3_1 w=%s l=%s\n" $i $w $l]
         }
         append out ".ends $name\n"

@@ -173,5 +173,6 @@ test caparray-mid-60fF-by-ngspice {caparray_mid: each capacitor is 60 fF within 
     if {![regexp {c1_ff = (\S+)} $out -> c1] || ![regexp {c2_ff = (\S+)} $out -> c2] \
         || ![string is double -strict $c1] || ![string is double -strict $c2]} { error "no capacitance from ngspice: [string range $out end-400 end]" }
     set c1 [expr {$c1 * 1e15}]; set c2 [expr {$c2 * 1e15}]
-    list [expr {abs($c1 - 60.0) <= 0.6}] [expr {abs($c2 - 60.0) <= 0.6}] [expr {abs($c1 - $hand) <= 0.01 * $hand}]
-} -result {1 1 1}
+    list [expr {abs($c1 - 60.0) <= 0.6}] [expr {abs($c2 - 60.0) <= 0.6}] \
+         [expr {abs($c1 - $hand) <= 0.01 * $hand}] [expr {abs($c2 - $hand) <= 0.01 * $hand}]
+} -result {1 1 1 1}

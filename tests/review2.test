@@ -35,7 +35,6 @@ test review2-case2-read-at-5ns {with S3's time constant at 3 ns the sample read 
          [near [dict get $v vout_19ns_v] [expr {$final * (1 - exp(-19.0 / 3.0))}] 0.01]
 } -result {1 1}
 
-test review2-run-case-garbled {a deck that ngspice cannot read gives no figure and fails} -body {
-    set f [file join $::root tests cases review2_held_gain.sp]
-    refuses {dict get [run_case review2_held_gain.sp {.tran .trann}] held_gain} "*"
+test review2-run-case-garbled {a deck that ngspice cannot read fails with ngspice's error} -body {
+    refuses {run_case review2_held_gain.sp {.tran .trann}} "ngspice error in review2_held_gain.sp*"
 } -result 1

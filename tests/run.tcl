@@ -15,7 +15,6 @@ set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "
 file mkdir $::scratch
 
 set ::failed_names {}
-proc ::tcltest::cleanupTestsHook {} {}
 # Record every failing test's name (tcltest keeps only counts).
 rename ::tcltest::test ::tcltest::test_orig
 proc ::tcltest::test {name args} {
