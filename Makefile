@@ -1,7 +1,3 @@
-# Edels primitive library and sampler: views from source, then sign-off.
-#   make views   every test cell's layout (build/mag/CELL.mag, Magic in batch) and netlist (build/spice/CELL.spice)
-#   make         make views, then signoff run signoff/sampler.toml (only a last line SIGNOFF PASS is signed off)
-#   make test    the project's own tests (tests/run.tcl), then make
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)

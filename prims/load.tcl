@@ -1,5 +1,3 @@
-# Loads the primitive library: rules, sets and every prims/NAME.tcl. Pure Tcl; paint.tcl (Magic only) is
-# loaded by build.tcl.
 set prim_dir [file dirname [file normalize [info script]]]
 source [file join $prim_dir rules.tcl]
 source [file join $prim_dir common.tcl]

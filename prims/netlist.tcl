@@ -1,4 +1,3 @@
-# tclsh prims/netlist.tcl SET: prints the subcircuit of parameter set SET (prims/sets.tcl), named SET.
 if {$argc != 1} { puts stderr "usage: tclsh prims/netlist.tcl SET"; exit 2 }
 source [file join [file dirname [file normalize [info script]]] load.tcl]
 set name [lindex $argv 0]

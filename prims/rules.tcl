@@ -1,8 +1,5 @@
-# sky130 layout numbers the primitive generators use, in um, each under the name of its rule in the kit's
-# periphery design rules (the SkyWater SKY130 PDK documentation, "Periphery rules"), as Magic's sky130A
-# technology file also quotes them. Where the rule gives a range the tighter end a generator must keep is
-# written; where Magic's full DRC is stricter than the periphery rule, Magic's figure is used and says so.
 namespace eval prim {
+    # periphery rules, um
     variable rule
     array set rule {
         grid        0.005
@@ -82,42 +79,42 @@ namespace eval prim {
         LU.2        15.0
         LU.3        15.0
     }
-    # Magic paints a via as the cut plus its least enclosure on both metals (its sky130A technology file:
-    # via.1a + 2 via.4a, via2.1a + 2 via2.4, via3.1 + 2 via3.4; mimcc as via3); the cut is made on GDS output.
-    # A contact to li (licon, mcon) is painted at the cut's own size.
+
+    # Magic paints via1, via2, via3 and mimcc as the cut plus its least enclosure, and makes the cut on GDS
+    # output. Contacts to li are painted at the cut's own size.
     variable drawn
     array set drawn { via1 0.26 via2 0.28 via3 0.32 mimcc 0.32 via4 1.18 }
-    # Side of via type T as Magic paints it.
+
     proc v {t} {
         variable drawn
         if {![info exists drawn($t)]} { error "prim::v: no drawn size for via type '$t'" }
         return $drawn($t)
     }
-    # Model bins of the kit (libs.tech/combined models_fet.spice): the least channel length with a model, and
-    # the least finger width (difftap.2 above). pfet_01v8_lvt starts at 0.35 um (poly.1b).
+
+    # least modelled length, um
     variable lmin
     array set lmin { nfet 0.15 pfet 0.35 }
-    # The least MIM unit side the project draws: Magic loses the top-plate contact of plates under about
-    # 1.2 um on GDS read-in (architecture section 4), so units are kept at 2 um or more.
+
+    # Magic loses the top-plate contact of MIM plates under about 1.2 um on GDS read-in, so units are kept
+    # at 2 um or more.
     variable mim_unit_min 2.0
 
-    # Value of rule NAME, in um; an unknown name is an error, never a zero.
     proc r {name} {
         variable rule
         if {![info exists rule($name)]} { error "prim::r: no rule named '$name' in prims/rules.tcl" }
         return $rule($name)
     }
-    # X rounded up to the manufacturing grid.
+
     proc snapup {x} {
         set g [r grid]
         return [expr {ceil($x / $g - 1e-9) * $g}]
     }
-    # X rounded to the nearest grid point.
+
     proc snap {x} {
         set g [r grid]
         return [expr {round($x / $g) * $g}]
     }
-    # 1 if X lies on the manufacturing grid.
+
     proc ongrid {x} {
         set g [r grid]
         return [expr {abs($x / $g - round($x / $g)) < 1e-6}]

@@ -1,27 +1,13 @@
-# switch: a MOS switch between nodes a and b, nfet_01v8_lvt or pfet_01v8_lvt, with a half-size charge-injection
-# dummy on either side (0 or 1 per side). A dummy has half the switch's width and its length; its drain and source
-# both sit on its side's node and its gate on the complementary phase gn, so that it takes back the channel charge
-# the switch leaves on that side when it opens. The side that matters is the high-impedance one (the held bottom
-# plate for S2), hence one count per side, never one count for both (design review DR-7).
-#
-# Layout, bottom to top: body tap strip; gn line (m2) under dummy a's gate bar; b bus (m2); the diffusion row of
-# [dummy a] [switch] [dummy b], gates vertical; the switch's and dummy b's gate bars; g line (m2); a bus (m2).
-# Source/drain strips of node a rise on m1 to the a bus, those of node b fall to the b bus, so the two buses and
-# the two gate lines never cross on one layer. Every shape is painted from layers here; no kit generator is used.
-#
-# Ports, in this order in the subcircuit and in the layout: a b g gn body.
-
 namespace eval prim::switch {
     namespace path ::prim
 
     proc ports {} { return {a b g gn body} }
 
-    # Every key, with its unit:
-    #   flavour  nfet (nfet_01v8_lvt) or pfet (pfet_01v8_lvt); no unit
-    #   w        total channel width of the switch, um; each finger is w/nf wide
-    #   l        channel length, um (nfet >= 0.15, pfet >= 0.35: the kit's model bins)
-    #   nf       number of gate fingers; integer >= 1
-    #   dummies  dict {a N b N}: half-size dummies on side a and on side b, N = 0 or 1 each
+    # flavour  nfet or pfet (the lvt devices)
+    # w        total width, um
+    # l        channel length, um
+    # nf       gate fingers
+    # dummies  half-size dummies per side, 0 or 1
     proc defaults {} {
         return {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 1 b 1}}
     }
@@ -30,8 +16,6 @@ namespace eval prim::switch {
         return [dict get {nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt} $flavour]
     }
 
-    # Merge PARAMS over the defaults and refuse anything the layout or the models cannot take.
-    # Returns the complete dict.
     proc check {params} {
         set p [merge switch [defaults] $params]
         set flavour [dict get $p flavour]
@@ -69,14 +53,12 @@ namespace eval prim::switch {
         return $p
     }
 
-    # A dummy has half the switch's total width: half the fingers at full width when nf is even, else every
-    # finger at half width. Returns {fingers finger_width}.
+    # An odd finger count gives a dummy every finger at half width, an even one half the fingers at full width.
     proc dummy_fingers {nf wf} {
         if {$nf % 2 == 0} { return [list [expr {$nf / 2}] $wf] }
         return [list $nf [expr {$wf / 2.0}]]
     }
 
-    # The subcircuit: one device a finger, as drawn, dummies included.
     proc netlist {name params} {
         set p [check $params]
         set m [model [dict get $p flavour]]
@@ -86,7 +68,6 @@ namespace eval prim::switch {
         append out "* written by prims/switch.tcl (prim::switch::netlist) from prims/sets.tcl\n"
         append out ".subckt $name [ports]\n"
         for {set i 0} {$i < $nf} {incr i} {
-            # Fingers alternate: a-b, b-a, ... as the diffusion regions do.
             if {$i % 2 == 0} { set dn a; set sn b } else { set dn b; set sn a }
             append out [format "XM%d %s g %s body %s w=%s l=%s\n" $i $dn $sn $m [num $wf] [num $l]]
         }
@@ -101,26 +82,20 @@ namespace eval prim::switch {
         return $out
     }
 
-    # ---- layout -------------------------------------------------------------------------------------------
-
-    # Fixed offsets of the layout, in um, derived from the rules.
     proc geometry {} {
-        set sd [snapup [expr {[r licon.1] + 2 * max([r licon.11], [r licon.5c])}]]
-        # Gate contact row above (or below) an island: the poly contact keeps licon.14 (or, next to p
-        # diffusion, licon.9 + psdm.5a = 0.235) from the diffusion, and the m1 pad on it keeps met1.2 from the
-        # m1 of the source/drain strips, which end at the diffusion edge.
-        set padh [expr {[r via.1a] + 2 * [r via.5a]}]
-        set goff [snapup [expr {max(0.235, [r met1.2] + $padh / 2.0 - [r licon.1] / 2.0)}]]
-        set ygc [expr {$goff + [r licon.1] / 2.0}]
-        set lineh [expr {[r via.1a] + 2 * [r met2.4]}]
-        set ybus [expr {$ygc + $lineh + [r met2.2]}]
-        set ytap [expr {$ybus + $lineh / 2.0 + [r via.5a] + [r met1.2] + ([r ct.1] + 2 * [r met1.4]) / 2.0}]
-        return [dict create sd $sd goff $goff ygc $ygc lineh $lineh ybus $ybus ytap $ytap padh $padh]
+        set region_width [snapup [expr {[r licon.1] + 2 * max([r licon.11], [r licon.5c])}]]
+        # The poly contact keeps 0.235 um from the diffusion (licon.9 plus psdm.5a, which binds next to p
+        # diffusion and exceeds licon.14), or more where its m1 pad must keep met1.2 from the strips.
+        set pad_height [expr {[r via.1a] + 2 * [r via.5a]}]
+        set gate_offset [snapup [expr {max(0.235, [r met1.2] + $pad_height / 2.0 - [r licon.1] / 2.0)}]]
+        set gate_y [expr {$gate_offset + [r licon.1] / 2.0}]
+        set line_height [expr {[r via.1a] + 2 * [r met2.4]}]
+        set bus_y [expr {$gate_y + $line_height + [r met2.2]}]
+        set tap_y [expr {$bus_y + $line_height / 2.0 + [r via.5a] + [r met1.2] + ([r ct.1] + 2 * [r met1.4]) / 2.0}]
+        return [dict create region_width $region_width gate_offset $gate_offset gate_y $gate_y line_height $line_height \
+            bus_y $bus_y tap_y $tap_y pad_height $pad_height]
     }
 
-    # One diffusion island at x0 with NF fingers of width WF and length L. NODES gives each source/drain region
-    # its node name and direction: up (to the top bus) or down. GATESIDE is top or bottom. Paints everything but
-    # the buses; returns a dict: region centres by direction, gate pad centres, island x range.
     proc island {x0 nf wf l diff diffc fet nodes gateside ytopbus ybotbus} {
         set g [geometry]
         dict with g {}
@@ -128,8 +103,8 @@ namespace eval prim::switch {
         set regions {}
         set x $x0
         for {set i 0} {$i <= $nf} {incr i} {
-            lappend regions [expr {$x + $sd / 2.0}]
-            set x [expr {$x + $sd}]
+            lappend regions [expr {$x + $region_width / 2.0}]
+            set x [expr {$x + $region_width}]
             if {$i < $nf} {
                 rect $fet $x 0 [expr {$x + $l}] $wf
                 set x [expr {$x + $l}]
@@ -154,19 +129,17 @@ namespace eval prim::switch {
                 lappend downs $xc
             }
         }
-        # Gate bar: a poly contact over every gate, the poly bar joining them, li over the contacts, and an
-        # m1 pad with a via1 over every odd region (where no strip crosses the bar's side).
+        # gate bar, pads over odd regions
         if {$gateside eq "top"} { set s 1; set yb $wf } else { set s -1; set yb 0 }
-        set pc0 [expr {$yb + $s * $goff}]; set pc1 [expr {$yb + $s * ($goff + $c)}]
+        set pc0 [expr {$yb + $s * $gate_offset}]; set pc1 [expr {$yb + $s * ($gate_offset + $c)}]
         set gates {}
         for {set i 0} {$i < $nf} {incr i} {
-            lappend gates [expr {[lindex $regions $i] + $sd / 2.0 + $l / 2.0}]
+            lappend gates [expr {[lindex $regions $i] + $region_width / 2.0 + $l / 2.0}]
         }
         set pads {}
         for {set i 1} {$i <= $nf} {incr i 2} { lappend pads [lindex $regions $i] }
         foreach xg $gates {
             rect pc [expr {$xg - $c / 2}] $pc0 [expr {$xg + $c / 2}] $pc1
-            # poly finger from its end cap (poly.8) on the far side to the bar
             set yfar [expr {$gateside eq "top" ? -[r poly.8] : $wf + [r poly.8]}]
             rect poly [expr {$xg - $l / 2.0}] $yfar [expr {$xg + $l / 2.0}] $pc0
         }
@@ -176,29 +149,27 @@ namespace eval prim::switch {
         set lx0 [expr {min([lindex $gates 0], [lindex $pads 0]) - $c / 2 - [r li.5]}]
         set lx1 [expr {max([lindex $gates end], [lindex $pads end]) + $c / 2 + [r li.5]}]
         rect li $lx0 $pc0 $lx1 $pc1
-        set yc [expr {$yb + $s * $ygc}]
+        set yc [expr {$yb + $s * $gate_y}]
         set pw [expr {([r via.1a] / 2.0 + [r via.4a]) + 0.005}]
         foreach xp $pads {
             rect mcon [expr {$xp - $c / 2}] $pc0 [expr {$xp + $c / 2}] $pc1
-            rect m1 [expr {$xp - $pw}] [expr {$yc - $padh / 2.0}] [expr {$xp + $pw}] [expr {$yc + $padh / 2.0}]
+            rect m1 [expr {$xp - $pw}] [expr {$yc - $pad_height / 2.0}] [expr {$xp + $pw}] [expr {$yc + $pad_height / 2.0}]
         }
         return [dict create ups $ups downs $downs pads $pads x0 $x0 x1 $x1 yc $yc]
     }
 
-    # The via from a gate pad up to the gate line on m2.
     proc gate_via {x y} {
         set v [expr {[v via1] / 2.0}]
         rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
     }
 
-    # A horizontal m2 line at height Y through the via1s at the x positions XS, with the vias painted.
     proc line2 {y xs {vias 1}} {
         set v [expr {[r via.1a] / 2.0}]
         set hl [expr {$v + [r met2.4]}]
         set e [expr {$v + [r met2.5]}]
         set xs [lsort -real $xs]
         set x0 [expr {[lindex $xs 0] - $e}]; set x1 [expr {[lindex $xs end] + $e}]
-        # met2.6: keep the least area
+        # met2.6
         if {($x1 - $x0) * 2 * $hl < [r met2.6]} { set x1 [expr {$x0 + [r met2.6] / (2 * $hl) + 0.01}] }
         rect m2 $x0 [expr {$y - $hl}] $x1 [expr {$y + $hl}]
         set v [expr {[v via1] / 2.0}]
@@ -208,7 +179,6 @@ namespace eval prim::switch {
         return [list $x0 [expr {$y - $hl}] $x1 [expr {$y + $hl}]]
     }
 
-    # Draw the switch described by PARAMS into the current edit cell, ports labelled in order.
     proc draw {params} {
         set p [check $params]
         set g [geometry]
@@ -222,11 +192,11 @@ namespace eval prim::switch {
         set nf [dict get $p nf]; set l [dict get $p l]
         set wf [expr {double([dict get $p w]) / $nf}]
         lassign [dummy_fingers $nf $wf] nfd wfd
-        # Islands sit 0.8 um apart: more than difftap.3, and room for the ends of the m2 lines (via.5a past the
-        # last via) and of the gate bars of two neighbours without a spacing rule binding.
+        # Islands sit 0.8 um apart, well over difftap.3, so that the m2 line ends and the gate bars of two
+        # neighbours clear each other without a spacing rule binding.
         set gap 0.8
-        set ytb [expr {$wf + $ybus}]
-        set ybb [expr {-$ybus}]
+        set ytb [expr {$wf + $bus_y}]
+        set ybb [expr {-$bus_y}]
         set x 0.0
         set ups {}; set downs {}; set gnpads_bot {}; set gnpads_top {}
         if {[dict get $p dummies a]} {
@@ -255,32 +225,32 @@ namespace eval prim::switch {
         set abus [line2 $ytb $ups]
         set bbus [line2 $ybb $downs]
         set gline [line2 [dict get $m yc] [dict get $m pads] 0]
-        set hl [expr {$lineh / 2.0}]
+        set hl [expr {$line_height / 2.0}]
         set gn {}
         if {[llength $gnpads_bot] && [llength $gnpads_top]} {
-            # bottom line from dummy a's pads past the b bus's end, a riser, and a top segment to dummy b's pads
-            # the riser keeps met2.2 plus 0.2 um from the b bus's end
+            # The riser's centre stands met2.2 plus 0.2 um past the end of the b bus; the 0.2 um covers the
+            # riser's half width of 0.13 um with some slack.
             set xr [expr {[lindex $bbus 2] + [r met2.2] + 0.2}]
             set bot [line2 $ygn_bot [concat $gnpads_bot [list $xr]] 0]
-            foreach xp $gnpads_bot { gate_via_plain $xp $ygn_bot }
+            foreach xp $gnpads_bot { gate_via $xp $ygn_bot }
             set top [line2 $ygn_top [concat $gnpads_top [list $xr]] 0]
-            foreach xp $gnpads_top { gate_via_plain $xp $ygn_top }
+            foreach xp $gnpads_top { gate_via $xp $ygn_top }
             rect m2 [expr {$xr - $hl}] [lindex $bot 1] [expr {$xr + $hl}] [lindex $top 3]
             set gn $bot
             set xright [expr {max($xright, [lindex $top 2])}]
         } elseif {[llength $gnpads_bot]} {
             set gn [line2 $ygn_bot $gnpads_bot 0]
-            foreach xp $gnpads_bot { gate_via_plain $xp $ygn_bot }
+            foreach xp $gnpads_bot { gate_via $xp $ygn_bot }
         } elseif {[llength $gnpads_top]} {
             set gn [line2 $ygn_top $gnpads_top 0]
-            foreach xp $gnpads_top { gate_via_plain $xp $ygn_top }
+            foreach xp $gnpads_top { gate_via $xp $ygn_top }
         } else {
-            # no dummy: gn is a port of the uniform interface with nothing on it, a short m2 stub 0.2 um in
-            set y [expr {-$ygc}]
+            # no dummy: gn is a bare m2 stub
+            set y [expr {-$gate_y}]
             set gn [line2 $y [list [expr {[dict get $m x0] + 0.2}]] 0]
         }
-        # body tap strip along the bottom, the width of the cell
-        set yt [expr {-$ytap}]
+        # body tap strip
+        set yt [expr {-$tap_y}]
         set c [r licon.1]
         set tx0 $xmin; set tx1 [expr {max($xright, [lindex $bbus 2], [lindex $gn 2])}]
         rect $tap $tx0 [expr {$yt - $c / 2 - [r licon.5c]}] $tx1 [expr {$yt + $c / 2 + [r licon.5c]}]
@@ -293,19 +263,13 @@ namespace eval prim::switch {
         if {$flavour eq "pfet"} {
             set e [r difftap.8]
             rect nwell [expr {$tx0 - $e}] [expr {$yt - $c / 2 - [r licon.5c] - $e}] [expr {$tx1 + $e}] \
-                [expr {$wf + $goff + $c + [r licon.8] + $e}]
+                [expr {$wf + $gate_offset + $c + [r licon.8] + $e}]
         }
-        # ports, in the subcircuit's order
+        # ports
         pin a 1 m2 {*}$abus
         pin b 2 m2 {*}$bbus
         pin g 3 m2 {*}$gline
         pin gn 4 m2 {*}$gn
         pin body 5 m1 {*}$tm
-    }
-
-    # The via from a dummy's gate pad to the gn line; a proc apart from gate_via, the switch's own gate path.
-    proc gate_via_plain {x y} {
-        set v [expr {[v via1] / 2.0}]
-        rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
     }
 }

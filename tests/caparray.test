@@ -1,7 +1,3 @@
-# Tests of prims/caparray.tcl: the parameter check just past each limit, the common centroid of the plan and of
-# the drawn layout, the emitted subcircuit against the drawn layout, the port order, and the holding capacitors'
-# value by a second simulation (ngspice with the kit's model) against the hand figure.
-
 set cbase {caps 2 units 2 w 2.0 l 2.0}
 proc ca {args} { return [dict merge $::cbase $args] }
 
@@ -45,7 +41,7 @@ test caparray-check-not-a-dict {a parameter list that is no dict is refused} -bo
     refuses {prim::caparray::check {caps 2 units}} "*not a dict*"
 } -result 1
 
-# Centroid of each capacitor in grid units (column, row) of a plan.
+# centroids
 proc plan_centroids {plan} {
     set sum {}
     set r 0
@@ -77,19 +73,16 @@ foreach set {caparray_min caparray_mid caparray_max} {
 }
 
 test caparray-plan-centroid-detects {the centroid helper sees a plan whose capacitors are not interleaved} -body {
-    # two capacitors side by side (AA/BB): the centroids sit off centre
     set c [plan_centroids {rows 2 cols 2 cap {{1 1} {2 2}}}]
     list [dict get $c 1] [dict get $c 2]
 } -result {{0.5 0.0 2} {0.5 1.0 2}}
 
-# Capacitor units of a Magic .ext file: {top-plate net, lower-left x, y} for each sky130_fd_pr__cap_mim_m3_1.
 proc ext_caps {ext} {
     set fh [open $ext]; set text [read $fh]; close $fh
     set out {}
     foreach line [split $text \n] {
         if {![string match "device *sky130_fd_pr__cap_mim_m3_1*" $line]} continue
-        # device csubckt NAME llx lly urx ury params "substrate" "top" ... "bottom" ...: the second quoted name
-        # is the top plate (capm)
+        # the second quoted name is the top plate
         set f [regexp -all -inline {\S+} $line]
         set names [regexp -all -inline {"[^"]*"} $line]
         if {[llength $names] < 3} { error "too few terminals on '$line'" }
@@ -117,7 +110,7 @@ foreach set {caparray_min caparray_mid caparray_max} {
         for {set k 1} {$k <= [dict get $p caps]} {incr k} {
             if {![dict exists $sum t$k]} { lappend bad "no units on t$k"; continue }
             lassign [dict get $sum t$k] n sx sy
-            # one internal unit (5 nm) of slack for rounding
+            # one internal unit of slack
             if {abs($sx / double($n) - $cx) > 1 || abs($sy / double($n) - $cy) > 1} { lappend bad "t$k centroid [expr {$sx / double($n)}],[expr {$sy / double($n)}] against $cx,$cy" }
         }
         expr {[llength $bad] ? $bad : 1}
@@ -151,8 +144,7 @@ test caparray-ext-caps-garbled {reading capacitors from a .ext file with none fa
     refuses {ext_caps $f} "no MIM capacitor in*"
 } -result 1
 
-# Second simulation: the holding capacitors of caparray_mid in ngspice with the kit's MIM model at tt, each
-# against the hand figure 4 x 2 fF/um2 x (2.59 + 0.15)^2 um2 = 60.06 fF (architecture section 2: 60 fF a side).
+# hand figure 4 x 2 fF/um2 x (2.59 + 0.15)^2 um2 = 60.06 fF
 test caparray-mid-60fF-by-ngspice {caparray_mid: each capacitor is 60 fF within 1 % in ngspice (kit model, tt)} -body {
     lassign [prim::sets::get caparray_mid] prim p
     set hand [prim::caparray::cap_fF $p]

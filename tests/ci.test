@@ -1,6 +1,5 @@
-# .ci/run refuses to go on when a tool the project needs is missing, with a clear line. The fake PATH holds
-# neither the missing tool nor make, so a check that let it through could not start the tests again.
-
+# The fake PATH holds neither the missing tool nor make, so a check that let it through could not start the
+# tests again.
 proc fake_path {dir tools} {
     file mkdir $dir
     foreach t $tools {

@@ -1,6 +1,3 @@
-# The planted faults of signoff/sampler.toml: each patch says first that it is a deliberate test bug, and applies
-# cleanly to the tree as it stands (a patch that no longer applies would leave its fault untested).
-
 foreach patch [lsort [glob -nocomplain -directory [file join $::root tests faults] *.patch]] {
     set name [file rootname [file tail $patch]]
     test fault-$name-says-deliberate "$name: the patch's first line says it is a deliberate test bug" -body {

@@ -1,4 +1,3 @@
-# Helpers for the tests: building a test cell with Magic into the run's scratch folder, reading ports back.
 source [file join $::root prims load.tcl]
 
 proc magicrc {} {
@@ -6,7 +5,6 @@ proc magicrc {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 }
 
-# Build parameter set SET with prims/build.tcl into DIR; returns the .mag path. A failed build is an error.
 proc magic_build {set dir} {
     file mkdir $dir
     set env_cell [list CELL=$set OUT=$dir]
@@ -17,7 +15,6 @@ proc magic_build {set dir} {
     return $mag
 }
 
-# Port names of a saved .mag in the order of their port numbers.
 proc mag_ports {mag} {
     set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
     set ports {}
@@ -32,7 +29,6 @@ proc mag_ports {mag} {
     return $out
 }
 
-# Port names on the .subckt line of netlist TEXT.
 proc subckt_ports {text} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} { return [string trim $rest] }
@@ -40,7 +36,6 @@ proc subckt_ports {text} {
     error "no .subckt line"
 }
 
-# Device lines (X...) of netlist TEXT, as lists.
 proc devices {text} {
     set out {}
     foreach line [split $text \n] {
@@ -49,13 +44,12 @@ proc devices {text} {
     return $out
 }
 
-# Value of parameter KEY (w, l, ...) on a device line.
 proc devparam {line key} {
     if {![regexp -nocase "\\m${key}=(\\S+)" $line -> v]} { error "no $key= on '$line'" }
     return $v
 }
 
-# Extract MAG with Magic (flat, as LVS sees it) in a folder of its own; returns the device lines.
+# flat extraction, as LVS sees it
 proc magic_devices {mag} {
     set name [file rootname [file tail $mag]]
     set dir [file join $::scratch ext-$name]
@@ -72,7 +66,6 @@ proc magic_devices {mag} {
     return [devices $text]
 }
 
-# 1 if SCRIPT raises an error whose message matches glob PATTERN, else the outcome as text.
 proc refuses {script pattern} {
     if {![catch {uplevel 1 $script} msg]} { return "accepted" }
     if {![string match $pattern $msg]} { return "refused with another message: $msg" }

@@ -1,9 +1,3 @@
-# The second review's cases (issue 6), each shown by the shortest simulation that shows it: ideal-switch decks in
-# tests/cases/, compared with the hand figure. They show the plan's gap, not the sampler (not built yet); the
-# bench rules that close them are written in benches/README.md and stand in signoff/pending until built.
-
-# Run ngspice on DECK (with the .param line changed by the sed-like pairs in SUBST) and return its
-# `name = value` lines as a dict. A missing figure or an ngspice error fails.
 proc run_case {deck {subst {}}} {
     set fh [open [file join $::root tests cases $deck]]; set text [read $fh]; close $fh
     set text [string map $subst $text]

@@ -1,6 +1,3 @@
-# The project's own tests (tcltest): tclsh tests/run.tcl [PATTERN]
-# Sources every tests/*.test file. A failing test whose name stands in tests/misses.txt is a listed miss: it is
-# printed as such and does not fail the run; any other failure does. The last line is `N passed, N failed`.
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -10,12 +7,12 @@ cd $::root
 configure -verbose {error} -testdir $::test_dir
 if {$argc > 0} { configure -match [lindex $argv 0] }
 
-# One scratch folder per run; removed at the end unless KEEP_TEST_DIR is set.
+# scratch folder, kept with KEEP_TEST_DIR
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] edels-tests-[pid]]
 file mkdir $::scratch
 
 set ::failed_names {}
-# Record every failing test's name (tcltest keeps only counts).
+# tcltest keeps only counts, so failing names are recorded here
 rename ::tcltest::test ::tcltest::test_orig
 proc ::tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
@@ -32,6 +29,7 @@ foreach f [lsort [glob -directory $::test_dir *.test]] {
     }
 }
 
+# listed misses
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 set misses {}

@@ -1,6 +1,3 @@
-# Tests of prims/switch.tcl: the parameter check just past each limit, the emitted subcircuit against the drawn
-# layout, and the port order of both views.
-
 set base {flavour nfet w 0.84 l 0.15 nf 1 dummies {a 1 b 1}}
 proc sw {args} { return [dict merge $::base $args] }
 
@@ -72,7 +69,7 @@ test switch-check-off-grid {a finger width off the 5 nm grid is refused} -body {
     refuses {prim::switch::check [sw w 0.843 dummies {a 0 b 0}]} "*off the 0.005 um grid*"
 } -result 1
 
-# The emitted subcircuit: one device a drawn finger, dummies at exactly half the switch's width.
+# netlists
 foreach set {switch_min switch_mid switch_max} {
     test switch-netlist-$set "$set: one device a finger, each side's dummies sum to half the width" -body {
         lassign [prim::sets::get $set] prim p
@@ -84,7 +81,6 @@ foreach set {switch_min switch_mid switch_max} {
             set name [lindex $line 0]
             if {[string match XM* $name]} { incr nmain; set main [expr {$main + [devparam $line w]}] }
             if {[regexp {^XD([ab])} $name -> side]} {
-                # drain and source both on the side's node, gate on gn
                 if {[lindex $line 1] ne $side || [lindex $line 3] ne $side || [lindex $line 2] ne "gn"} {
                     error "dummy $name is not tied to $side with its gate on gn: $line"
                 }
@@ -101,7 +97,7 @@ foreach set {switch_min switch_mid switch_max} {
     } -result 1
 }
 
-# The drawn cell against its subcircuit: as many devices, of the same sizes, and the same port order.
+# drawn against emitted
 foreach set {switch_min switch_mid switch_max} {
     test switch-drawn-devices-$set "$set: Magic extracts as many devices, of the same w and l, as the netlist has" -body {
         lassign [prim::sets::get $set] prim p

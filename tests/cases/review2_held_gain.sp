@@ -1,11 +1,11 @@
-* second review, case 1: held gain of a bottom-plate sampler with a linear parasitic from each output to vss
-* Ideal switches and capacitors: a plan case, not a signed-off block. Phase order as architecture section 2:
-* S2 (b -> vcm) opens at 10 ns, S1 (vin -> t) at 10.1 ns, S3 (t+ to t-) closes at 10.3 ns.
-* Hand figure: vout_d / vin_d = -C_H / (C_H + C_P).
+* held gain of a bottom-plate sampler with a parasitic from each output to vss
+* Ideal switches and capacitors stand for the block, so this is a case of the plan and not of the sampler.
+* hand figure: vout_d / vin_d = -C_H / (C_H + C_P)
 .param ch=60f cp=60f vcm=0.25
 vinp inp 0 dc {vcm+0.15}
 vinn inn 0 dc {vcm-0.15}
 vcmsrc cm 0 dc {vcm}
+* S2 opens, then S1, then S3 closes
 vp2 p2 0 pwl(0 1 10n 1 10.01n 0)
 vp1 p1 0 pwl(0 1 10.1n 1 10.11n 0)
 vp3 p3 0 pwl(0 0 10.3n 0 10.31n 1)

@@ -1,7 +1,8 @@
-* second review, case 2: a held sample read 5 ns and 19 ns after the top-plate reset S3 closes
-* Ideal switches and capacitors: a plan case, not a signed-off block. S3 is given 200 kohm, so that with
-* C_H = C_P = 60 fF each top plate sees C_H in series with C_P (30 fF) and the differential time constant is
-* r3 * 30 fF / 2 = 3 ns. Hand figure: vout_d(t) = -vin_d C_H/(C_H+C_P) (1 - exp(-t / 3 ns)).
+* a held sample read 5 ns and 19 ns after the top-plate reset S3 closes
+* Ideal switches and capacitors stand for the block, so this is a case of the plan and not of the sampler.
+* S3 is given 200 kohm: each top plate then sees C_H in series with C_P (30 fF), and the differential time
+* constant is r3 x 30 fF / 2 = 3 ns.
+* hand figure: vout_d(t) = -vin_d C_H / (C_H + C_P) (1 - exp(-t / 3 ns))
 .param ch=60f cp=60f vcm=0.25 r3=200k
 vinp inp 0 dc {vcm+0.15}
 vinn inn 0 dc {vcm-0.15}

@@ -1,0 +1,181 @@
+Design review record
+====================
+
+Each finding of the design review of the first release's plan (DR-1 to DR-10), and each case of the second
+review of the plan (R2-1, R2-2), is listed with its failing case, its severity, the fix or the reason for none, the
+test or run that covers it and its state. High severity marks a case that would fail a binding row or let a
+planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
+signoff/pending, which is named in the state column.
+
+Findings of the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - DR-1
+     - At a mid-rail common mode S2 and S3 cannot switch. With the gate at 1.08 V and the channel at 0.6 V an
+       nfet_01v8_lvt measures 0.5 Gohm.um at ss and -40 C, so track_bw, sfdr and droop fail at ss_cold and
+       sf_cold.
+     - high
+     - A low common mode (about 0.2 to 0.3 V) chosen by the sizing, with boosted S2 and S3 as the fallback.
+       Every switch is sized at its own Vgs and Vsb at ss and sf, 1.08 V, -40 C.
+     - The Ron of each switch from the sizing against an ngspice DC sweep of the drawn switch at its own bias.
+       The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
+     - open (todo:sizing:ron, todo:bench:track, todo:bench:sfdr)
+   * - DR-2
+     - An honest droop of a few microvolts is printed as droop_mv = 0.005, which signoff reads as a missing unit
+       prefix. The operating point of a floating held node nets the leakage to zero, and the default gmin is as
+       large as the leakage.
+     - high
+     - The droop bench declares ``as_printed = ["droop_mv"]``, and ``[spice] options`` set gmin at or below
+       1e-15 with a tight reltol and vntol. The cross-check holds b and t with DC sources and reads their
+       currents.
+     - The droop bench at the five 85 C corners, and its cross-check against I_leak t / C.
+     - open (todo:bench:droop)
+   * - DR-3
+     - One ``signoff sim --samples 500`` keeps no per-sample figures of sfdr and droop, only mean and 3 sigma of
+       the pedestal, and runs droop at 27 C, so the yield cannot be computed and would be optimistic.
+     - medium
+     - One ``signoff sim`` per bench and chunk of 50 seeds, droop at 85 C, samples paired by seed.
+     - A test that one seed is one mismatch draw in every deck. Tests of the yield tool on a chunk with a
+       failing sample in both orders and on a missing run folder.
+     - open (todo:yield:500)
+   * - DR-4
+     - The boot capacitor swings by (1 - r)(vdd + vin) every half cycle, so a reading that must stay within 1 %
+       of its final value never settles and t_boot reports the end of the run.
+     - medium
+     - The capacitor voltage is read at one phase point a cycle, and t_boot is the first cycle after which
+       every reading lies within 1 % of the last.
+     - A startup test with a slow ramp whose settling cycle is known.
+     - open (todo:bench:startup)
+   * - DR-5
+     - ngspice gives the supply current as negative, so an idd of the wrong sign passes supply_current. A noise
+       figure taken as the rms of the held samples includes the held DC and offset.
+     - high
+     - idd_ua = -mean(i(vdd)) x 1e6. vn is the standard deviation about the mean at zero differential input,
+       printed with its interval.
+     - idd against f C V of the switched nodes by hand at tt, sign included. vn against the .noise static case.
+     - open (todo:bench:sfdr, todo:bench:noise)
+   * - DR-6
+     - A skew read against a fixed Vt is read hundreds of ps late, because S1's body sits at its input and S2's
+       source at vcm, so a swapped phase order could print a positive skew.
+     - medium
+     - A switch is off when its gate minus the lower of drain and source falls below its Vt at its body bias at
+       that corner.
+     - A copy of the schematic with the phases swapped must print a negative skew_ps.
+     - open (todo:bench:sfdr)
+   * - DR-7
+     - A fault with no build entry is judged on the clean build and reported as not caught, and
+       ``build = "make"`` recurses into signoff. A dummy_removed fault that takes out the vcm-side dummy changes
+       nothing, because vcm is stiff.
+     - high
+     - Every fault has ``build = "make views"``. The switch takes its dummies per side, and the fault removes
+       the b-side dummy of S2+.
+     - Tests switch-check-dummy-2, switch-check-dummy-2-other-side, switch-check-dummy-one-count and
+       switch-netlist-* for the per-side dummies. signoff's faults check for gate_via_open.
+     - per-side dummies and gate_via_open done; the other three faults open (todo:fault:boot_cap_fifth,
+       todo:fault:dummy_removed, todo:fault:guard_ring_deleted)
+   * - DR-8
+     - A pedestal met in the short form but missed at a corner of the full form only leaves a row keyed
+       sampler:spec:pedestal with nothing failing under it in the short run, and deleting the row hides an
+       unmet binding row.
+     - high
+     - A row unmet only in the full form is keyed sampler-full:spec:ROW, and .ci/run prints signoff/pending
+       whole.
+     - The pending rows of the first full-form run.
+     - .ci/run prints the whole list; the keying is open until the first full-form run (todo:run:full_form)
+   * - DR-9
+     - The first CI budget left out the two spec faults' re-runs, their rebuilds, the LVS of every cell for
+       gate_via_open, the KLayout deck, the project's tests and the noise bench. Recounted, CI takes 70 to 90
+       core-minutes.
+     - medium
+     - The budget was recounted. Cost is cut inside the benches (step, warm-up, parasitics "c"), never by
+       dropping corners, samples or rows, and test decks load the combined model library.
+     - Every issue times .ci/run and ``signoff run -j 2`` and gives the minutes in its closing note.
+     - recorded for each landing so far; repeats with every issue
+   * - DR-10
+     - With a boot capacitor about 10 times S1's gate load, cutting it to a fifth still gave 54.7 dB at
+       ss_cold, so boot_cap_fifth would not fail spec:sfdr.
+     - high
+     - The ratio is chosen by the sizing from Ron at 1.08 V, the stress bound at 1.32 V, area and supply
+       current, never with the fault in mind. A fault that survives stays in signoff/pending with the SFDR it
+       left.
+     - signoff's faults check on boot_cap_fifth at every short-form corner.
+     - open (todo:sizing:bootcap, todo:fault:boot_cap_fifth)
+   * - R2-1
+     - 60 fF from each output to vss halves the held gain and crossed outputs give +1, yet SFDR, droop,
+       pedestal, noise and track bandwidth all pass.
+     - high
+     - The sfdr bench prints the signed held gain at every corner, and the project's row held_gain bounds it
+       to -1.00 to -0.75.
+     - tests/cases/review2_held_gain.sp with ideal switches gives -0.5 with the parasitic and -1 without, as
+       -C_H / (C_H + C_P) says (tests review2-case1-*). The held_gain row once the sfdr bench runs.
+     - the case holds; the fix is open (todo:bench:held_gain)
+   * - R2-2
+     - A sample read 19 ns into hold passes an S3 whose time constant is 3 ns (0.18 % residue), while a
+       comparator latching at 5 ns sees 19 % of the step missing.
+     - high
+     - The outputs are valid from 5 ns into hold. The sfdr bench reads every sample at 5 ns and at 19 ns and
+       reports the worse SFDR.
+     - tests/cases/review2_settling.sp gives -0.1217 V at 5 ns against -0.1497 V at 19 ns, as
+       1 - exp(-t / 3 ns) says (test review2-case2-read-at-5ns). The sfdr bench's two reads.
+     - the case holds; the fix is open (todo:bench:sfdr_5ns)
+
+Weaknesses found while building
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - W-1
+     - Magic's extraction of a MIM unit counts the metal4 pad over the metal3 plate through the capm. That is
+       about 2.3 fF of the 4.1 fF that the ``c`` extraction of caparray_mid adds between t1 and b1, so each
+       60 fF capacitor simulates about 7 % larger after extraction.
+     - medium
+     - None yet. The kit's own MIM generator draws the same full contact, so the figure is the extraction's and
+       not the layout's. It is weighed when the benches run on the extracted sampler.
+     - ``signoff extract`` of caparray_mid.
+     - open (todo:bench:track, todo:bench:sfdr)
+   * - W-2
+     - The same extraction puts 2.6 fF between b1 and b2 and 3.2 fF between t1 and t2 of caparray_mid. The
+       coupling is differential, so it scales the held gain rather than adding distortion.
+     - medium
+     - None yet. Wider lane spacing would cut it at some area, once the held gain shows how much it costs.
+     - The held_gain row of the sfdr bench on the extracted sampler.
+     - open (todo:bench:held_gain)
+   * - W-3
+     - LVS drops a capacitor whose two plates share one net, so it checks neither the count nor the wiring of
+       caparray's dummies. A copy with the dummies removed from the schematic still matched.
+     - medium
+     - The project's own tests compare every extracted unit, dummies included, with the netlist, plates and
+       sizes.
+     - tests caparray-drawn-devices-*
+     - covered
+   * - W-4
+     - caparray's check sets no upper bound on the unit side.
+     - low
+     - None: no design rule was found that bounds it.
+     - none
+     - open
+   * - W-5
+     - prims/switch.tcl kept two identical via procs so that the gate_via_open fault could remove one, a switch
+       in the product kept for a test bug.
+     - low
+     - One via proc. The fault's patch removes the via at the switch's own gate pads, the call site.
+     - signoff's faults check for gate_via_open (caught by lvs), and tests fault-gate_via_open-*.
+     - fixed
