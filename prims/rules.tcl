@@ -9,8 +9,11 @@ namespace eval prim {
         difftap.8   0.18
         difftap.9   0.34
         difftap.10  0.18
+        difftap.11  0.13
         nwell.1     0.84
         nwell.2a    1.27
+        nwell.5     0.40
+        nwell.6     1.03
         poly.1a     0.15
         poly.1b     0.35
         poly.2      0.21
@@ -90,6 +93,10 @@ namespace eval prim {
         if {![info exists drawn($t)]} { error "prim::v: no drawn size for via type '$t'" }
         return $drawn($t)
     }
+
+    # Magic's full rules reach 14.915 um from the P+ tap contacts of a deep n-well (its LU.2.1), a little short
+    # of the 15 um the kit states, so a tub keeps every point of its n diffusion within that of a contact.
+    variable lu_reach 14.915
 
     # least modelled length, um
     variable lmin

@@ -12,6 +12,12 @@ namespace eval prim::sets {
     set set(caparray_mid) {caparray {caps 2 units 4 w 2.59 l 2.59}}
     # large array
     set set(caparray_max) {caparray {caps 4 units 4 w 4.0 l 4.0}}
+    # least tub around a least nfet
+    set set(dnwtub_min) {dnwtub {inner_width 1.27 inner_height 2.46 device {w 0.42 l 0.15}}}
+    # tub planned for the input switch s1
+    set set(dnwtub_mid) {dnwtub {inner_width 1.27 inner_height 10.04 device {w 8.0 l 0.15}}}
+    # widest square opening within latch-up reach of the tap
+    set set(dnwtub_max) {dnwtub {inner_width 30.21 inner_height 30.21 device {w 2.0 l 0.5}}}
 
     proc get {name} {
         variable set
