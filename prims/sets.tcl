@@ -12,6 +12,18 @@ namespace eval prim::sets {
     set set(caparray_mid) {caparray {caps 2 units 4 w 2.59 l 2.59}}
     # large array
     set set(caparray_max) {caparray {caps 4 units 4 w 4.0 l 4.0}}
+    # least legal pair, one finger group per device each side of the centre
+    set set(pair_min) {pair {flavour nfet w 1.68 l 0.15 nf 4}}
+    # comparator preamp pair
+    set set(pair_mid) {pair {flavour pfet w 4.0 l 0.35 nf 4}}
+    # wide pair, sixteen fingers a device
+    set set(pair_max) {pair {flavour nfet w 24.0 l 0.3 nf 16}}
+    # least legal mirror
+    set set(mirror_min) {mirror {flavour nfet w 0.84 l 0.15 nf 2 ratio 2}}
+    # comparator tail, twice the reference
+    set set(mirror_mid) {mirror {flavour pfet w 4.0 l 1.0 nf 4 ratio 2}}
+    # large mirror, ratio 4
+    set set(mirror_max) {mirror {flavour nfet w 8.0 l 1.0 nf 8 ratio 4}}
 
     proc get {name} {
         variable set
