@@ -6,12 +6,6 @@ namespace eval prim::mosrow {
         set fet [dict create flavour [dict get $p flavour] w [dict get $p w] l [dict get $p l] nf [dict get $p nf] \
             dummies {a 0 b 0}]
         if {[catch {prim::switch::check $fet} msg]} { error [regsub {^switch:} $msg "$prim:"] }
-        # The switch's island centres a gate contact on its finger, which is off the grid when l is an odd
-        # number of grid steps.
-        set l [dict get $p l]
-        if {![ongrid [expr {$l / 2.0}]]} {
-            error "$prim: l = $l um is no multiple of [expr {2 * [r grid]}] um, so a gate contact would fall off the grid"
-        }
     }
 
     # Group order, a palindrome so that both devices centre on the middle of the row; counts maps each device

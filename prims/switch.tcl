@@ -31,6 +31,10 @@ namespace eval prim::switch {
             error "switch: l = $l um is under the least $flavour length $::prim::lmin($flavour) um"
         }
         if {![ongrid $l]} { error "switch: l = $l um is off the [r grid] um grid" }
+        # A gate contact is centred on its finger, which puts it off the grid when l is an odd number of steps.
+        if {![ongrid [expr {$l / 2.0}]]} {
+            error "switch: l = $l um is no multiple of [expr {2 * [r grid]}] um, so a gate contact would fall off the grid"
+        }
         set wf [expr {double($w) / $nf}]
         if {$wf < [r difftap.2] - 1e-9} {
             error "switch: finger width w/nf = [format %.4g $wf] um is under [r difftap.2] um (difftap.2)"

@@ -29,6 +29,14 @@ test switch-check-nfet-l-0.145 {an nfet one grid under L 0.15 um is refused} -bo
     refuses {prim::switch::check [sw l 0.145]} "*under the least nfet length 0.15*"
 } -result 1
 
+test switch-check-l-odd-grid {an L of an odd number of grid steps (0.155 um) is refused} -body {
+    refuses {prim::switch::check [sw l 0.155]} "*no multiple of 0.01 um*"
+} -result 1
+
+test switch-check-l-even-grid {an L of 0.16 um passes} -body {
+    dict get [prim::switch::check [sw l 0.16]] l
+} -result 0.16
+
 test switch-check-dummy-2 {a dummy count of 2 on one side is refused} -body {
     refuses {prim::switch::check [sw dummies {a 2 b 1}]} "*side a*0 or 1*"
 } -result 1
