@@ -9,6 +9,7 @@ namespace eval prim {
         difftap.8   0.18
         difftap.9   0.34
         difftap.10  0.18
+        difftap.11  0.13
         nwell.1     0.84
         nwell.2a    1.27
         poly.1a     0.15
@@ -23,8 +24,10 @@ namespace eval prim {
         licon.5c    0.06
         licon.8     0.05
         licon.8a    0.08
+        licon.9     0.11
         licon.11    0.055
         licon.14    0.19
+        psdm.5a     0.125
         li.1        0.17
         li.3        0.17
         li.5        0.08
@@ -32,6 +35,7 @@ namespace eval prim {
         ct.2        0.19
         met1.1      0.14
         met1.2      0.14
+        met1.3b     0.28
         met1.4      0.03
         met1.5      0.06
         met1.6      0.083

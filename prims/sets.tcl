@@ -1,17 +1,30 @@
 namespace eval prim::sets {
     variable set
+    # A third element names the ring that build.tcl draws round the test cell.
     # least width with a dummy each side
-    set set(switch_min) {switch {flavour nfet w 0.84 l 0.15 nf 1 dummies {a 1 b 1}}}
+    set set(switch_min) {switch {flavour nfet w 0.84 l 0.15 nf 1 dummies {a 1 b 1}} pring}
     # about the size of S2
-    set set(switch_mid) {switch {flavour nfet w 6.0 l 0.15 nf 4 dummies {a 1 b 1}}}
+    set set(switch_mid) {switch {flavour nfet w 6.0 l 0.15 nf 4 dummies {a 1 b 1}} pring}
     # wide pfet, one dummy
-    set set(switch_max) {switch {flavour pfet w 16.0 l 0.35 nf 8 dummies {a 1 b 0}}}
+    set set(switch_max) {switch {flavour pfet w 16.0 l 0.35 nf 8 dummies {a 1 b 0}} nring}
     # least legal array
     set set(caparray_min) {caparray {caps 2 units 2 w 2.0 l 2.0}}
     # holding capacitors, 60 fF a side
     set set(caparray_mid) {caparray {caps 2 units 4 w 2.59 l 2.59}}
     # large array
     set set(caparray_max) {caparray {caps 4 units 4 w 4.0 l 4.0}}
+    # least band and opening round a least nfet
+    set set(pring_min) {pring {inner_width 1.325 inner_height 2.74 ring_width 0.25 device {w 0.42 l 0.15}}}
+    # about the ring round the clock-phase nfets
+    set set(pring_mid) {pring {inner_width 20.0 inner_height 12.0 ring_width 0.5 device {w 1.0 l 0.15}}}
+    # large opening, wide band
+    set set(pring_max) {pring {inner_width 28.0 inner_height 40.0 ring_width 3.5 device {w 5.0 l 0.5}}}
+    # least band and opening round a least pfet
+    set set(nring_min) {nring {inner_width 1.525 inner_height 2.74 ring_width 0.25 device {w 0.42 l 0.35}}}
+    # about the ring round the bootstrap pfets
+    set set(nring_mid) {nring {inner_width 16.0 inner_height 10.0 ring_width 0.5 device {w 2.0 l 0.35}}}
+    # large opening, wide band
+    set set(nring_max) {nring {inner_width 28.0 inner_height 36.0 ring_width 3.5 device {w 5.0 l 1.0}}}
 
     proc get {name} {
         variable set
