@@ -26,8 +26,10 @@ namespace eval prim {
         licon.5c    0.06
         licon.8     0.05
         licon.8a    0.08
+        licon.9     0.11
         licon.11    0.055
         licon.14    0.19
+        psdm.5a     0.125
         li.1        0.17
         li.3        0.17
         li.5        0.08
@@ -35,6 +37,7 @@ namespace eval prim {
         ct.2        0.19
         met1.1      0.14
         met1.2      0.14
+        met1.3b     0.28
         met1.4      0.03
         met1.5      0.06
         met1.6      0.083
