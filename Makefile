@@ -11,7 +11,7 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff ringcheck clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice)
@@ -27,6 +27,19 @@ build/spice/%.spice: $(PRIMS)
 
 signoff:
 	signoff run signoff/sampler.toml $(SIGNOFF_FLAGS)
+
+# Magic ends with status 0 when a script does not parse, so a pass also needs its line.
+ringcheck: $(CELLS:%=build/mag/%.mag)
+	@mkdir -p build/log
+	@for cell in $(CELLS); do \
+		log=build/log/$$cell.ringcheck.log; \
+		MAG=build/mag/$$cell.mag $(MAGIC) checks/ringcheck.tcl </dev/null >$$log 2>&1; status=$$?; \
+		grep '^ringcheck:' $$log || cat $$log; \
+		if [ $$status -eq 0 ] && ! grep -q "^ringcheck: $$cell passed (" $$log; then \
+			echo "ringcheck: $$cell gave no verdict"; status=2; \
+		fi; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
 
 test:
 	tclsh tests/run.tcl
