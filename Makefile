@@ -43,6 +43,7 @@ ringcheck: $(CELLS:%=build/mag/%.mag)
 
 test:
 	tclsh tests/run.tcl
+	$(MAKE) ringcheck
 	$(MAKE) all
 
 clean:

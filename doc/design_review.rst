@@ -179,3 +179,50 @@ Weaknesses found while building
      - One via proc. The fault's patch removes the via at the switch's own gate pads, the call site.
      - signoff's faults check for gate_via_open (caught by lvs), and tests fault-gate_via_open-*.
      - fixed
+   * - W-6
+     - tests/run.tcl renamed tcltest's ``test`` after importing it, and the import followed the rename, so no
+       failing test was recorded and the runner exited 0 whatever failed.
+     - high
+     - The wrapper is imported again after it is defined.
+     - tests runner-unlisted-failure, runner-listed-miss, runner-broken-file and runner-no-test, each on a copy
+       of the runner.
+     - fixed
+   * - W-7
+     - The switch accepted a gate length of an odd number of 5 nm steps, which puts each gate contact off the
+       grid. A switch at l 0.155 um with 2 fingers gave four Magic DRC errors (licon.8a and li.5).
+     - low
+     - The switch's check refuses such a length, and pair and mirror take the check from it.
+     - tests switch-check-l-odd-grid and switch-check-l-even-grid.
+     - fixed
+   * - W-8
+     - ringcheck passes a device that lies inside any closed ring, however far away. A ring round a whole
+       block hides a deleted inner ring, so guard_ring_deleted could pass unseen.
+     - high
+     - None in the check yet. The sampler layout must hold no outer ring round the clock-phase nfets, or the
+       rule must ask for the nearest ring.
+     - The guard_ring_deleted fault, once the sampler layout exists.
+     - open (todo:fault:guard_ring_deleted)
+   * - W-9
+     - pair draws its body tap and its s bus on one side only. In the extraction of pair_mid the wiring of d1
+       is about 3.01 fF against 2.79 fF for d2, and each drain bus runs beside the other device's gate line
+       (about 0.87 fF).
+     - medium
+     - None yet. It is a systematic offset for the next release's comparator preamp, to be weighed there.
+     - ``signoff extract`` of pair_mid.
+     - open
+   * - W-10
+     - Magic extracts no junction device for the tub. The p-well to deep n-well and deep n-well to substrate
+       junctions appear only as capacitance, and signoff's LVS refuses a diode for them in the schematic, so
+       neither their leakage nor a forward bias while vdd ramps is simulated.
+     - medium
+     - None in the extracted netlist. The droop cross-check and the startup bench must estimate the junctions
+       by hand.
+     - the droop and startup benches, once built.
+     - open (todo:bench:droop, todo:bench:startup)
+   * - W-11
+     - The ring and tub generators restate the extent of their test transistor from the switch's island by
+       hand, so a change to the island must be followed in both.
+     - low
+     - None yet.
+     - The tests that compare the restated extent with the drawn box, for the least devices only.
+     - open

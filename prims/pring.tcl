@@ -1,2 +1,2 @@
-# P+ tap ring in the substrate; its test cell holds an nfet
+# p+ tap ring
 prim::guardring::define pring {tap psubdiff contact psubdiffcont well {} flavour nfet latchup LU.2}

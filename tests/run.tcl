@@ -19,6 +19,8 @@ proc ::tcltest::test {name args} {
     uplevel 1 [list ::tcltest::test_orig $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before} { lappend ::failed_names $name }
 }
+# The import made above still points at the renamed command, so it is made again.
+namespace import -force ::tcltest::test
 
 source [file join $::test_dir helpers.tcl]
 foreach f [lsort [glob -directory $::test_dir *.test]] {

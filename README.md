@@ -13,10 +13,18 @@ commands into the current cell). Every device and contact is painted from layers
 of the kit is used. The sky130 numbers that the generators need are kept in `prims/rules.tcl` under the names of
 their rules.
 
-| primitive | device | ports, in order |
+| primitive | what it draws | ports, in order |
 |---|---|---|
 | `switch` | nfet_01v8_lvt, or pfet_01v8_lvt at L of 0.35 um or more, with a half-size charge-injection dummy on either side | `a b g gn body` |
 | `caparray` | cap_mim_m3_1 units of at least 2 x 2 um, two or more capacitors in common centroid, in a ring of dummy units | `t1 b1 ... tN bN dum` |
+| `pair` | matched differential pair, interleaved in common centroid, common source, end dummies | `g1 g2 d1 d2 s body` |
+| `mirror` | current mirror with an integer ratio, diode-connected reference, interleaved in common centroid, end dummies | `ref out s body` |
+| `pring` | closed P+ tap ring, strapped on li and metal1 | `d g s body`, or `body` with no device |
+| `nring` | closed N+ tap ring in an n-well that also covers its opening, strapped on li and metal1 | `d g s body`, or `body` with no device |
+| `dnwtub` | deep n-well tub with its n-well ring and N+ tap, and an isolated p-well with its P+ tap | `d g s pwell ring`, or `pwell ring` with no device |
+
+MOS devices are drawn with a gate length of an even number of 5 nm grid steps, because each gate contact is
+centred on its finger.
 
 ### switch
 
@@ -47,27 +55,87 @@ at the centre of the array. Rows come in pairs around a routing channel. Each ca
 channel, with its top plate on metal4 over its bottom plate on metal2. The dummy units have both plates tied to
 `dum`.
 
+### pair and mirror
+
+| parameter | unit | pair | mirror |
+|---|---|---|---|
+| `flavour` | | `nfet` or `pfet` | `nfet` or `pfet` |
+| `w` | um | total width of each device | total width of the reference |
+| `l` | um | channel length | channel length |
+| `nf` | | fingers of each device, a multiple of 4 | fingers of the reference, even |
+| `ratio` | | | output fingers over reference fingers, a whole number |
+
+Both are drawn on one diffusion row. The fingers of each device come in groups of two around a shared drain, with
+the common source on the regions between groups, and the order of the groups is symmetric about the middle of the
+row, so that the devices share one centroid. The mirror needs nf/2 or the ratio to be even for such an order. An
+end dummy at each end of the row has its gate and both diffusions on `s`, so that LVS drops it as a shorted
+device. Each cell has its own body tap strip.
+
+### pring, nring and dnwtub
+
+| parameter | unit | meaning |
+|---|---|---|
+| `inner_width`, `inner_height` | um | clear opening inside the tap band (for dnwtub, inside the P+ loop) |
+| `ring_width` | um | width of the tap band of pring and nring, at least 0.25 um |
+| `device` | | `none`, or `{w W l L}` for one test transistor at the centre whose body is the ring or the p-well |
+
+A ring or tub needs a device in its test cell because LVS compares devices. The test transistor has no tap of its
+own, so the ring (or the p-well tap of the tub) ties its body. In the tub the n-well ring reaches 1.03 um inside
+and 0.40 um outside the deep n-well edge. Each ring primitive also provides `around`, which draws the ring round a
+given box with a clearance of 0.28 um (met1.3b, the wide-metal1 spacing), and the MOS test cells are built inside
+such a ring.
+
 ### Parameter sets
 
 Each primitive is built at three sets in `prims/sets.tcl`, and each set is a cell of `signoff/sampler.toml`.
+The third column names the ring drawn round the test cell.
 
-| set | parameters |
-|---|---|
-| `switch_min` | nfet, w 0.84 um, l 0.15 um, 1 finger, a dummy on each side |
-| `switch_mid` | nfet, w 6 um, l 0.15 um, 4 fingers, a dummy on each side (about the size of S2) |
-| `switch_max` | pfet, w 16 um, l 0.35 um, 8 fingers, a dummy on side a only |
-| `caparray_min` | 2 capacitors of 2 units of 2.0 x 2.0 um |
-| `caparray_mid` | 2 capacitors of 4 units of 2.59 x 2.59 um, 60 fF each (the holding capacitors) |
-| `caparray_max` | 4 capacitors of 4 units of 4.0 x 4.0 um |
+| set | parameters | ring |
+|---|---|---|
+| `switch_min` | nfet, w 0.84 um, l 0.15 um, 1 finger, a dummy on each side | pring |
+| `switch_mid` | nfet, w 6 um, l 0.15 um, 4 fingers, a dummy on each side (about the size of S2) | pring |
+| `switch_max` | pfet, w 16 um, l 0.35 um, 8 fingers, a dummy on side a only | nring |
+| `caparray_min` | 2 capacitors of 2 units of 2.0 x 2.0 um | |
+| `caparray_mid` | 2 capacitors of 4 units of 2.59 x 2.59 um, 60 fF each (the holding capacitors) | |
+| `caparray_max` | 4 capacitors of 4 units of 4.0 x 4.0 um | |
+| `pair_min` | nfet, w 1.68 um, l 0.15 um, 4 fingers a device | pring |
+| `pair_mid` | pfet, w 4 um, l 0.35 um, 4 fingers a device (comparator preamp) | nring |
+| `pair_max` | nfet, w 24 um, l 0.3 um, 16 fingers a device | pring |
+| `mirror_min` | nfet, w 0.84 um, l 0.15 um, 2 fingers, ratio 2 | pring |
+| `mirror_mid` | pfet, w 4 um, l 1 um, 4 fingers, ratio 2 (comparator tail) | nring |
+| `mirror_max` | nfet, w 8 um, l 1 um, 8 fingers, ratio 4 | pring |
+| `pring_min` | opening 1.325 x 2.74 um, band 0.25 um, nfet 0.42 / 0.15 um | |
+| `pring_mid` | opening 20 x 12 um, band 0.5 um, nfet 1 / 0.15 um | |
+| `pring_max` | opening 28 x 40 um, band 3.5 um, nfet 5 / 0.5 um | |
+| `nring_min` | opening 1.525 x 2.74 um, band 0.25 um, pfet 0.42 / 0.35 um | |
+| `nring_mid` | opening 16 x 10 um, band 0.5 um, pfet 2 / 0.35 um | |
+| `nring_max` | opening 28 x 36 um, band 3.5 um, pfet 5 / 1 um | |
+| `dnwtub_min` | opening 1.27 x 2.46 um, nfet 0.42 / 0.15 um | |
+| `dnwtub_mid` | opening 1.27 x 10.04 um, nfet 8 / 0.15 um (the tub of S1) | |
+| `dnwtub_max` | opening 30.21 x 30.21 um, nfet 2 / 0.5 um | |
+
+## Guard-ring rule
+
+Extraction cannot see a missing guard ring, because the other taps still tie the substrate and the wells.
+`checks/ringcheck.tcl` (Magic Tcl) reads a flattened layout and requires every nfet outside a deep n-well tub to
+lie inside a closed loop of P+ tap, every pfet inside a closed loop of N+ tap, and the isolated p-well of every
+tub inside a closed loop of N+ tap. A loop is closed when no path through untapped area, including a gap of one
+grid step or a join at a corner only, leads from the device to the outside of the layout. On a miss it prints
+`ringcheck: guard ring missing around DEVICE` with the device type and its lower-left corner in um, for every miss,
+and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It does not check that a ring is tied
+to a net, and any enclosing ring satisfies it, however far away.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set |
+| `make ringcheck` | runs `checks/ringcheck.tcl` on every built cell |
 | `make` | `make views`, then `signoff run signoff/sampler.toml` |
-| `make test` | the project's tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make` |
+| `make test` | the project's tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` |
 
+A failing test whose name stands in `tests/misses.txt` is printed as a listed miss and does not fail the run.
+Any other failure, a test file that does not load, or a run with no test makes `tests/run.tcl` exit non-zero.
 Nothing in `build/` is committed. `.ci/run` checks the tools, installs tcllib from Debian when it is absent, runs
 `make test` with an empty HOME and prints `signoff/pending` whole.
 
@@ -82,7 +150,8 @@ KLayout deck), LVS (netgen), extraction and the specification. Only a last line 
 
 | folder | contents |
 |---|---|
-| `prims/` | the primitives, `rules.tcl`, `sets.tcl`, and the build scripts `build.tcl` and `netlist.tcl` |
+| `prims/` | the primitives, their shared code (`mosrow.tcl`, `guardring.tcl`), `rules.tcl`, `sets.tcl`, and the build scripts `build.tcl` and `netlist.tcl` |
+| `checks/` | `ringcheck.tcl` |
 | `signoff/` | `sampler.toml`, the two locked limits files (copied unchanged) and `pending` |
 | `benches/` | the sampler's benches (rules in `benches/README.md`) |
 | `tests/` | `run.tcl` (tcltest), `*.test`, `cases/`, `fixtures/`, and `faults/` (deliberate test bugs as patches) |
