@@ -11,7 +11,7 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 
-.PHONY: all views test signoff ringcheck clean
+.PHONY: all views test signoff ringcheck sizing devices clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice)
@@ -41,7 +41,14 @@ ringcheck: $(CELLS:%=build/mag/%.mag)
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-test:
+sizing: views
+	signoff extract signoff/sampler.toml switch_mid dnwtub_mid
+	tclsh sizing/report.tcl >doc/sizing.rst.tmp && mv doc/sizing.rst.tmp doc/sizing.rst
+
+devices:
+	tclsh sizing/devices.tcl
+
+test: views
 	tclsh tests/run.tcl
 	$(MAKE) ringcheck
 	$(MAKE) all

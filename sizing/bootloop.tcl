@@ -1,0 +1,255 @@
+if {![llength [info commands ::prim::switch::netlist]]} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] prims load.tcl]
+}
+if {![info exists ::sampler::params::s1]} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] sampler params.tcl]
+}
+
+namespace eval sizing::bootloop {
+    variable period_s 40e-9
+    variable edge_s 0.1e-9
+    variable load_f 60e-15
+    variable cycles 4
+    variable stress_limit_v 1.95
+
+    # name, primitive, parameters, nets in the primitive's port order, role
+    proc devices {} {
+        set pfet {flavour pfet l 0.35 nf 1 dummies {a 0 b 0}}
+        set nfet {flavour nfet l 0.15 nf 1 dummies {a 0 b 0}}
+        return [list \
+            [list s1 switch $::sampler::params::s1 {in out g 0 in} \
+                "input switch S1, gate boosted in track, body at its input"] \
+            [list boot caparray $::sampler::params::boot {ct cb 0 0 0} \
+                "boot capacitor C_B, one capacitor of the array, the other and the dummies at 0"] \
+            [list precharge switch [dict merge $pfet {w 8.0 l 1.0}] {vdd ct g 0 ct} \
+                "charges ct to vdd in hold, off in track because its gate follows ct through pass"] \
+            [list pass switch [dict merge $pfet {w 2.0}] {ct g clkb 0 ct} \
+                "joins ct to S1's gate in track"] \
+            [list pulldown switch [dict merge $nfet {w 0.5}] {g 0 clkb 0 0} \
+                "pulls S1's gate to 0 in hold"] \
+            [list discharge switch [dict merge $nfet {w 1.0}] {cb 0 clkb 0 0} \
+                "holds cb at 0 in hold"] \
+            [list follow switch [dict merge $nfet {w 1.0}] {cb in g 0 0} \
+                "puts cb on the input in track, gate on the boosted node"] \
+        ]
+    }
+
+    proc lib_line {corner} {
+        return ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $corner"
+    }
+
+    proc nano {seconds} { return [format %.6gn [expr {$seconds * 1e9}]] }
+
+    proc node {net} { expr {$net eq "0" ? "0" : "v($net)"} }
+
+    # subcircuit text, instance line, and the top-level nets of every device inside
+    proc instance {name prim params nets} {
+        set text [prim::${prim}::netlist $name $params]
+        if {![regexp -line {^\.subckt \S+ (.*)$} $text -> ports]} { error "bootloop: no .subckt line for $name" }
+        if {[llength $ports] != [llength $nets]} { error "bootloop: $name has ports {$ports}, given nets {$nets}" }
+        set map {}
+        foreach port $ports net $nets { dict set map $port $net }
+        set terminals {}
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^X} $line]} continue
+            set count [expr {[string match -nocase *cap_mim* $line] ? 2 : 4}]
+            set device_nets {}
+            foreach port [lrange $line 1 $count] { lappend device_nets [dict get $map $port] }
+            lappend terminals $device_nets
+        }
+        return [list $text "x$name $nets $name" $terminals]
+    }
+
+    # every pair of distinct nets that some device has as two of its terminals
+    proc pairs {terminals} {
+        set seen {}
+        foreach nets $terminals {
+            foreach a $nets {
+                foreach b $nets {
+                    if {$a eq $b} continue
+                    dict set seen [lsort [list $a $b]] 1
+                }
+            }
+        }
+        return [dict keys $seen]
+    }
+
+    # control lines that leave the greatest voltage over the run across any of PAIRS in vstress
+    proc stress_control {pairs} {
+        set out "let vstress = 0\nset stress_pair = none\n"
+        foreach pair $pairs {
+            lassign $pair a b
+            append out "let pair = vecmax(abs([node $a] - [node $b]))\n"
+            append out "if pair > vstress\nlet vstress = pair\nset stress_pair = \"$a $b\"\nend\n"
+        }
+        return $out
+    }
+
+    proc deck {corner temp vdd vin} {
+        variable period_s; variable edge_s; variable load_f; variable cycles
+        set out "* bootstrap loop of the input switch S1, one side, $corner $temp C $vdd V, vin $vin V\n"
+        append out "[lib_line $corner]\n.temp $temp\n"
+        append out ".param vdd=$vdd vin=$vin period=$period_s edge=$edge_s\n\n"
+
+        set terminals {}
+        set instances {}
+        foreach device [devices] {
+            lassign $device name prim params nets role
+            lassign [instance $name $prim $params $nets] text line device_terminals
+            append out $text\n
+            lappend instances "* $name: $role" $line
+            lappend terminals {*}$device_terminals
+        }
+        append out [join $instances \n]\n\n
+
+        # bench
+        append out "cload out 0 $load_f\n"
+        append out "vsupply vdd 0 {vdd}\nvinput in 0 {vin}\n"
+        append out "vclkb clkb 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})\n"
+        append out ".tran 10p [nano [expr {($cycles + 0.5) * $period_s}]]\n\n"
+
+        # Reads 1 ns before the end of the last track phase and of the hold before it, and 14 ns earlier. The
+        # supply feeds only the precharge device, so its charge over the first 5 ns of track is what the
+        # precharge adds to the boosted node (negative: takes from it) before its gate has caught up with ct.
+        set track_end [expr {$cycles * $period_s}]
+        set hold_end [expr {$track_end - $period_s / 2.0}]
+        append out ".control\nset num_threads = 1\nrun\n"
+        append out "let vgs = v(g) - v(in)\nlet boot = v(ct) - v(cb)\n"
+        append out "meas tran vgs_end find vgs at=[nano [expr {$track_end - 1e-9}]]\n"
+        append out "meas tran vgs_early find vgs at=[nano [expr {$track_end - 15e-9}]]\n"
+        append out "meas tran boot_end find boot at=[nano [expr {$hold_end - 1e-9}]]\n"
+        append out "meas tran boot_early find boot at=[nano [expr {$hold_end - 15e-9}]]\n"
+        append out "meas tran supply_charge integ i(vsupply) from=[nano [expr {$hold_end}]] to=[nano [expr {$hold_end + 5e-9}]]\n"
+        append out "let track_drift = abs(vgs_end - vgs_early)\n"
+        append out "let hold_drift = abs(boot_end - boot_early)\n"
+        append out "let precharge_charge = -supply_charge\n"
+        append out [stress_control [pairs $terminals]]
+        append out "echo \"vgs_v = \$&vgs_end\"\n"
+        append out "echo \"boot_v = \$&boot_end\"\n"
+        append out "echo \"track_drift_v = \$&track_drift\"\n"
+        append out "echo \"hold_drift_v = \$&hold_drift\"\n"
+        append out "echo \"vstress_v = \$&vstress\"\n"
+        append out "echo \"stress_pair = \$stress_pair\"\n"
+        append out "echo \"precharge_charge_c = \$&precharge_charge\"\n"
+        append out ".endc\n.end\n"
+        return $out
+    }
+
+    # writes TEXT into DIR as NAME.sp, runs it, and returns the figures printed as `name_unit = number`
+    proc simulate {text dir name wanted} {
+        file mkdir $dir
+        set path [file join $dir $name.sp]
+        set fh [open $path w]; puts -nonewline $fh $text; close $fh
+        set rc [catch {exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1} out]
+        set fh [open [file join $dir $name.log] w]; puts -nonewline $fh $out; close $fh
+        if {[regexp -line -nocase {^.*(\merror\M|aborted|timestep too small|segmentation|core dumped).*$} $out line]} {
+            error "bootloop: ngspice on $name: [string trim $line]"
+        }
+        if {$rc} { error "bootloop: ngspice on $name ended with an error: [string range $out end-300 end]" }
+        set figures {}
+        foreach line [split $out \n] {
+            if {[regexp {^\s*(\w+_\w+) = (.*?)\s*$} $line -> key value]} { dict set figures $key $value }
+        }
+        foreach key $wanted {
+            if {![dict exists $figures $key]} { error "bootloop: ngspice on $name printed no $key" }
+            if {![string is double -strict [dict get $figures $key]]} {
+                error "bootloop: $key = '[dict get $figures $key]' from $name is not a number"
+            }
+        }
+        return $figures
+    }
+
+    proc figures {} { return {vgs_v boot_v track_drift_v hold_drift_v vstress_v precharge_charge_c} }
+
+    proc run {corner temp vdd vin dir} {
+        set name bootloop_${corner}_${temp}_${vdd}_$vin
+        return [simulate [deck $corner $temp $vdd $vin] $dir $name [figures]]
+    }
+
+    proc stress_check {figures} {
+        variable stress_limit_v
+        if {![dict exists $figures vstress_v]} { error "bootloop: no vstress_v among the figures" }
+        set v [dict get $figures vstress_v]
+        if {![string is double -strict $v]} { error "bootloop: vstress_v = '$v' is not a number" }
+        if {$v > $stress_limit_v} { error "bootloop: $v V across a device's terminals, over $stress_limit_v V" }
+        return $v
+    }
+
+    # The loop frozen in track without C_B: S1's gate and ct driven at VG, vin on cb through follow. Each
+    # device's terminals on those nodes go through their own probe, so the capacitance into the node at 10 MHz
+    # (small-signal, at that bias) is read per device.
+    proc cgate_deck {corner temp vdd vin vg} {
+        variable load_f
+        set out "* gate node of the bootstrap loop frozen in track, $corner $temp C $vdd V, vin $vin V, g at $vg V\n"
+        append out "[lib_line $corner]\n.temp $temp\n"
+        append out ".param vdd=$vdd vin=$vin vg=$vg\n\n"
+        set instances {}
+        set probes {}
+        set sums {}
+        foreach device [devices] {
+            lassign $device name prim params nets
+            if {$name eq "boot"} continue
+            set probed {}
+            set renamed {}
+            foreach net $nets {
+                if {$net in {g ct}} {
+                    if {$net ni $probed} {
+                        lappend probed $net
+                        lappend probes "vprobe_${name}_$net $net ${net}_$name 0"
+                    }
+                    set net ${net}_$name
+                }
+                lappend renamed $net
+            }
+            lassign [instance $name $prim $params $renamed] text line
+            append out $text\n
+            lappend instances $line
+            if {[llength $probed]} {
+                set currents {}
+                foreach net $probed { lappend currents "i(vprobe_${name}_$net)" }
+                dict set sums $name [join $currents " + "]
+            }
+        }
+        append out [join $instances \n]\n[join $probes \n]\n\n
+        append out "cload out 0 $load_f\n"
+        append out "vsupply vdd 0 {vdd}\nvinput in 0 {vin}\nvclkb clkb 0 0\n"
+        append out "vgate g 0 dc {vg} ac 1\nvtop ct 0 dc {vg} ac 1\n"
+        append out ".ac lin 1 10meg 10meg\n\n"
+        append out ".control\nset num_threads = 1\nrun\n"
+        append out "let c_gate = 0\n"
+        dict for {name currents} $sums {
+            append out "let c_$name = imag($currents) / (2 * pi * 10e6)\n"
+            append out "let c_gate = c_gate + c_$name\n"
+            append out "echo \"c_${name}_f = \$&c_$name\"\n"
+        }
+        append out "echo \"c_gate_f = \$&c_gate\"\n"
+        append out ".endc\n.end\n"
+        return $out
+    }
+
+    # C_P of the loop two ways, F: from the slope of vgs against vin between VIN and VIN - STEP, which the hand
+    # formula gives as -(1 - r), and small-signal at the track bias, in total and per device. LOOP, the figures
+    # of run at VIN, saves that run when given.
+    proc c_gate_sim {corner temp vdd vin dir {loop {}} {step 0.3}} {
+        if {![llength $loop]} { set loop [run $corner $temp $vdd $vin $dir] }
+        set lower [run $corner $temp $vdd [format %.6g [expr {$vin - $step}]] $dir]
+        set slope [expr {([dict get $loop vgs_v] - [dict get $lower vgs_v]) / $step}]
+        if {$slope >= 0 || $slope <= -1} { error "bootloop: vgs moves [format %.4f $slope] V per V of vin, outside (-1, 0)" }
+        set c_boot [expr {[prim::caparray::cap_fF $::sampler::params::boot] * 1e-15}]
+        set c_slope [expr {$c_boot * -$slope / (1.0 + $slope)}]
+
+        set wanted {c_gate_f}
+        foreach device [devices] {
+            lassign $device name prim params nets
+            if {$name ne "boot" && ("g" in $nets || "ct" in $nets)} { lappend wanted c_${name}_f }
+        }
+        set vg [expr {[dict get $loop vgs_v] + $vin}]
+        set small [simulate [cgate_deck $corner $temp $vdd $vin $vg] $dir cgate_${corner}_${temp}_$vdd $wanted]
+        return [dict merge $small [dict create slope $slope c_slope_f $c_slope vgs_lower_v [dict get $lower vgs_v]]]
+    }
+
+    # the C_P that puts the hand formula on VGS, in the unit of C_BOOT
+    proc c_implied {c_boot vdd vin vgs} {
+        return [expr {$c_boot * ($vdd - $vgs) / ($vgs + $vin)}]
+    }
+}

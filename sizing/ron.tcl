@@ -1,0 +1,151 @@
+namespace eval sizing::ron {
+    # design inputs, SI units
+    variable inputs {
+        c_hold 60e-15
+        f_track 1e9
+        margin 1.5
+        vdd_min 1.08
+        vdd_max 1.32
+        swing 0.15
+        fs 25e6
+        cases {{ss -40} {sf -40}}
+        ratio 9.0
+        gain_least 0.8
+        c_top_wiring 7e-15
+        c_bottom_wiring 6e-15
+        c_gate_wiring 10e-15
+        drive_factor 2.0
+        share_s2s3 15e-6
+        share_boot 25e-6
+        settle_taus 6
+        settle_time 5e-9
+        vcm_least 0.2
+        vcm_most 0.4
+        vcm_step 0.005
+        share_s2 0.6
+        fingers {s1 1 s2 4 s3 1}
+        width_least 0.42e-6
+    }
+    # c_top_wiring and c_bottom_wiring count the coupling between the two sides twice, because it is seen
+    # differentially (the extraction of caparray_mid gives 3.2 fF between the top plates and 2.6 fF between the
+    # bottom plates). c_gate_wiring is what the bootstrap's own devices and wiring put on S1's gate: a small-signal
+    # run of sizing/bootloop.tcl gives 8.2 fF for the devices, and 2 fF is allowed for wiring. ratio is C_B/C_P of
+    # the bootstrap, settled in bootcap.tcl. S2 takes the larger share of the resistance because its gate is not
+    # boosted.
+
+    proc input {name} {
+        variable inputs
+        return [dict get $inputs $name]
+    }
+
+    # boosted gate-source voltage of S1 with C_P to ground: r vdd - (1 - r) vin
+    proc boosted_vgs {ratio vdd vin} {
+        set r [expr {$ratio / (1.0 + $ratio)}]
+        return [expr {$r * $vdd - (1.0 - $r) * $vin}]
+    }
+
+    # capacitance per um of width at the first sizing case, F
+    proc per_um {what vsb width} {
+        lassign [lindex [input cases] 0] corner temp
+        if {$what eq "cgg"} { return [sizing::model::cgg $corner n15 $temp $width] }
+        return [sizing::model::$what $corner n15 $temp $vsb $width]
+    }
+
+    proc finger {switch width} { return [expr {$width / [dict get [input fingers] $switch]}] }
+
+    # one design at common mode vcm and split s = R1 / (R1 + R2); widths in um, capacitances in F
+    proc design {vcm split} {
+        set cases [input cases]
+        set vdd [input vdd_min]
+        set vin_max [expr {$vcm + [input swing]}]
+        set c_hold [input c_hold]
+        set vgs1 [boosted_vgs [input ratio] $vdd $vin_max]
+
+        # S3's width does not move the track pole, so the pole is solved first; the resistance per um
+        # follows the finger width, so the widths are iterated
+        set w1 1.0; set w2 4.0; set w3 [expr {[input width_least] * 1e6}]
+        for {set i 0} {$i < 50} {incr i} {
+            lassign [sizing::model::worst_ron_w $cases n15 0 $vgs1 [finger s1 $w1]] rho1 corner1 temp1
+            lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [finger s2 $w2]] rho2 corner2 temp2
+            set cgg [per_um cgg 0 [finger s2 $w2]]
+            set cjd_top [per_um cjd 0 [finger s1 $w1]]
+            set cjd_bottom [per_um cjd $vcm [finger s2 $w2]]
+            set c_top [expr {[input c_top_wiring] + $cjd_top * ($w1 + $w3)}]
+            # S2 with an even finger count puts half its regions and half its gate edges on b, and its b-side
+            # dummy of half the width has both regions on b and its channel on in hold
+            set cg_off [per_um cg_off $vcm [finger s2 $w2]]
+            set c_bottom [expr {[input c_bottom_wiring] + $w2 * ($cjd_bottom + $cgg / 2.0 + $cg_off / 2.0)}]
+            # open-circuit time constants: C_H sees R1 + R2, the top plate R1, the bottom plate R2
+            set tau [expr {1.0 / (2 * acos(-1) * [input f_track] * [input margin])}]
+            set r_total [expr {$tau / ($c_hold + $split * $c_top + (1 - $split) * $c_bottom)}]
+            set r1 [expr {$split * $r_total}]; set r2 [expr {$r_total - $r1}]
+            set w1 [expr {$rho1 / $r1}]; set w2 [expr {$rho2 / $r2}]
+        }
+        set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
+        set r3 [expr {[input settle_time] / [input settle_taus] / (($c_top + $c_series) / 2.0)}]
+        lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [expr {[input width_least] * 1e6}]] rho3
+        set w3 [expr {max([input width_least] * 1e6, $rho3 / $r3)}]
+        set c_top [expr {[input c_top_wiring] + $cjd_top * ($w1 + $w3)}]
+        set gain [expr {$c_hold / ($c_hold + $c_bottom)}]
+
+        # supply current: S2 and its two half-size dummies on each side, S3 once, each through a driver
+        set f [input fs]; set vmax [input vdd_max]
+        set i_s2s3 [expr {$f * $vmax * [input drive_factor] * $cgg * (2 * 2 * $w2 + $w3)}]
+        set c_gate [expr {[per_um cgg 0 [finger s1 $w1]] * $w1 + [input c_gate_wiring]}]
+        set c_boot [expr {[input ratio] * $c_gate}]
+        set i_boot [expr {2 * $f * ($c_gate * ($vmax + $vin_max) + 0.05 * $c_boot * $vmax)}]
+
+        set why {}
+        if {$gain < [input gain_least]} { lappend why "held gain [format %.3f $gain] under [input gain_least]" }
+        if {$i_s2s3 > [input share_s2s3]} { lappend why "S2 and S3 drive [format %.1f [expr {$i_s2s3 * 1e6}]] uA over its share" }
+        if {$i_boot > [input share_boot]} { lappend why "bootstrap [format %.1f [expr {$i_boot * 1e6}]] uA over its share" }
+        return [dict create feasible [expr {![llength $why]}] why [join $why {, }] vcm $vcm split $split \
+            rho1 $rho1 rho2 $rho2 rho3 $rho3 corner1 "$corner1 $temp1" corner2 "$corner2 $temp2" \
+            r1 $r1 r2 $r2 r3 $r3 w1 $w1 w2 $w2 w3 $w3 c_top $c_top c_bottom $c_bottom gain $gain \
+            c_gate $c_gate i_s2s3 $i_s2s3 i_boot $i_boot \
+            f3db [expr {1.0 / (2 * acos(-1) * (($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom))}]]
+    }
+
+    # the highest common mode with a feasible design, and the first refused above it
+    proc choose {} {
+        set chosen {}
+        set refused {}
+        set n [expr {round(([input vcm_most] - [input vcm_least]) / [input vcm_step])}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set vcm [expr {[input vcm_least] + $i * [input vcm_step]}]
+            set d [design $vcm [expr {1.0 - [input share_s2]}]]
+            if {[dict get $d feasible]} { set chosen $d } elseif {[llength $chosen]} { set refused $d; break }
+        }
+        if {![llength $chosen]} { error "ron: no common mode from [input vcm_least] V up gives a feasible design" }
+        return [list $chosen $refused]
+    }
+}
+
+namespace eval sizing::ron {
+    # figures of chosen widths (um) at one case {corner temp}, vdd the supply of that case
+    # figures of the chosen switches (parameter dicts of the switch primitive) at one case {corner temp}, vdd
+    # the supply of that case
+    proc evaluate {vcm s1 s2 s3 ratio case vdd} {
+        lassign $case corner temp
+        foreach k {1 2 3} {
+            set w$k [dict get [set s$k] w]
+            set f$k [expr {[dict get [set s$k] w] / [dict get [set s$k] nf]}]
+        }
+        set vin_max [expr {$vcm + [input swing]}]
+        set r1 [expr {[sizing::model::ron_w $corner n15 $temp 0 [boosted_vgs $ratio $vdd $vin_max] $f1] / $w1}]
+        set r2 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f2] / $w2}]
+        set r3 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f3] / $w3}]
+        set cgg [sizing::model::cgg $corner n15 $temp $f2]
+        set c_top [expr {[input c_top_wiring] + [sizing::model::cjd $corner n15 $temp 0 $f1] * $w1 \
+            + [sizing::model::cjd $corner n15 $temp 0 $f3] * $w3}]
+        set c_bottom [expr {[input c_bottom_wiring] + $w2 * ([sizing::model::cjd $corner n15 $temp $vcm $f2] + $cgg / 2.0 \
+            + [sizing::model::cg_off $corner n15 $temp $vcm $f2] / 2.0)}]
+        set c_hold [input c_hold]
+        set tau [expr {($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom}]
+        set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
+        set tau3 [expr {$r3 * ($c_top + $c_series) / 2.0}]
+        return [dict create r1 $r1 r2 $r2 r3 $r3 c_top $c_top c_bottom $c_bottom \
+            f3db [expr {1.0 / (2 * acos(-1) * $tau)}] gain [expr {$c_hold / ($c_hold + $c_bottom)}] \
+            tau3 $tau3 settle_taus [expr {[input settle_time] / $tau3}]]
+    }
+}
