@@ -67,7 +67,7 @@ namespace eval sizing::report {
             dict set sweeps $case [sizing::ronsweep::run $corner $temp $parts $dir]
         }
         set loop {}
-        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2} {
+        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2 {ff 85} 1.32} {
             lassign $case corner temp
             dict set loop $case [sizing::bootloop::run $corner $temp $vdd $vin_max $dir]
         }
@@ -152,15 +152,21 @@ namespace eval sizing::report {
             [list "S1 vgs at 1.08 V and full scale" "[fmt %.3f [sizing::bootcap::vgs $ratio 1.08 $vin_max]] V"] \
             [list "stress bound at 1.32 V and full scale" "[fmt %.3f $bound] V"]]]
         set rows {}
-        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2} {
+        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2 {ff 85} 1.32} {
             set sim [dict get $loop $case]
             set hand [sizing::bootcap::vgs $ratio $vdd $vin_max]
             lappend rows [list "[lindex $case 0] [lindex $case 1] C $vdd V" [fmt %.3f $hand] [fmt %.3f [dict get $sim vgs_v]] \
-                [fmt %+.1f [expr {100.0 * ([dict get $sim vgs_v] - $hand) / $hand}]] [fmt %.3f [dict get $sim vstress_v]]]
+                [fmt %+.1f [expr {100.0 * ([dict get $sim vgs_v] - $hand) / $hand}]] \
+                [fmt %.3f [sizing::bootcap::stress_bound $ratio $vdd $vin_max]] [fmt %.3f [dict get $sim vstress_v]]]
         }
         append out "Second simulation: a transient of one bootstrap loop built from the primitives' subcircuits\n"
         append out "(sizing/bootloop.tcl), input at full scale.\n\n"
-        append out [table {case "hand vgs (V)" "simulated vgs (V)" "difference (%)" "simulated stress (V)"} $rows]
+        append out [table {case "hand vgs (V)" "simulated vgs (V)" "difference (%)" "hand stress bound (V)" "simulated stress (V)"} $rows]
+        append out "The loop boosts more than the formula, because its precharge pfet, whose gate is still low at the start\n"
+        append out "of track, adds charge from vdd to the boosted node. The formula is conservative for S1's resistance but\n"
+        append out "not a bound on stress, so the stress of the drawn bootstrap is taken from its benches. The tests\n"
+        append out "bootloop-vgs-ss, bootloop-vgs-tt, bootloop-vgs-ss-wrong-sign and bootloop-vin-slope-ss fail on this\n"
+        append out "and are listed misses.\n\n"
 
         append out "kT/C\n----\n\n"
         set b [sizing::ktc::budget 60e-15 290]
