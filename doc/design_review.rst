@@ -27,9 +27,11 @@ Findings of the reviews
      - high
      - A low common mode (about 0.2 to 0.3 V) chosen by the sizing, with boosted S2 and S3 as the fallback.
        Every switch is sized at its own Vgs and Vsb at ss and sf, 1.08 V, -40 C.
-     - The Ron of each switch from the sizing against an ngspice DC sweep of the drawn switch at its own bias.
-       The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
-     - open (todo:sizing:ron, todo:bench:track, todo:bench:sfdr)
+     - Test sizing-second-ron: the Ron of S1, S2 and S3 from the sizing against a DC sweep of the extracted
+       dnwtub_mid and switch_mid and of the emitted S3, each at its own bias, at ss and sf, -40 C, within
+       25 % (doc/sizing.rst). The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
+     - sizing done (vcm 0.2 V, every switch at its own bias); benches open (todo:bench:track,
+       todo:bench:sfdr)
    * - DR-2
      - An honest droop of a few microvolts is printed as droop_mv = 0.005, which signoff reads as a missing unit
        prefix. The operating point of a floating held node nets the leakage to zero, and the default gmin is as
@@ -109,7 +111,8 @@ Findings of the reviews
        current, never with the fault in mind. A fault that survives stays in signoff/pending with the SFDR it
        left.
      - signoff's faults check on boot_cap_fifth at every short-form corner.
-     - open (todo:sizing:bootcap, todo:fault:boot_cap_fifth)
+     - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.47, doc/sizing.rst);
+       the fault is open (todo:fault:boot_cap_fifth)
    * - R2-1
      - 60 fF from each output to vss halves the held gain and crossed outputs give +1, yet SFDR, droop,
        pedestal, noise and track bandwidth all pass.
@@ -226,3 +229,35 @@ Weaknesses found while building
      - None yet.
      - The tests that compare the restated extent with the drawn box, for the least devices only.
      - open
+   * - W-12
+     - The gate capacitance cgg that BSIM4 reports at an operating point leaves out the overlap and fringe:
+       0.91 fF/um against 1.39 fF/um from a 1 MHz ac run of a 1 um nfet at ss, -40 C. C_P, the held gain and
+       the gate-drive current were underestimated with it.
+     - medium
+     - The device data reads both gate capacitances from an ac run.
+     - tests/cases/devices.txt, and test bootloop-cgate-s1-against-data.
+     - fixed
+   * - W-13
+     - The bootstrap loop built from the primitives boosts S1's gate 0.090 V over r vdd - (1 - r) vin at ss,
+       -40 C, because its precharge pfet adds charge from vdd while its gate is still low at the start of
+       track. The formula is conservative for S1's resistance but is not a bound on the boosted node's stress.
+     - medium
+     - None in the sizing. The stress of the drawn bootstrap is taken from the benches, and a precharge phase
+       that ends before the pass device turns on would remove the effect.
+     - tests bootloop-vgs-ss, bootloop-vgs-tt, bootloop-vgs-ss-wrong-sign and bootloop-vin-slope-ss, listed
+       misses.
+     - open (todo:sampler:schematic)
+   * - W-14
+     - Threshold and conductance of nfet_01v8_lvt depend on the finger width (at ss, -40 C, vt is 0.761 V at
+       0.42 um and 0.712 V at 5 um), so device data from one width misjudged S1 and S3 by up to 40 %.
+     - medium
+     - The device data holds fingers of 0.42, 1, 2.5 and 5 um, and the sizing interpolates in the finger width.
+     - test sizing-second-ron.
+     - fixed
+   * - W-15
+     - ngspice writes its messages to stderr, which landed inside the device-data rows when both streams were
+       read together, cutting a row short.
+     - low
+     - The device-data runner reads stderr apart and refuses a row with the wrong field count.
+     - test sizing-devices-short-row.
+     - fixed
