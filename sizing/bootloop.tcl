@@ -1,10 +1,3 @@
-if {![llength [info commands ::prim::switch::netlist]]} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] prims load.tcl]
-}
-if {![info exists ::sampler::params::s1]} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] sampler params.tcl]
-}
-
 namespace eval sizing::bootloop {
     variable period_s 40e-9
     variable edge_s 0.1e-9
@@ -135,35 +128,11 @@ namespace eval sizing::bootloop {
         return $out
     }
 
-    # writes TEXT into DIR as NAME.sp, runs it, and returns the figures printed as `name_unit = number`
-    proc simulate {text dir name wanted} {
-        file mkdir $dir
-        set path [file join $dir $name.sp]
-        set fh [open $path w]; puts -nonewline $fh $text; close $fh
-        set rc [catch {exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1} out]
-        set fh [open [file join $dir $name.log] w]; puts -nonewline $fh $out; close $fh
-        if {[regexp -line -nocase {^.*(\merror\M|aborted|timestep too small|segmentation|core dumped).*$} $out line]} {
-            error "bootloop: ngspice on $name: [string trim $line]"
-        }
-        if {$rc} { error "bootloop: ngspice on $name ended with an error: [string range $out end-300 end]" }
-        set figures {}
-        foreach line [split $out \n] {
-            if {[regexp {^\s*(\w+_\w+) = (.*?)\s*$} $line -> key value]} { dict set figures $key $value }
-        }
-        foreach key $wanted {
-            if {![dict exists $figures $key]} { error "bootloop: ngspice on $name printed no $key" }
-            if {![string is double -strict [dict get $figures $key]]} {
-                error "bootloop: $key = '[dict get $figures $key]' from $name is not a number"
-            }
-        }
-        return $figures
-    }
-
     proc figures {} { return {vgs_v boot_v track_drift_v hold_drift_v vstress_v precharge_charge_c} }
 
     proc run {corner temp vdd vin dir} {
         set name bootloop_${corner}_${temp}_${vdd}_$vin
-        return [simulate [deck $corner $temp $vdd $vin] $dir $name [figures]]
+        return [sizing::spice::simulate [deck $corner $temp $vdd $vin] $dir $name [figures]]
     }
 
     proc stress_check {figures} {
@@ -244,7 +213,7 @@ namespace eval sizing::bootloop {
             if {$name ne "boot" && ("g" in $nets || "ct" in $nets)} { lappend wanted c_${name}_f }
         }
         set vg [expr {[dict get $loop vgs_v] + $vin}]
-        set small [simulate [cgate_deck $corner $temp $vdd $vin $vg] $dir cgate_${corner}_${temp}_$vdd $wanted]
+        set small [sizing::spice::simulate [cgate_deck $corner $temp $vdd $vin $vg] $dir cgate_${corner}_${temp}_$vdd $wanted]
         return [dict merge $small [dict create slope $slope c_slope_f $c_slope vgs_lower_v [dict get $lower vgs_v]]]
     }
 

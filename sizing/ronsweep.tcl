@@ -36,26 +36,13 @@ namespace eval sizing::ronsweep {
     }
 
     proc run {corner temp parts dir} {
-        set dir [file normalize $dir]
-        file mkdir $dir
-        set path [file join $dir ronsweep_${corner}_[string map {- m} $temp].sp]
-        set fh [open $path w]; puts -nonewline $fh [deck $corner $temp $parts]; close $fh
-        # ngspice leaves a BSIM4 check file in its working folder
-        set here [pwd]
-        cd $dir
-        set failed [catch {exec ngspice -b $path 2>@1} out]
-        cd $here
-        if {$failed && ![string match "*ron_*" $out]} {
-            error "ronsweep: ngspice failed at $corner $temp: [string range $out end-400 end]"
-        }
-        if {[regexp -line {^.*Error.*$} $out line]} { error "ronsweep: ngspice at $corner $temp: $line" }
+        set name ronsweep_${corner}_[string map {- m} $temp]
+        set wanted [lmap part $parts { format ron_%s_ohm [lindex $part 0] }]
+        set figures [sizing::spice::simulate [deck $corner $temp $parts] $dir $name $wanted]
         set result {}
         foreach part $parts {
             set name [lindex $part 0]
-            if {![regexp "ron_${name}_ohm = (\\S+)" $out -> value] || ![string is double -strict $value]} {
-                error "ronsweep: no on-resistance of $name at $corner $temp"
-            }
-            dict set result $name $value
+            dict set result $name [dict get $figures ron_${name}_ohm]
         }
         return $result
     }

@@ -1,9 +1,4 @@
-source [file join $::root sizing devices.tcl]
-source [file join $::root sizing model.tcl]
-source [file join $::root sizing ron.tcl]
-source [file join $::root sizing bootcap.tcl]
-source [file join $::root sampler params.tcl]
-source [file join $::root sizing bootloop.tcl]
+source [file join $::root sizing load.tcl]
 sizing::model::load [file join $::root tests cases devices.txt]
 
 set ::bootloop_dir [file join $::scratch bootloop]
@@ -104,23 +99,23 @@ proc bootloop_plain {body} {
 test bootloop-stress-greatest-both-orders {the greatest pair wins whichever order the pairs come in} -body {
     set first [sizing::bootloop::stress_control {{a b} {b 0}}]
     set second [sizing::bootloop::stress_control {{b 0} {a b}}]
-    list [dict get [sizing::bootloop::simulate [bootloop_plain "$first\necho \"vstress_v = \$&vstress\"\n"] \
+    list [dict get [sizing::spice::simulate [bootloop_plain "$first\necho \"vstress_v = \$&vstress\"\n"] \
             $::bootloop_dir plain_first vstress_v] vstress_v] \
-        [dict get [sizing::bootloop::simulate [bootloop_plain "$second\necho \"vstress_v = \$&vstress\"\n"] \
+        [dict get [sizing::spice::simulate [bootloop_plain "$second\necho \"vstress_v = \$&vstress\"\n"] \
             $::bootloop_dir plain_second vstress_v] vstress_v]
 } -result {0.7 0.7}
 
 test bootloop-run-nokit {a deck asking for the library section nokit makes run fail} -body {
-    refuses {sizing::bootloop::run nokit -40 1.08 $::bootloop_vin $::bootloop_dir} "bootloop: ngspice on *"
+    refuses {sizing::bootloop::run nokit -40 1.08 $::bootloop_vin $::bootloop_dir} "spice: ngspice on *"
 } -result 1
 
 test bootloop-simulate-missing-figure {a deck that prints no vgs_v fails} -body {
-    refuses {sizing::bootloop::simulate [bootloop_plain "echo \"boot_v = 1\"\n"] $::bootloop_dir plain_missing \
+    refuses {sizing::spice::simulate [bootloop_plain "echo \"boot_v = 1\"\n"] $::bootloop_dir plain_missing \
         {vgs_v}} "*printed no vgs_v*"
 } -result 1
 
 test bootloop-simulate-garbled-figure {a deck that prints vgs_v as no number fails} -body {
-    refuses {sizing::bootloop::simulate [bootloop_plain "echo \"vgs_v = high\"\n"] $::bootloop_dir plain_garbled \
+    refuses {sizing::spice::simulate [bootloop_plain "echo \"vgs_v = high\"\n"] $::bootloop_dir plain_garbled \
         {vgs_v}} "*vgs_v = 'high'*not a number*"
 } -result 1
 

@@ -1,10 +1,4 @@
-source [file join $::root sizing devices.tcl]
-source [file join $::root sizing model.tcl]
-source [file join $::root sizing ron.tcl]
-source [file join $::root sizing bootcap.tcl]
-source [file join $::root sizing ktc.tcl]
-source [file join $::root sizing ronsweep.tcl]
-source [file join $::root sampler params.tcl]
+source [file join $::root sizing load.tcl]
 sizing::model::load [file join $::root tests cases devices.txt]
 
 proc within {x want fraction} {
@@ -187,7 +181,7 @@ test sizing-second-ron-garbled {a sweep whose netlist ngspice cannot read fails}
     file mkdir $dir
     set net [file join $dir bad.spice]
     set fh [open $net w]; puts $fh ".subckt bad a b g gn body\nXM0 a g b body nokit_fet w=1 l=0.15\n.ends bad"; close $fh
-    refuses {sizing::ronsweep::run tt 27 [list [list x $net bad {a b g 0 body} 0.2 1.2 0]] $dir} "ronsweep:*"
+    refuses {sizing::ronsweep::run tt 27 [list [list x $net bad {a b g 0 body} 0.2 1.2 0]] $dir} "spice: ngspice on *"
 } -result 1
 
 test sizing-doc-current {doc/sizing.rst equals a fresh run of sizing/report.tcl but for the line that names the commit} -body {
