@@ -34,6 +34,7 @@ namespace eval sizing::report {
     proc figures {dir} {
         variable root
         variable cases
+        file mkdir $dir
         sizing::model::load [file join $root tests cases devices.txt]
         lassign [sizing::ron::choose] design refused
         set vcm $sampler::params::vcm
@@ -104,7 +105,7 @@ namespace eval sizing::report {
         append out "S3 is sized at the top plates' final voltage, vcm, where its last time constants run.\n\n"
         set rows {}
         foreach {name vgs vsb rho need w} [list \
-                S1 "[fmt %.3f [sizing::ron::boosted_vgs [sizing::ron::input ratio] 1.08 $vin_max]] (boosted)" 0 [dict get $needed rho1] [dict get $needed r1] [dict get $needed w1] \
+                S1 "[fmt %.3f [sizing::bootcap::vgs [sizing::ron::input ratio] 1.08 $vin_max]] (boosted)" 0 [dict get $needed rho1] [dict get $needed r1] [dict get $needed w1] \
                 S2 [fmt %.3f [expr {1.08 - $vcm}]] $vcm [dict get $needed rho2] [dict get $needed r2] [dict get $needed w2] \
                 S3 [fmt %.3f [expr {1.08 - $vcm}]] $vcm [dict get $needed rho3] [dict get $needed r3] [dict get $needed w3]] {
             set key [string tolower $name]

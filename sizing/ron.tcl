@@ -38,12 +38,6 @@ namespace eval sizing::ron {
         return [dict get $inputs $name]
     }
 
-    # boosted gate-source voltage of S1 with C_P to ground: r vdd - (1 - r) vin
-    proc boosted_vgs {ratio vdd vin} {
-        set r [expr {$ratio / (1.0 + $ratio)}]
-        return [expr {$r * $vdd - (1.0 - $r) * $vin}]
-    }
-
     # capacitance per um of width at the first sizing case, F
     proc per_um {what vsb width} {
         lassign [lindex [input cases] 0] corner temp
@@ -59,7 +53,7 @@ namespace eval sizing::ron {
         set vdd [input vdd_min]
         set vin_max [expr {$vcm + [input swing]}]
         set c_hold [input c_hold]
-        set vgs1 [boosted_vgs [input ratio] $vdd $vin_max]
+        set vgs1 [sizing::bootcap::vgs [input ratio] $vdd $vin_max]
 
         # S3's width does not move the track pole, so the pole is solved first; the resistance per um
         # follows the finger width, so the widths are iterated
@@ -132,7 +126,7 @@ namespace eval sizing::ron {
             set f$k [expr {[dict get [set s$k] w] / [dict get [set s$k] nf]}]
         }
         set vin_max [expr {$vcm + [input swing]}]
-        set r1 [expr {[sizing::model::ron_w $corner n15 $temp 0 [boosted_vgs $ratio $vdd $vin_max] $f1] / $w1}]
+        set r1 [expr {[sizing::model::ron_w $corner n15 $temp 0 [sizing::bootcap::vgs $ratio $vdd $vin_max] $f1] / $w1}]
         set r2 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f2] / $w2}]
         set r3 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f3] / $w3}]
         set cgg [sizing::model::cgg $corner n15 $temp $f2]
