@@ -52,7 +52,8 @@ namespace eval prim::dnwtub {
         return [expr {min($x - $a, $b - $x)}]
     }
 
-    # how far the device's n diffusion reaches from the nearest P+ tap contact, um
+    # How far the device's n diffusion reaches from the nearest P+ tap contact cut, um. Magic centres the cuts in
+    # the band's contact row, which puts them licon.5c inside its inner edge.
     proc tap_distance {p} {
         set device [dict get $p device]
         set l [dict get $device l]
@@ -121,32 +122,15 @@ namespace eval prim::dnwtub {
     }
 
     proc frame {layer x0 y0 x1 y1 width} {
-        rect $layer $x0 $y0 $x1 [expr {$y0 + $width}]
-        rect $layer $x0 [expr {$y1 - $width}] $x1 $y1
-        rect $layer $x0 [expr {$y0 + $width}] [expr {$x0 + $width}] [expr {$y1 - $width}]
-        rect $layer [expr {$x1 - $width}] [expr {$y0 + $width}] $x1 [expr {$y1 - $width}]
+        set inner [list [expr {$x0 + $width}] [expr {$y0 + $width}] [expr {$x1 - $width}] [expr {$y1 - $width}]]
+        foreach side [prim::guardring::frame $x0 $y0 $x1 $y1 {*}$inner] { rect $layer {*}$side }
     }
 
-    # Draws a closed tap loop with its outer edge at x0 y0 x1 y1, strapped on li and m1, and returns its left
-    # side. The contacts run in four strips that stop ct.2 short of each other at the corners, so that no cut
-    # of one strip comes near a cut of the next.
+    # a closed tap loop with its outer edge at x0 y0 x1 y1, strapped on li and m1; returns its left side
     proc tap_loop {tap tapc x0 y0 x1 y1} {
         set t [band]
-        set c [r licon.1]
-        set e [r licon.5c]
-        frame $tap $x0 $y0 $x1 $y1 $t
-        set gap [expr {max([r licon.2], [r ct.2])}]
-        set yv0 [expr {$y0 + $e + $c + $gap}]
-        set yv1 [expr {$y1 - $e - $c - $gap}]
-        set strips [list \
-            [list [expr {$x0 + [r licon.7]}] [expr {$y0 + $e}] [expr {$x1 - [r licon.7]}] [expr {$y0 + $e + $c}]] \
-            [list [expr {$x0 + [r licon.7]}] [expr {$y1 - $e - $c}] [expr {$x1 - [r licon.7]}] [expr {$y1 - $e}]] \
-            [list [expr {$x0 + $e}] $yv0 [expr {$x0 + $e + $c}] $yv1] \
-            [list [expr {$x1 - $e - $c}] $yv0 [expr {$x1 - $e}] $yv1]]
-        foreach s $strips { rect $tapc {*}$s }
-        frame li $x0 $y0 $x1 $y1 $t
-        foreach s $strips { rect mcon {*}$s }
-        frame m1 $x0 $y0 $x1 $y1 $t
+        prim::guardring::band [dict create tap $tap contact $tapc well {}] \
+            [expr {$x0 + $t}] [expr {$y0 + $t}] [expr {$x1 - $t}] [expr {$y1 - $t}] $t
         return [list $x0 [expr {$y0 + $t}] [expr {$x0 + $t}] [expr {$y1 - $t}]]
     }
 
@@ -157,15 +141,8 @@ namespace eval prim::dnwtub {
         lassign [origin $p] ox0 oy0
         set ox1 [expr {$ox0 + [dict get $p inner_width]}]; set oy1 [expr {$oy0 + [dict get $p inner_height]}]
 
-        # device, one finger of the switch's island
         if {$device ne "none"} {
-            set w [dict get $device w]
-            set bus_y [dict get [prim::switch::geometry] bus_y]
-            set ytb [expr {$w + $bus_y}]; set ybb [expr {-$bus_y}]
-            set m [prim::switch::island 0.0 1 $w [dict get $device l] ndiff ndiffc nfetlvt {up down} top $ytb $ybb]
-            set dline [prim::switch::line2 $ytb [dict get $m ups]]
-            set sline [prim::switch::line2 $ybb [dict get $m downs]]
-            set gline [prim::switch::line2 [dict get $m yc] [dict get $m pads]]
+            set lines [prim::guardring::device nfet [dict get $device w] [dict get $device l]]
         }
 
         # p+ tap loop
@@ -190,9 +167,7 @@ namespace eval prim::dnwtub {
         # ports
         set i 0
         if {$device ne "none"} {
-            pin d [incr i] m2 {*}$dline
-            pin g [incr i] m2 {*}$gline
-            pin s [incr i] m2 {*}$sline
+            foreach port {d g s} { pin $port [incr i] m2 {*}[dict get $lines $port] }
         }
         pin pwell [incr i] m1 {*}$ppin
         pin ring [incr i] m1 {*}$npin

@@ -163,28 +163,24 @@ if {[catch {
     ::magic::getcell ringcase_child
     finish ringcase_parent_gap
 
-    # its subcell's file is removed below
-    start ringcase_gone
-    fet nfetlvt ndiff 0.4 0
-    finish ringcase_gone
+    # a ring round a subcell holding one device
+    proc parent {name child} {
+        start $child
+        fet nfetlvt ndiff 0.4 0
+        finish $child
+        start $name
+        pring
+        ::magic::box values 1um 1.2um 1um 1.2um
+        ::magic::getcell $child
+        finish $name
+    }
 
-    start ringcase_orphan
-    pring
-    ::magic::box values 1um 1.2um 1um 1.2um
-    ::magic::getcell ringcase_gone
-    finish ringcase_orphan
+    # subcell file removed
+    parent ringcase_orphan ringcase_gone
     file delete [file join $out ringcase_gone.mag]
 
-    # its subcell's file loses its last line below
-    start ringcase_spoilt
-    fet nfetlvt ndiff 0.4 0
-    finish ringcase_spoilt
-
-    start ringcase_broken
-    pring
-    ::magic::box values 1um 1.2um 1um 1.2um
-    ::magic::getcell ringcase_spoilt
-    finish ringcase_broken
+    # subcell file without its last line
+    parent ringcase_broken ringcase_spoilt
     set spoilt [file join $out ringcase_spoilt.mag]
     set fh [open $spoilt]; set text [read $fh]; close $fh
     set fh [open $spoilt w]; puts -nonewline $fh [string map [list "<< end >>\n" ""] $text]; close $fh
