@@ -7,23 +7,17 @@ namespace eval sizing::bootloop {
 
     # name, primitive, parameters, nets in the primitive's port order, role
     proc devices {} {
-        set pfet {flavour pfet l 0.35 nf 1 dummies {a 0 b 0}}
-        set nfet {flavour nfet l 0.15 nf 1 dummies {a 0 b 0}}
+        namespace upvar ::sampler::params s1 s1 boot boot precharge precharge pass pass pulldown pulldown \
+            discharge discharge follow follow
         return [list \
-            [list s1 switch $::sampler::params::s1 {in out g 0 in} \
-                "input switch S1, gate boosted in track, body at its input"] \
-            [list boot caparray $::sampler::params::boot {ct cb 0 0 0} \
-                "boot capacitor C_B, one capacitor of the array, the other and the dummies at 0"] \
-            [list precharge switch [dict merge $pfet {w 8.0 l 1.0}] {vdd ct g 0 ct} \
+            [list s1 switch $s1 {in out g 0 in} "input switch S1, gate boosted in track, body at its input"] \
+            [list boot caparray $boot {ct cb 0} "boot capacitor C_B, dummies at 0"] \
+            [list precharge switch $precharge {vdd ct g 0 ct} \
                 "charges ct to vdd in hold, off in track because its gate follows ct through pass"] \
-            [list pass switch [dict merge $pfet {w 2.0}] {ct g clkb 0 ct} \
-                "joins ct to S1's gate in track"] \
-            [list pulldown switch [dict merge $nfet {w 0.5}] {g 0 clkb 0 0} \
-                "pulls S1's gate to 0 in hold"] \
-            [list discharge switch [dict merge $nfet {w 1.0}] {cb 0 clkb 0 0} \
-                "holds cb at 0 in hold"] \
-            [list follow switch [dict merge $nfet {w 1.0}] {cb in g 0 0} \
-                "puts cb on the input in track, gate on the boosted node"] \
+            [list pass switch $pass {ct g clkb 0 ct} "joins ct to S1's gate in track"] \
+            [list pulldown switch $pulldown {g 0 clkb 0 0} "pulls S1's gate to 0 in hold"] \
+            [list discharge switch $discharge {cb 0 clkb 0 0} "holds cb at 0 in hold"] \
+            [list follow switch $follow {cb in g 0 0} "puts cb on the input in track, gate on the boosted node"] \
         ]
     }
 
