@@ -11,8 +11,9 @@ xhold tp voutp tn voutn vss sampler_hold
 xs2p vcm voutp early earlyb vss sampler_s2
 xs2n vcm voutn early earlyb vss sampler_s2
 
-* top-plate reset
-xs3 tp tn reset vss vss sampler_s3
+* top-plate reset to vcm, which sets the held common mode
+xs3p tp vcm reset vss vss sampler_s3
+xs3n tn vcm reset vss vss sampler_s3
 
 * clock input
 xclkp vdd clkb clk vss vdd sampler_inv_p
