@@ -40,8 +40,8 @@ namespace eval prim::caparray {
             if {![isnum [dict get $p $k]]} { error "caparray: $k = '[dict get $p $k]' is not a number" }
         }
         set caps [dict get $p caps]; set units [dict get $p units]
-        if {![string is integer -strict $caps] || $caps < 2} {
-            error "caparray: caps = $caps is not an integer >= 2"
+        if {![string is integer -strict $caps] || $caps < 1} {
+            error "caparray: caps = $caps is not an integer >= 1"
         }
         if {![string is integer -strict $units] || $units < 2 || $units % 2} {
             error "caparray: units = $units is not an even integer >= 2 (units are placed in centre-symmetric pairs)"
@@ -99,7 +99,9 @@ namespace eval prim::caparray {
         set rows [dict get $g rows]; set cols [dict get $g cols]
         set ndum [expr {2 * ($rows + $cols) + 4}]
         set w [num [dict get $p w]]; set l [num [dict get $p l]]
-        set out "* $name: caparray [dict get $p caps] capacitors x [dict get $p units] units of $w x $l um\
+        set caps [dict get $p caps]
+        set capacitors [expr {$caps == 1 ? "1 capacitor" : "$caps capacitors"}]
+        set out "* $name: caparray $capacitors x [dict get $p units] units of $w x $l um\
             (${rows} x ${cols} grid, [format %.2f [cap_fF $p]] fF each by the model), ring of\
             $ndum dummies\n"
         append out "* written by prims/caparray.tcl (prim::caparray::netlist) from prims/sets.tcl\n"

@@ -8,7 +8,7 @@ namespace eval prim::sets {
     # wide pfet, one dummy
     set set(switch_max) {switch {flavour pfet w 16.0 l 0.35 nf 8 dummies {a 1 b 0}} nring}
     # least legal array
-    set set(caparray_min) {caparray {caps 2 units 2 w 2.0 l 2.0}}
+    set set(caparray_min) {caparray {caps 1 units 2 w 2.0 l 2.0}}
     # holding capacitors, 60 fF a side
     set set(caparray_mid) {caparray {caps 2 units 4 w 2.59 l 2.59}}
     # large array

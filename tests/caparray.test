@@ -5,9 +5,24 @@ test caparray-check-min-ok {2 capacitors of 2 units of 2.0 x 2.0 um are accepted
     dict get [prim::caparray::check [ca]] w
 } -result 2.0
 
-test caparray-check-one-cap {one capacitor is refused (an array interleaves two or more)} -body {
-    refuses {prim::caparray::check [ca caps 1]} "*caps = 1 is not an integer >= 2*"
+test caparray-check-zero-caps {no capacitor is refused} -body {
+    refuses {prim::caparray::check [ca caps 0]} "*caps = 0 is not an integer >= 1*"
 } -result 1
+
+test caparray-check-negative-caps {a negative capacitor count is refused} -body {
+    refuses {prim::caparray::check [ca caps -1]} "*caps = -1 is not an integer >= 1*"
+} -result 1
+
+test caparray-check-fractional-caps {a capacitor count that is no integer is refused} -body {
+    refuses {prim::caparray::check [ca caps 1.5]} "*caps = 1.5 is not an integer >= 1*"
+} -result 1
+
+test caparray-check-one-cap {one capacitor is accepted, on ports t1 b1 dum, with every unit in it} -body {
+    set p [prim::caparray::check [ca caps 1 units 4]]
+    set plan [prim::caparray::plan $p]
+    list [dict get $p caps] [subckt_ports [prim::caparray::netlist one $p]] \
+        [lsort -unique [concat {*}[dict get $plan cap]]] [llength [concat {*}[dict get $plan cap]]]
+} -result {1 {t1 b1 dum} 1 4}
 
 test caparray-check-odd-units {an odd unit count is refused (units go in centre-symmetric pairs)} -body {
     refuses {prim::caparray::check [ca units 3]} "*units = 3 is not an even integer >= 2*"
@@ -77,6 +92,16 @@ test caparray-plan-centroid-detects {the centroid helper sees a plan whose capac
     list [dict get $c 1] [dict get $c 2]
 } -result {{0.5 0.0 2} {0.5 1.0 2}}
 
+proc drawn_as_emitted {mag name p} {
+    set drawn {}
+    foreach line [magic_devices $mag] { lappend drawn [list [lindex $line 1] [lindex $line 2] [devparam $line w] [devparam $line l]] }
+    set emitted {}
+    foreach line [devices [prim::caparray::netlist $name $p]] {
+        lappend emitted [list [lindex $line 1] [lindex $line 2] [devparam $line w] [devparam $line l]]
+    }
+    expr {[lsort $drawn] eq [lsort $emitted] ? 1 : "drawn [lsort $drawn] emitted [lsort $emitted]"}
+}
+
 proc ext_caps {ext} {
     set fh [open $ext]; set text [read $fh]; close $fh
     set out {}
@@ -120,13 +145,7 @@ foreach set {caparray_min caparray_mid caparray_max} {
         lassign [prim::sets::get $set] prim p
         set mag [file join $::scratch mag $set.mag]
         if {![file exists $mag]} { set mag [magic_build $set [file join $::scratch mag]] }
-        set drawn {}
-        foreach line [magic_devices $mag] { lappend drawn [list [lindex $line 1] [lindex $line 2] [devparam $line w] [devparam $line l]] }
-        set emitted {}
-        foreach line [devices [prim::caparray::netlist $set $p]] {
-            lappend emitted [list [lindex $line 1] [lindex $line 2] [devparam $line w] [devparam $line l]]
-        }
-        expr {[lsort $drawn] eq [lsort $emitted] ? 1 : "drawn [lsort $drawn] emitted [lsort $emitted]"}
+        drawn_as_emitted $mag $set $p
     } -result 1
 
     test caparray-port-order-$set "$set: the port order of the built cell equals the subcircuit's" -body {
@@ -137,6 +156,97 @@ foreach set {caparray_min caparray_mid caparray_max} {
         expr {$a eq $b ? 1 : "layout {$a} subcircuit {$b}"}
     } -result 1
 }
+
+# A case that is no set is built from a copy of prims/ whose sets.tcl names it, because build.tcl takes a set
+# name. magic_build finds build.tcl under ::root, so ::root names the copy for that one call.
+proc case_build {name params} {
+    set copy [file join $::scratch root-$name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::root prims] $copy
+    set fh [open [file join $copy prims sets.tcl] a]
+    puts $fh [list set prim::sets::set($name) [list caparray $params]]
+    close $fh
+    set root $::root
+    set ::root $copy
+    try {
+        return [magic_build $name [file join $::scratch mag]]
+    } finally {
+        set ::root $root
+    }
+}
+
+# Magic's full rules on the .mag; a file that is no layout, or a cell with no paint, fails.
+proc drc_count {mag} {
+    if {![file exists $mag]} { error "no layout $mag" }
+    set fh [open $mag]; set first [gets $fh]; close $fh
+    if {$first ne "magic"} { error "$mag is not a Magic layout" }
+    set name [file rootname [file tail $mag]]
+    set script [file join $::scratch drc-$name.tcl]
+    set fh [open $script w]
+    puts $fh "drc off\naddpath [list [file dirname $mag]]\nload [list $name]\nselect top cell\nselect area"
+    puts $fh "puts \"drc_layers: \[llength \[lindex \[what -list\] 0\]\]\"\ndrc style drc(full)\ndrc on\ndrc check\ndrc catchup"
+    puts $fh "puts \"drc_count: \[drc list count total\]\"\nquit -noprompt"
+    close $fh
+    catch {exec magic -dnull -noconsole -rcfile [magicrc] $script < /dev/null 2>@1} out
+    if {![regexp -line {^drc_layers: (\d+)$} $out -> layers]} { error "magic gave no layer count for $name: [string range $out end-600 end]" }
+    if {!$layers} { error "$name has no paint" }
+    if {![regexp -line {^drc_count: (\d+)$} $out -> n]} { error "magic gave no DRC count for $name: [string range $out end-600 end]" }
+    return $n
+}
+
+# the boot capacitor as sized, and as the boot_cap_fifth fault cuts it
+set cases {
+    caparray_boot       {caps 1 units 4 w 3.69 l 3.69}
+    caparray_boot_fifth {caps 1 units 2 w 2.28 l 2.28}
+}
+
+test caparray-boot-fF {caparray_boot is 117.96 fF by the model, caparray_boot_fifth 23.62 fF} -body {
+    lmap name {caparray_boot caparray_boot_fifth} { format %.2f [prim::caparray::cap_fF [dict get $cases $name]] }
+} -result {117.96 23.62}
+
+dict for {name p} $cases {
+    test caparray-case-drc-$name "$name: Magic's full rules find no error in the built cell" -body {
+        set mag [case_build $name $p]
+        drc_count $mag
+    } -result 0
+
+    test caparray-case-devices-$name "$name: Magic extracts as many capacitors, of the same w and l, on the same plates, as the netlist has" -body {
+        set mag [file join $::scratch mag $name.mag]
+        if {![file exists $mag]} { set mag [case_build $name $p] }
+        drawn_as_emitted $mag $name $p
+    } -result 1
+
+    test caparray-case-port-order-$name "$name: the port order of the built cell is t1 b1 dum, as in the subcircuit" -body {
+        set mag [file join $::scratch mag $name.mag]
+        if {![file exists $mag]} { set mag [case_build $name $p] }
+        list [mag_ports $mag] [subckt_ports [prim::caparray::netlist $name $p]]
+    } -result {{t1 b1 dum} {t1 b1 dum}}
+}
+
+test caparray-drc-count-detects {the DRC count sees two metal3 squares 0.1 um apart} -body {
+    set mag [file join $::scratch drc_close.mag]
+    set fh [open $mag w]
+    puts $fh "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal3 >>\nrect 0 0 200 200\nrect 220 0 420 200\n<< end >>"
+    close $fh
+    expr {[drc_count $mag] > 0}
+} -result 1
+
+test caparray-drc-count-missing {a DRC count of a layout that does not exist fails} -body {
+    refuses {drc_count [file join $::scratch no_such_cell.mag]} "no layout *"
+} -result 1
+
+test caparray-drc-count-garbled {a DRC count of a file that is no layout fails} -body {
+    set mag [file join $::scratch drc_garbled.mag]
+    set fh [open $mag w]; puts $fh "* not a layout\nC1 a b 1f\n.end"; close $fh
+    refuses {drc_count $mag} "*is not a Magic layout"
+} -result 1
+
+test caparray-drc-count-no-paint {a DRC count of a cell with no paint fails} -body {
+    set mag [file join $::scratch drc_bare.mag]
+    set fh [open $mag w]; puts $fh "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>"; close $fh
+    refuses {drc_count $mag} "*has no paint"
+} -result 1
 
 test caparray-ext-caps-garbled {reading capacitors from a .ext file with none fails} -body {
     set f [file join $::scratch garbled.ext]
