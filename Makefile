@@ -10,11 +10,12 @@ ifeq ($(strip $(CELLS)),)
 $(error prims/sets.tcl gave no test cell: the primitive library does not load in tclsh)
 endif
 PRIMS := $(wildcard prims/*.tcl)
+BLOCKS := sampler bootswitch
 
 .PHONY: all views test signoff ringcheck sizing devices clean
 all: views signoff
 
-views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice)
+views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 
 build/mag/%.mag: $(PRIMS)
 	@mkdir -p build/mag build/log
@@ -24,6 +25,10 @@ build/mag/%.mag: $(PRIMS)
 build/spice/%.spice: $(PRIMS)
 	@mkdir -p build/spice
 	tclsh prims/netlist.tcl $* >$@.tmp && mv $@.tmp $@
+
+$(BLOCKS:%=build/spice/%.spice): build/spice/%.spice: sampler/%.spice $(wildcard sampler/*.spice) sampler/params.tcl sampler/netlist.tcl $(PRIMS)
+	@mkdir -p build/spice
+	tclsh sampler/netlist.tcl $* >$@.tmp && mv $@.tmp $@
 
 signoff:
 	signoff run signoff/sampler.toml $(SIGNOFF_FLAGS)
