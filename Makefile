@@ -11,7 +11,7 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 
-.PHONY: all views test signoff ringcheck sizing devices clean
+.PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice)
@@ -47,6 +47,10 @@ sizing: views
 
 devices:
 	tclsh sizing/devices.tcl
+
+stress: build/spice/sampler.spice
+	tclsh benches/stress.tcl build/spice/sampler.spice >benches/stress.inc.tmp && mv benches/stress.inc.tmp benches/stress.inc \
+		|| { rm -f benches/stress.inc.tmp; exit 1; }
 
 test: views
 	tclsh tests/run.tcl
