@@ -12,7 +12,7 @@ endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch
 
-.PHONY: all views test signoff ringcheck sizing devices clean
+.PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
@@ -52,6 +52,10 @@ sizing: views
 
 devices:
 	tclsh sizing/devices.tcl
+
+stress: build/spice/sampler.spice
+	tclsh benches/stress.tcl build/spice/sampler.spice >benches/stress.inc.tmp && mv benches/stress.inc.tmp benches/stress.inc \
+		|| { rm -f benches/stress.inc.tmp; exit 1; }
 
 test: views
 	tclsh tests/run.tcl
