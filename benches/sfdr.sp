@@ -23,7 +23,7 @@ let s2p_gate = v(xdut.early)
 let s2n_gate = v(xdut.early)
 set wr_singlescale
 set wr_vecnames
-wrdata sfdr.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) tp tn v(vcm) s1p_gate s1n_gate s2p_gate s2n_gate
+wrdata sfdr.txt clk vinp vinn voutp voutn tp tn vcm s1p_gate s1n_gate s2p_gate s2n_gate
 source $ROOT/benches/stress.inc
 .endc
 .end
