@@ -1,0 +1,95 @@
+source [file join $::root tests bench.tcl]
+
+proc sampler_text {name} {
+    set fh [open [file join $::root sampler $name.spice]]; set text [read $fh]; close $fh
+    return $text
+}
+
+# a copy of sampler/ and prims/ in DIR, with MAP applied to the copy of sampler.spice
+proc sampler_copy {dir map} {
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::root sampler] [file join $::root prims] $dir
+    set path [file join $dir sampler sampler.spice]
+    set fh [open $path]; set text [read $fh]; close $fh
+    set changed [string map $map $text]
+    if {$changed eq $text} { error "sampler_copy: the map changed nothing" }
+    set fh [open $path w]; puts -nonewline $fh $changed; close $fh
+    return $dir
+}
+
+proc sampler_netlist {dir {cell sampler}} {
+    set out [file join $dir $cell.net.spice]
+    exec tclsh [file join $dir sampler netlist.tcl] $cell > $out
+    return $out
+}
+
+test sampler-ports "the sampler's ports in the order of every view" -body {
+    regexp -line {^\.subckt sampler (.*)$} [sampler_text sampler] -> ports
+    set ports
+} -result {vinp vinn vcm clk voutp voutn vdd vss}
+
+test sampler-bootswitch-ports "the bootstrapped switch's ports" -body {
+    regexp -line {^\.subckt bootswitch (.*)$} [sampler_text bootswitch] -> ports
+    set ports
+} -result {in out hold vdd vss}
+
+# Every element line of the two schematics is an instance of a primitive's subcircuit or of the other schematic,
+# so no source, controlled source, switch or behavioural element is inside the block.
+foreach name {sampler bootswitch} {
+    test sampler-$name-instances-only "$name holds instances of primitive cells and schematics only" -body {
+        set cells [dict keys [sampler::params::cells]]
+        set bad {}
+        foreach line [split [sampler_text $name] \n] {
+            if {$line eq "" || [string index $line 0] in {* .}} continue
+            if {![regexp -nocase {^x} $line]} { lappend bad $line; continue }
+            set called [lindex $line end]
+            if {$called ni $cells && $called ni {bootswitch}} { lappend bad $line }
+        }
+        set bad
+    } -result {}
+}
+
+test sampler-netlist-unknown "the netlist writer refuses an instance of an unknown subcircuit" -body {
+    set dir [sampler_copy [file join $::scratch sampler-unknown] {sampler_s3 sampler_s9}]
+    set rc [catch {sampler_netlist $dir} out]
+    list $rc [string match "*sampler_s9*neither a schematic nor a primitive cell*" $out]
+} -result {1 1}
+
+test sampler-netlist-missing "the netlist writer refuses a cell with no schematic" -body {
+    set rc [catch {exec tclsh [file join $::root sampler netlist.tcl] nocell} out]
+    list $rc [string match "*no schematic*" $out]
+} -result {1 1}
+
+test sampler-netlist-cells "the sampler's netlist defines each primitive cell it calls, and bootswitch, once" -body {
+    set text [exec tclsh [file join $::root sampler netlist.tcl] sampler]
+    set names [regexp -all -inline -line {^\.subckt (\S+)} $text]
+    set defined {}
+    foreach {line name} $names { lappend defined $name }
+    list [llength $defined] [llength [lsort -unique $defined]] [lindex $defined end-1] [lindex $defined end]
+} -result {18 18 bootswitch sampler}
+
+test sampler-boot-cap-fifth "the boot_cap_fifth patch cuts the boot capacitor to a fifth by the model" -body {
+    set dir [file join $::scratch boot-fifth]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::root sampler] [file join $::root prims] $dir
+    exec patch -p1 -s -d $dir < [file join $::root tests faults boot_cap_fifth.patch]
+    set fifth [exec tclsh << "source [file join $dir prims load.tcl]; source [file join $dir sampler params.tcl]
+        puts \[prim::caparray::cap_fF \$sampler::params::boot\]"]
+    format %.3f [expr {$fifth / [prim::caparray::cap_fF $sampler::params::boot]}]
+} -result 0.200
+
+# The phases swapped on purpose: S1's loop takes the inverted clock, one stage after clk, and S2 the boot phase,
+# so S1 opens before S2 and the skew must come out negative. The unchanged schematic gives a positive one.
+test sampler-skew-order "skew_ps is positive as drawn and negative with S1's and S2's phases swapped, at tt" -body {
+    set dir [file join $::scratch skew-as-drawn]
+    set drawn [bench_run sfdr tt 27 1.2 $dir [file join $::root build spice sampler.spice] {} {idd_ua}]
+    set copy [sampler_copy [file join $::scratch skew-swapped] {
+        "xbootp vinp tp hold " "xbootp vinp tp clkb "
+        "xbootn vinn tn hold " "xbootn vinn tn clkb "
+        "xearlyp vdd early track1 " "xearlyp vdd early hold "
+        "xearlyn early vss track1 " "xearlyn early vss hold "}]
+    set swapped [bench_run sfdr tt 27 1.2 [file join $copy run] [sampler_netlist $copy] {} {idd_ua}]
+    list [expr {[dict get $drawn skew_ps] > 0}] [expr {[dict get $swapped skew_ps] < 0}]
+} -result {1 1}
