@@ -30,8 +30,9 @@ Findings of the reviews
      - Test sizing-second-ron: the Ron of S1, S2 and S3 from the sizing against a DC sweep of the extracted
        dnwtub_mid and switch_mid and of the emitted S3, each at its own bias, at ss and sf, -40 C, within
        25 % (doc/sizing.rst). The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
-     - sizing done (vcm 0.2 V, every switch at its own bias); benches open (todo:bench:track,
-       todo:bench:sfdr)
+     - sizing done (vcm 0.2 V, every switch at its own bias). On the schematic the track and sfdr benches meet
+       their rows at ss_cold and sf_cold (track_bw 1.81 and 3.92 GHz, sfdr 73.3 and 80.6 dB); the extracted
+       netlist is open (todo:sampler:layout)
    * - DR-2
      - An honest droop of a few microvolts is printed as droop_mv = 0.005, which signoff reads as a missing unit
        prefix. The operating point of a floating held node nets the leakage to zero, and the default gmin is as
@@ -65,15 +66,18 @@ Findings of the reviews
      - idd_ua = -mean(i(vdd)) x 1e6. vn is the standard deviation about the mean at zero differential input,
        printed with its interval.
      - idd against f C V of the switched nodes by hand at tt, sign included. vn against the .noise static case.
-     - open (todo:bench:sfdr, todo:bench:noise)
+     - idd done: test crosscheck-idd-fcv gives 6.79 uA simulated against 6.83 uA by hand at tt; vn open
+       (todo:bench:noise)
    * - DR-6
      - A skew read against a fixed Vt is read hundreds of ps late, because S1's body sits at its input and S2's
        source at vcm, so a swapped phase order could print a positive skew.
      - medium
      - A switch is off when its gate minus the lower of drain and source falls below its Vt at its body bias at
        that corner.
-     - A copy of the schematic with the phases swapped must print a negative skew_ps.
-     - open (todo:bench:sfdr)
+     - A copy of the schematic with the phases swapped must print a negative skew_ps (test
+       sampler-skew-order, which also requires a positive one from the schematic as drawn). sfdr.tcl takes Vt
+       from tests/cases/devices.txt at the lower terminal's vsb (tests sfdr-skew-*).
+     - done; skew_ps on the schematic lies between 168 ps (ff_cold) and 468 ps (ss_hot)
    * - DR-7
      - A fault with no build entry is judged on the clean build and reported as not caught, and
        ``build = "make"`` recurses into signoff. A dummy_removed fault that takes out the vcm-side dummy changes
@@ -83,8 +87,8 @@ Findings of the reviews
        the b-side dummy of S2+.
      - Tests switch-check-dummy-2, switch-check-dummy-2-other-side, switch-check-dummy-one-count and
        switch-netlist-* for the per-side dummies. signoff's faults check for gate_via_open.
-     - per-side dummies and gate_via_open done; the other three faults open (todo:fault:boot_cap_fifth,
-       todo:fault:dummy_removed, todo:fault:guard_ring_deleted)
+     - per-side dummies and gate_via_open done; boot_cap_fifth runs and is not caught (DR-10); dummy_removed
+       and guard_ring_deleted open (todo:fault:dummy_removed, todo:fault:guard_ring_deleted)
    * - DR-8
      - A pedestal met in the short form but missed at a corner of the full form only leaves a row keyed
        sampler:spec:pedestal with nothing failing under it in the short run, and deleting the row hides an
@@ -111,8 +115,9 @@ Findings of the reviews
        current, never with the fault in mind. A fault that survives stays in signoff/pending with the SFDR it
        left.
      - signoff's faults check on boot_cap_fifth at every short-form corner.
-     - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.47, doc/sizing.rst);
-       the fault is open (todo:fault:boot_cap_fifth)
+     - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.47, doc/sizing.rst). The
+       fault is not caught: the schematic with a fifth of the boot capacitor still gives 70.4 dB (ss_cold) to
+       85.9 dB (ff_cold), and it stands as a listed miss (sampler:faults:boot_cap_fifth)
    * - R2-1
      - 60 fF from each output to vss halves the held gain and crossed outputs give +1, yet SFDR, droop,
        pedestal, noise and track bandwidth all pass.
@@ -120,8 +125,9 @@ Findings of the reviews
      - The sfdr bench prints the signed held gain at every corner, and the project's row held_gain bounds it
        to -1.00 to -0.75.
      - tests/cases/review2_held_gain.sp with ideal switches gives -0.5 with the parasitic and -1 without, as
-       -C_H / (C_H + C_P) says (tests review2-case1-*). The held_gain row once the sfdr bench runs.
-     - the case holds; the fix is open (todo:bench:held_gain)
+       -C_H / (C_H + C_P) says (tests review2-case1-*). The held_gain row at every corner. Tests
+       sfdr-held-gain-* (+1 and -0.5 read outside the row, -0.9 inside).
+     - done; held_gain on the schematic lies between -0.875 (ff_hot) and -0.905 (ss_cold)
    * - R2-2
      - A sample read 19 ns into hold passes an S3 whose time constant is 3 ns (0.18 % residue), while a
        comparator latching at 5 ns sees 19 % of the step missing.
@@ -129,8 +135,9 @@ Findings of the reviews
      - The outputs are valid from 5 ns into hold. The sfdr bench reads every sample at 5 ns and at 19 ns and
        reports the worse SFDR.
      - tests/cases/review2_settling.sp gives -0.1217 V at 5 ns against -0.1497 V at 19 ns, as
-       1 - exp(-t / 3 ns) says (test review2-case2-read-at-5ns). The sfdr bench's two reads.
-     - the case holds; the fix is open (todo:bench:sfdr_5ns)
+       1 - exp(-t / 3 ns) says (test review2-case2-read-at-5ns). The sfdr bench's two reads, and the tests of
+       sfdr.tcl that pick the worse set in both orders.
+     - done; sfdr_db is the worse of the two reads at every corner
 
 Weaknesses found while building
 -------------------------------
@@ -261,3 +268,49 @@ Weaknesses found while building
      - The device-data runner reads stderr apart and refuses a row with the wrong field count.
      - test sizing-devices-short-row.
      - fixed
+   * - W-16
+     - With S3 joining the two top plates in hold, the charge of S1's falling gate lowered both top plates, and
+       the held common mode with them, from 0.2 V to about 0.05 to 0.11 V. At ff_hot and fs_hot the bottom plates
+       reached -0.08 V, which forward-biases S2's drain and raises its leakage. Seen in a probe: benches/sfdr.sp
+       on the schematic of commit ee844ae, run by ngspice directly at the processes, temperatures and supplies
+       of the seven short-form corners (typical resistors and capacitors, default reltol).
+     - high
+     - S3 is two switches, each from a top plate to vcm, so the held common mode is vcm. The same probe then gave
+       top plates within 0.5 mV of 0.2 V and bottom plates no lower than 0.066 V.
+     - The sfdr bench's samples; no test holds the common mode yet.
+     - fixed
+   * - W-17
+     - Every transient bench reads benches/stress.inc with ngspice's ``source``. signoff maps schematic probe
+       names onto the extracted netlist in the deck, and a file read at run time may not be mapped, so the
+       stress probes could fail on the extracted sampler or under a layout fault. A probe that finds no vector
+       prints no vstress_v, so the run fails rather than passes.
+     - medium
+     - None yet: the sampler has no layout. To be tried on the first extracted run.
+     - test stress-include-missing-vector (no vstress_v printed when a vector is missing).
+     - open (todo:sampler:layout)
+   * - W-18
+     - ngspice's default reltol sets a numerical floor under the SFDR. The same probe as W-16, after the fix,
+       gave 64.7 dB at ff 85 C 1.32 V with the default reltol, while signoff's run with reltol 1e-4 gave 87.5 dB
+       at ff_hot.
+     - medium
+     - ``[spice] options`` set reltol 1e-4 for every bench. A linear deck that shows the floor with these
+       options is not written yet.
+     - None yet.
+     - open
+   * - W-19
+     - sfdr.tcl takes S1 and S2 as off only after the clock's falling edge, and fails if either is already off
+       there. It does not check the clock period or the input frequency, so a deck with another input frequency
+       shows a low SFDR rather than an error.
+     - low
+     - None: the deck fixes both, and a failure is loud.
+     - test sfdr-already-off.
+     - open
+   * - W-20
+     - The hand figure of the supply current agrees with the sfdr bench within 1 % at tt, but parts of it err in
+       opposite senses: the precharge pfet's gate is counted at the per-um figure of a 0.35 um gate, and the
+       whole of it in C_P, while crowbar current and the precharge pfet's charge at the start of track are left
+       out.
+     - low
+     - None: the check is held to a factor that catches 2x (0.6 to 1.6).
+     - test crosscheck-idd-fcv.
+     - open

@@ -24,12 +24,20 @@ proc bench_options {} {
     return $options
 }
 
+# whether signoff/sampler.toml gives BENCH a post script
+proc bench_has_post {bench} {
+    set fh [open [file join $::root signoff sampler.toml]]; set toml [read $fh]; close $fh
+    return [regexp [format {\[\[bench\]\]\s*\nname = "%s"\s*\ndeck = "[^"]*"\s*\npost = } $bench] $toml]
+}
+
 # Runs BENCH in DIR and then its post script, if any, with signoff's variables; returns every figure.
 proc bench_run {bench process temp vdd dir {netlist {}} {extra {}} {wanted {}}} {
     if {$netlist eq ""} { set netlist [file join $::root build spice sampler.spice] }
-    set figures [sizing::spice::simulate [bench_deck $bench $process $temp $vdd $netlist $extra] $dir $bench $wanted]
     set post [file join $::root benches $bench.tcl]
-    if {![file exists $post]} { return $figures }
+    set has_post [bench_has_post $bench]
+    if {$has_post && ![file exists $post]} { error "bench_run: signoff/sampler.toml names $post, which does not exist" }
+    set figures [sizing::spice::simulate [bench_deck $bench $process $temp $vdd $netlist $extra] $dir $bench $wanted]
+    if {!$has_post} { return $figures }
     set env [list SIGNOFF_DIR=[file normalize $dir] SIGNOFF_CORNER=$process SIGNOFF_PROCESS=$process \
         SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp]
     set rc [catch {exec env {*}$env tclsh $post 2>@1} out]

@@ -93,3 +93,15 @@ test sampler-skew-order "skew_ps is positive as drawn and negative with S1's and
     set swapped [bench_run sfdr tt 27 1.2 [file join $copy run] [sampler_netlist $copy] {} {idd_ua}]
     list [expr {[dict get $drawn skew_ps] > 0}] [expr {[dict get $swapped skew_ps] < 0}]
 } -result {1 1}
+
+test sampler-bench-post-missing "a bench whose post script signoff names but which is missing fails" -body {
+    set saved $::root
+    set ::root [file join $::scratch post-missing]
+    file delete -force $::root
+    file mkdir [file join $::root signoff] [file join $::root benches]
+    file copy [file join $saved signoff sampler.toml] [file join $::root signoff]
+    file copy [file join $saved benches sfdr.sp] [file join $::root benches]
+    set rc [catch {bench_run sfdr tt 27 1.2 [file join $::root run] [file join $saved build spice sampler.spice]} out]
+    set ::root $saved
+    list $rc [string match "*names*sfdr.tcl, which does not exist*" $out]
+} -result {1 1}
