@@ -194,6 +194,9 @@ the greatest as `vstress_v`.
 |---|---|---|
 | `track` | four clock cycles, then clk held high and a 10 mV differential step at 170 ns | `bw_hz` = 0.35 / t_10-90 of the differential voltage across the holding capacitors, `vstress_v` |
 | `sfdr` | 4 + 64 cycles at 25 MHz, 0.6 Vppd at 44.140625 MHz (113/64 fs) | `idd_ua`, `vstress_v`; its post script `sfdr.tcl` prints `sfdr_db`, `sfdr_early_db`, `sfdr_late_db`, `held_gain` and `skew_ps` |
+| `startup` | vdd ramped from 0 in 100 ns with clk running, 10 cycles | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
+| `droop` | +full scale sampled at 140 ns, the input stepped to -full scale 2 ns later | `droop_mv`, the change of `voutp - voutn` from 6 ns to 26 ns into hold, and `vstress_v` |
+| `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
 
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder. It reads each held sample 5 ns
 after the falling edge and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT
@@ -203,6 +206,16 @@ sides, of the time at which S1 turns off minus the time at which S2 turns off. A
 the lower of its drain and source falls below its threshold at its body bias, read from `tests/cases/devices.txt`
 at the run's process and temperature. The project's own row `held_gain` in `signoff/sampler.toml` bounds the held
 gain to -1.00 to -0.75.
+
+`startup.tcl` reads the boot capacitor's voltage on both sides 1 ns before each rising clock edge, at the end of a
+precharge. A cycle starts at its rising edge, and `t_boot_ns` is the start of the first cycle from which every
+reading lies within 1 % of the last, the later of the two sides. It fails on fewer than five readings after the
+ramp or on a run whose last five readings are not within 0.1 % of the last.
+
+The droop window starts 1 ns after the held outputs become valid, 5 ns into hold, so that the top plates'
+settling to vcm is not read as droop, and the hold of the bench lasts 27 ns to hold the 20 ns window. The bench
+declares `as_printed = ["droop_mv"]` because honest droop is microvolts, and `[spice] options` set gmin to 1e-15
+with reltol 1e-4 and vntol 1e-7 for every bench.
 
 ## Guard-ring rule
 
