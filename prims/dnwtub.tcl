@@ -114,8 +114,8 @@ namespace eval prim::dnwtub {
         append out "* written by prims/dnwtub.tcl (prim::dnwtub::netlist) from prims/sets.tcl\n"
         append out ".subckt $name [ports $p]\n"
         if {$device ne "none"} {
-            append out [format "XM0 d g s pwell %s w=%s l=%s\n" [prim::switch::model nfet] \
-                [num [dict get $device w]] [num [dict get $device l]]]
+            append out [format "XM0 d g s pwell %s %s\n" [prim::switch::model nfet] \
+                [prim::guardring::device_sizes [dict get $device w] [dict get $device l]]]
         }
         append out ".ends $name\n"
         return $out

@@ -96,10 +96,16 @@ namespace eval prim::guardring {
         append out ".subckt $name [ports $kind $p]\n"
         if {$device ne "none"} {
             set model [prim::switch::model [dict get $kind flavour]]
-            append out "XM0 d g s body $model w=[num [dict get $device w]] l=[num [dict get $device l]]\n"
+            append out "XM0 d g s body $model [device_sizes [dict get $device w] [dict get $device l]]\n"
         }
         append out ".ends $name\n"
         return $out
+    }
+
+    # instance parameters of the test device, one finger with a region each side
+    proc device_sizes {w l} {
+        set region_width [dict get [prim::switch::geometry] region_width]
+        return [prim::switch::sizes $w $l {*}[lindex [prim::switch::junctions $w [list $region_width $region_width]] 0]]
     }
 
     # bbox of the test device as device draws it: drain line above, source line below, gate pad on the right

@@ -44,10 +44,10 @@ namespace eval prim::mirror {
         set p [check $params]
         set nf [dict get $p nf]; set ratio [dict get $p ratio]
         set fingers {}
-        for {set i 0} {$i < $nf} {incr i} { lappend fingers XR$i {ref ref s} }
-        for {set i 0} {$i < $ratio * $nf} {incr i} { lappend fingers XO$i {out ref s} }
+        for {set i 0} {$i < $nf} {incr i} { lappend fingers XR$i ref {ref ref s} }
+        for {set i 0} {$i < $ratio * $nf} {incr i} { lappend fingers XO$i out {out ref s} }
         set summary "w=[dict get $p w] l=[dict get $p l] nf=$nf ratio=$ratio, fingers [pattern $p]"
-        return [prim::mosrow::subckt $name mirror [ports] $p $summary $fingers]
+        return [prim::mosrow::subckt $name mirror [ports] $p $summary [order $p] $fingers]
     }
 
     proc draw {params} {

@@ -107,15 +107,55 @@ namespace eval prim::mosrow {
         return $box
     }
 
-    # fingers as {instance nets} pairs, drain, gate and source; the end dummies are added
-    proc subckt {name prim ports p summary fingers} {
+    # Instance parameters of every finger, as a dict of each device (dummy for the end dummies) to a list in the
+    # order of the row. Where two islands meet, their end regions make one region, widened by the seam. Regions
+    # of odd index within an island are drains, and a dummy's drain is its left region.
+    proc finger_sizes {p order} {
+        set region_width [dict get [prim::switch::geometry] region_width]
+        set l [dict get $p l]
+        set wf [expr {double([dict get $p w]) / [dict get $p nf]}]
+        set pitch [expr {$region_width + $l}]
+        set islands [islands $order $l]
+        set lengths [list $region_width]
+        set owners {}
+        foreach island $islands next [lrange $islands 1 end] {
+            lassign $island device nf x0
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend owners [list $device [expr {$device ne "dummy" && $i % 2 == 0}]]
+                if {$i < $nf - 1} { lappend lengths $region_width }
+            }
+            if {[llength $next]} {
+                lappend lengths [expr {[lindex $next 2] + $region_width - ($x0 + $nf * $pitch)}]
+            } else {
+                lappend lengths $region_width
+            }
+        }
+        set out {}
+        foreach owner $owners regions [prim::switch::junctions $wf $lengths] {
+            lassign $owner device drain_right
+            if {$drain_right} { set regions [lreverse $regions] }
+            dict lappend out $device [prim::switch::sizes $wf $l {*}$regions]
+        }
+        return $out
+    }
+
+    # fingers as {instance device nets}, nets drain, gate and source; the end dummies are added
+    proc subckt {name prim ports p summary order fingers} {
         set m [prim::switch::model [dict get $p flavour]]
-        set size [format "w=%s l=%s" [num [expr {double([dict get $p w]) / [dict get $p nf]}]] [num [dict get $p l]]]
+        set sizes [finger_sizes $p $order]
         set out "* $name: $prim [dict get $p flavour] $summary\n"
         append out "* written by prims/$prim.tcl (prim::${prim}::netlist) from prims/sets.tcl\n"
         append out ".subckt $name $ports\n"
-        foreach {instance nets} [concat $fingers {XDUM0 {s s s} XDUM1 {s s s}}] {
-            append out "$instance $nets body $m $size\n"
+        foreach {instance device nets} [concat $fingers {XDUM0 dummy {s s s} XDUM1 dummy {s s s}}] {
+            set remaining [dict get $sizes $device]
+            if {![llength $remaining]} { error "$prim: the netlist has more fingers of $device than the row" }
+            append out "$instance $nets body $m [lindex $remaining 0]\n"
+            dict set sizes $device [lrange $remaining 1 end]
+        }
+        dict for {device remaining} $sizes {
+            if {[llength $remaining]} {
+                error "$prim: the row has [llength $remaining] more fingers of $device than the netlist"
+            }
         }
         append out ".ends $name\n"
         return $out

@@ -38,10 +38,10 @@ namespace eval prim::pair {
         set p [check $params]
         set fingers {}
         foreach k {1 2} letter {A B} {
-            for {set i 0} {$i < [dict get $p nf]} {incr i} { lappend fingers X$letter$i [list d$k g$k s] }
+            for {set i 0} {$i < [dict get $p nf]} {incr i} { lappend fingers X$letter$i $k [list d$k g$k s] }
         }
         set summary "w=[dict get $p w] l=[dict get $p l] nf=[dict get $p nf], fingers [pattern $p]"
-        return [prim::mosrow::subckt $name pair [ports] $p $summary $fingers]
+        return [prim::mosrow::subckt $name pair [ports] $p $summary [order $p] $fingers]
     }
 
     proc draw {params} {

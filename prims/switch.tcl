@@ -63,6 +63,41 @@ namespace eval prim::switch {
         return [list $nf [expr {$wf / 2.0}]]
     }
 
+    # Junctions of a diffusion row of fingers wf wide, finger i between regions i and i + 1 of the given
+    # lengths: for each finger its left and right region as {area perimeter}, um^2 and um. A region between two
+    # fingers goes half to each. The perimeter keeps the gate edge, because the kit's models (permod = 1) take
+    # the width off it themselves.
+    proc junctions {wf lengths} {
+        set n [expr {[llength $lengths] - 1}]
+        if {$n < 1} { error "junctions: a row of fingers needs two regions or more, got '$lengths'" }
+        foreach x [concat [list $wf] $lengths] {
+            if {![isnum $x] || $x <= 0} { error "junctions: '$x' is no length in um" }
+        }
+        set out {}
+        for {set i 0} {$i < $n} {incr i} {
+            set sides {}
+            foreach k [list $i [expr {$i + 1}]] {
+                set share [expr {$k == 0 || $k == $n ? 1.0 : 0.5}]
+                set length [lindex $lengths $k]
+                lappend sides [list [expr {$share * $length * $wf}] [expr {$share * 2 * ($length + $wf)}]]
+            }
+            lappend out $sides
+        }
+        return $out
+    }
+
+    # instance parameters of one finger, drain and source each {area perimeter}
+    proc sizes {wf l drain source} {
+        lassign $drain ad pd
+        lassign $source as ps
+        return "w=[num $wf] l=[num $l] ad=[decimal $ad] as=[decimal $as] pd=[decimal $pd] ps=[decimal $ps]"
+    }
+
+    # Areas on the 5 nm grid, halved, need seven decimals.
+    proc decimal {x} {
+        return [string trimright [string trimright [format %.7f $x] 0] .]
+    }
+
     proc netlist {name params} {
         set p [check $params]
         set m [model [dict get $p flavour]]
@@ -71,15 +106,19 @@ namespace eval prim::switch {
         set out "* $name: switch [dict get $p flavour] w=[dict get $p w] l=$l nf=$nf dummies {[dict get $p dummies]}\n"
         append out "* written by prims/switch.tcl (prim::switch::netlist) from prims/sets.tcl\n"
         append out ".subckt $name [ports]\n"
+        set region_width [dict get [geometry] region_width]
+        set regions [junctions $wf [lrepeat [expr {$nf + 1}] $region_width]]
         for {set i 0} {$i < $nf} {incr i} {
             if {$i % 2 == 0} { set dn a; set sn b } else { set dn b; set sn a }
-            append out [format "XM%d %s g %s body %s w=%s l=%s\n" $i $dn $sn $m [num $wf] [num $l]]
+            append out [format "XM%d %s g %s body %s %s\n" $i $dn $sn $m [sizes $wf $l {*}[lindex $regions $i]]]
         }
         lassign [dummy_fingers $nf $wf] nfd wfd
+        set regions [junctions $wfd [lrepeat [expr {$nfd + 1}] $region_width]]
         foreach side {a b} {
             if {![dict get $p dummies $side]} continue
             for {set i 0} {$i < $nfd} {incr i} {
-                append out [format "XD%s%d %s gn %s body %s w=%s l=%s\n" $side $i $side $side $m [num $wfd] [num $l]]
+                append out [format "XD%s%d %s gn %s body %s %s\n" $side $i $side $side $m \
+                    [sizes $wfd $l {*}[lindex $regions $i]]]
             }
         }
         append out ".ends $name\n"

@@ -113,6 +113,22 @@ foreach set {dnwtub_min dnwtub_mid dnwtub_max} {
     } -result {1 d g s pwell sky130_fd_pr__nfet_01v8_lvt 1 1}
 }
 
+# The device is one finger with an end region each side, region_width long.
+foreach set {dnwtub_min dnwtub_mid dnwtub_max} {
+    test dnwtub-junction-area-$set "$set: ad + as and pd + ps of the device give its two drawn regions" -body {
+        lassign [prim::sets::get $set] prim p
+        set region_width [dict get [prim::switch::geometry] region_width]
+        set w [dict get $p device w]
+        set line [lindex [devices [prim::dnwtub::netlist $set $p]] 0]
+        set area [expr {[devparam $line ad] + [devparam $line as]}]
+        set perimeter [expr {[devparam $line pd] + [devparam $line ps]}]
+        set want_area [expr {2 * $region_width * $w}]
+        set want_perimeter [expr {2 * 2 * ($region_width + $w)}]
+        expr {abs($area - $want_area) < 1e-9 && abs($perimeter - $want_perimeter) < 1e-9
+              ? 1 : "emitted $area um^2 $perimeter um, drawn $want_area um^2 $want_perimeter um"}
+    } -result 1
+}
+
 # layout rectangles
 proc mag_rects {mag layers} {
     set fh [open $mag]; set lines [split [read $fh] \n]; close $fh

@@ -108,6 +108,17 @@ foreach set {mirror_min mirror_mid mirror_max} {
     } -result 1
 }
 
+# junctions
+foreach set {mirror_min mirror_mid mirror_max} {
+    test mirror-junction-area-$set "$set: ad + as and pd + ps summed over the devices give the drawn diffusion once" -body {
+        lassign [prim::sets::get $set] prim p
+        set p [prim::mirror::check $p]
+        set wf [expr {double([dict get $p w]) / [dict get $p nf]}]
+        same_totals [junction_totals [prim::mirror::netlist $set $p]] \
+            [row_diffusion [prim::mirror::pattern $p] $wf [dict get $p l]]
+    } -result 1
+}
+
 # common centroid
 foreach set {mirror_min mirror_mid mirror_max} {
     test mirror-plan-centroid-$set "$set: in the finger plan reference and output centre on the same x" -body {
@@ -147,5 +158,10 @@ foreach set {mirror_min mirror_mid mirror_max} {
 
     test mirror-port-order-$set "$set: the port order of the built cell equals the subcircuit's" -body {
         port_order mirror $set
+    } -result 1
+
+    test mirror-junction-drawn-$set "$set: Magic's extracted ad, as, pd and ps equal the emitted ones, device by device,
+        for the devices with drain and source apart" -body {
+        junctions_against_drawn mirror $set
     } -result 1
 }

@@ -88,3 +88,58 @@ proc port_order {prim set} {
     set a [mag_ports $mag]; set b [subckt_ports [prim::${prim}::netlist $set $p]]
     expr {$a eq $b ? 1 : "layout {$a} subcircuit {$b}"}
 }
+
+# sums of ad + as and of pd + ps over the devices of a subcircuit, um^2 and um
+proc junction_totals {text} {
+    set area 0.0; set perimeter 0.0
+    foreach line [devices $text] {
+        set area [expr {$area + [devparam $line ad] + [devparam $line as]}]
+        set perimeter [expr {$perimeter + [devparam $line pd] + [devparam $line ps]}]
+    }
+    return [list $area $perimeter]
+}
+
+# Diffusion of a row as drawn, {area perimeter} in um^2 and um, from its finger pattern (DAABBBBAAD): a region
+# more than fingers, each region_width long, and the seam added where two islands (runs of one letter) meet.
+proc row_diffusion {pattern wf l} {
+    set region_width [dict get [prim::switch::geometry] region_width]
+    set regions [expr {[string length $pattern] + 1}]
+    set meets 0
+    for {set i 1} {$i < [string length $pattern]} {incr i} {
+        if {[string index $pattern $i] ne [string index $pattern $i-1]} { incr meets }
+    }
+    set length [expr {$regions * $region_width + $meets * [prim::mosrow::seam $l]}]
+    return [list [expr {$length * $wf}] [expr {2 * ($length + $regions * $wf)}]]
+}
+
+proc same_totals {got want} {
+    foreach a $got b $want {
+        if {abs($a - $b) > 1e-9} { return "emitted $got, drawn $want" }
+    }
+    return 1
+}
+
+# Each device's junctions as {w {drain source}}, both sides {area perimeter} in sorted order, for the devices
+# whose drain and source are on two nets: Magic gives a device with both on one net the whole net's area.
+proc junction_pairs {lines} {
+    set out {}
+    foreach line $lines {
+        if {[lindex $line 1] eq [lindex $line 3]} continue
+        set sides {}
+        foreach {area perimeter} {ad pd as ps} {
+            lappend sides [list [format %.6f [devparam $line $area]] [format %.6f [devparam $line $perimeter]]]
+        }
+        lappend out [list [format %.4f [devparam $line w]] [lsort $sides]]
+    }
+    return [lsort $out]
+}
+
+proc junctions_against_drawn {prim set} {
+    lassign [prim::sets::get $set] name p
+    set mag [file join $::scratch mag $set.mag]
+    if {![file exists $mag]} { set mag [magic_build $set [file join $::scratch mag]] }
+    set drawn [junction_pairs [magic_devices $mag]]
+    set emitted [junction_pairs [devices [prim::${prim}::netlist $set $p]]]
+    if {![llength $drawn]} { return "Magic extracted no device with drain and source apart" }
+    expr {$drawn eq $emitted ? 1 : "drawn $drawn emitted $emitted"}
+}

@@ -123,6 +123,37 @@ foreach set {pair_min pair_mid pair_max} {
     } -result 1
 }
 
+# junctions
+foreach set {pair_min pair_mid pair_max} {
+    test pair-junction-area-$set "$set: ad + as and pd + ps summed over the devices give the drawn diffusion once" -body {
+        lassign [prim::sets::get $set] prim p
+        set p [prim::pair::check $p]
+        set wf [expr {double([dict get $p w]) / [dict get $p nf]}]
+        same_totals [junction_totals [prim::pair::netlist $set $p]] \
+            [row_diffusion [prim::pair::pattern $p] $wf [dict get $p l]]
+    } -result 1
+}
+
+test pair-junction-seam-half {pair_min: the source where the left dummy meets the first group, 0.30 um long with the
+    seam, goes half to the dummy and half to the finger} -body {
+    lassign [prim::sets::get pair_min] prim p
+    set lines [devices [prim::pair::netlist pair_min $p]]
+    set dummy [lsearch -inline -index 0 $lines XDUM0]
+    set finger [lsearch -inline -index 0 $lines XA0]
+    list [prim::mosrow::seam 0.15] [devparam $dummy as] [devparam $dummy ps] [devparam $finger as] [devparam $finger ps]
+} -result {0.01 0.063 0.72 0.063 0.72}
+
+test pair-junction-fingers-mismatch {a netlist with fewer or more fingers of a device than the row is refused} -body {
+    set p [prim::pair::check {}]
+    set ports [prim::pair::ports]
+    set order [prim::pair::order $p]
+    set fingers {}
+    foreach k {1 2} { foreach i {0 1 2 3} { lappend fingers X$k$i $k [list d$k g$k s] } }
+    list [refuses {prim::mosrow::subckt t pair $ports $p x $order [lrange $fingers 3 end]} "*row has 1 more fingers of 1*"] \
+        [refuses {prim::mosrow::subckt t pair $ports $p x $order [concat $fingers {X25 2 {d2 g2 s}}]} \
+            "*netlist has more fingers of 2*"]
+} -result {1 1}
+
 # common centroid
 foreach set {pair_min pair_mid pair_max} {
     test pair-plan-centroid-$set "$set: in the finger plan both devices centre on the same x" -body {
@@ -170,6 +201,11 @@ foreach set {pair_min pair_mid pair_max} {
 
     test pair-port-order-$set "$set: the port order of the built cell equals the subcircuit's" -body {
         port_order pair $set
+    } -result 1
+
+    test pair-junction-drawn-$set "$set: Magic's extracted ad, as, pd and ps equal the emitted ones, device by device,
+        for the devices with drain and source apart" -body {
+        junctions_against_drawn pair $set
     } -result 1
 }
 

@@ -289,6 +289,22 @@ foreach set {pring_min pring_mid pring_max nring_min nring_mid nring_max} {
     } -result 1
 }
 
+# The test device is one finger with an end region each side, region_width long.
+foreach set {pring_min pring_mid pring_max nring_min nring_mid nring_max} {
+    test ring-junction-area-$set "$set: ad + as and pd + ps of the device give its two drawn regions" -body {
+        lassign [prim::sets::get $set] ring p
+        set region_width [dict get [prim::switch::geometry] region_width]
+        set w [dict get $p device w]
+        set line [lindex [devices [prim::${ring}::netlist $set $p]] 0]
+        set area [expr {[devparam $line ad] + [devparam $line as]}]
+        set perimeter [expr {[devparam $line pd] + [devparam $line ps]}]
+        set want_area [expr {2 * $region_width * $w}]
+        set want_perimeter [expr {2 * 2 * ($region_width + $w)}]
+        expr {abs($area - $want_area) < 1e-9 && abs($perimeter - $want_perimeter) < 1e-9
+              ? 1 : "emitted $area um^2 $perimeter um, drawn $want_area um^2 $want_perimeter um"}
+    } -result 1
+}
+
 # drawn against emitted
 foreach set {pring_min pring_mid pring_max nring_min nring_mid nring_max} {
     test ring-drawn-device-$set "$set: Magic extracts one device of the set's w and l" -body {

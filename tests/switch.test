@@ -105,6 +105,60 @@ foreach set {switch_min switch_mid switch_max} {
     } -result 1
 }
 
+# junctions
+foreach set {switch_min switch_mid switch_max} {
+    test switch-junction-area-$set "$set: ad + as and pd + ps summed over the devices give the drawn diffusion once" -body {
+        lassign [prim::sets::get $set] prim p
+        set p [prim::switch::check $p]
+        set region_width [dict get [prim::switch::geometry] region_width]
+        set nf [dict get $p nf]
+        set wf [expr {double([dict get $p w]) / $nf}]
+        # each island has a region more than fingers
+        set islands [list $nf $wf]
+        lassign [prim::switch::dummy_fingers $nf $wf] nfd wfd
+        foreach side {a b} {
+            if {[dict get $p dummies $side]} { lappend islands $nfd $wfd }
+        }
+        set area 0.0; set perimeter 0.0
+        foreach {fingers width} $islands {
+            set regions [expr {$fingers + 1}]
+            set area [expr {$area + $regions * $region_width * $width}]
+            set perimeter [expr {$perimeter + 2 * $regions * ($region_width + $width)}]
+        }
+        set emitted_area 0.0; set emitted_perimeter 0.0
+        foreach line [devices [prim::switch::netlist $set $p]] {
+            set emitted_area [expr {$emitted_area + [devparam $line ad] + [devparam $line as]}]
+            set emitted_perimeter [expr {$emitted_perimeter + [devparam $line pd] + [devparam $line ps]}]
+        }
+        expr {abs($emitted_area - $area) < 1e-9 && abs($emitted_perimeter - $perimeter) < 1e-9
+              ? 1 : "emitted $emitted_area um^2 $emitted_perimeter um, drawn $area um^2 $perimeter um"}
+    } -result 1
+}
+
+# 0.29 um regions: 0.84 x 0.29 = 0.2436 um^2 and 2 x (0.84 + 0.29) = 2.26 um for the switch, and for each
+# half-width dummy 0.42 x 0.29 = 0.1218 um^2 and 2 x (0.42 + 0.29) = 1.42 um.
+test switch-junction-one-finger {a one-finger switch with a dummy each side: every region is an end region,
+    wholly its device's} -body {
+    devices [prim::switch::netlist s {flavour nfet w 0.84 l 0.15 nf 1 dummies {a 1 b 1}}]
+} -result [list \
+    "XM0 a g b body sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
+    "XDa0 a gn a body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
+    "XDb0 b gn b body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
+
+# The middle region (b) of two 0.84 um fingers, 0.2436 um^2 and 2.26 um round, goes half to each finger.
+test switch-junction-shared-half {two fingers: the shared region is split half and half, the end regions are whole} -body {
+    lmap line [devices [prim::switch::netlist s {flavour nfet w 1.68 l 0.15 nf 2 dummies {a 0 b 0}}]] {
+        lmap key {ad as pd ps} { devparam $line $key }
+    }
+} -result {{0.2436 0.1218 2.26 1.13} {0.1218 0.2436 1.13 2.26}}
+
+test switch-junctions-garbled {the junction split refuses a row with one region, a zero width and a length that is
+    no number} -body {
+    list [refuses {prim::switch::junctions 0.42 {0.29}} "*two regions or more*"] \
+        [refuses {prim::switch::junctions 0 {0.29 0.29}} "*'0' is no length*"] \
+        [refuses {prim::switch::junctions 0.42 {0.29 x}} "*'x' is no length*"]
+} -result {1 1 1}
+
 # drawn against emitted
 foreach set {switch_min switch_mid switch_max} {
     test switch-drawn-devices-$set "$set: Magic extracts as many devices, of the same w and l, as the netlist has" -body {
@@ -125,6 +179,21 @@ foreach set {switch_min switch_mid switch_max} {
         if {![file exists $mag]} { set mag [magic_build $set [file join $::scratch mag]] }
         list [mag_ports $mag] [subckt_ports [prim::switch::netlist $set $p]]
     } -result [list {a b g gn body} {a b g gn body}]
+
+    # Magic gives a dummy, drain and source on one net, the whole net's area, so the dummies are left out.
+    test switch-junction-drawn-$set "$set: Magic's extracted ad, as, pd and ps equal the emitted ones, finger by finger" -body {
+        lassign [prim::sets::get $set] prim p
+        set mag [file join $::scratch mag $set.mag]
+        if {![file exists $mag]} { set mag [magic_build $set [file join $::scratch mag]] }
+        foreach {kind lines} [list drawn [magic_devices $mag] emitted [devices [prim::switch::netlist $set $p]]] {
+            set $kind [lsort [lmap line [lsearch -all -inline -not -regexp $lines {^\S+ (\S+) \S+ \1 }] {
+                lsort [lmap {area perimeter} {ad pd as ps} {
+                    format "%.6f %.6f" [devparam $line $area] [devparam $line $perimeter]
+                }]
+            }]]
+        }
+        expr {[llength $drawn] == [dict get $p nf] && $drawn eq $emitted ? 1 : "drawn $drawn emitted $emitted"}
+    } -result 1
 }
 
 test switch-build-unknown-set {prims/build.tcl refuses a set that does not exist (exit non-zero, no cell)} -body {

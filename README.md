@@ -24,7 +24,9 @@ their rules.
 | `dnwtub` | deep n-well tub with its n-well ring and N+ tap, and an isolated p-well with its P+ tap | `d g s pwell ring`, or `pwell ring` with no device |
 
 MOS devices are drawn with a gate length of an even number of 5 nm grid steps, because each gate contact is
-centred on its finger.
+centred on its finger. Every emitted MOS line carries `ad`, `as`, `pd` and `ps` (um^2 and um) of the diffusion as
+drawn: a region between two fingers goes half to each, and the perimeter includes the gate edge, as the kit's
+models take it (permod 1) and as Magic extracts it.
 
 ### switch
 
