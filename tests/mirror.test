@@ -90,7 +90,7 @@ foreach set {mirror_min mirror_mid mirror_max} {
     test mirror-netlist-$set "$set: one device a finger, the output ratio times the reference's width, two dummies on s alone" -body {
         lassign [prim::sets::get $set] prim p
         set p [prim::mirror::check $p]
-        array set width {R 0.0 O 0.0}
+        array set device_width {R 0.0 O 0.0}
         array set count {R 0 O 0 DUM 0}
         array set nets {R {ref ref s body} O {out ref s body} DUM {s s s body}}
         set bad {}
@@ -99,11 +99,11 @@ foreach set {mirror_min mirror_mid mirror_max} {
             incr count($kind)
             if {abs([devparam $line l] - [dict get $p l]) > 1e-9} { lappend bad "l on $line" }
             if {[lrange $line 1 4] ne $nets($kind)} { lappend bad "$kind on the wrong nets: $line" }
-            if {$kind ne "DUM"} { set width($kind) [expr {$width($kind) + [devparam $line w]}] }
+            if {$kind ne "DUM"} { set device_width($kind) [expr {$device_width($kind) + [devparam $line w]}] }
         }
         set nf [dict get $p nf]; set ratio [dict get $p ratio]; set w [dict get $p w]
         if {$count(R) != $nf || $count(O) != $ratio * $nf || $count(DUM) != 2} { lappend bad "counts [array get count]" }
-        if {abs($width(R) - $w) > 1e-9 || abs($width(O) - $ratio * $w) > 1e-9} { lappend bad "widths [array get width]" }
+        if {abs($device_width(R) - $w) > 1e-9 || abs($device_width(O) - $ratio * $w) > 1e-9} { lappend bad "widths [array get device_width]" }
         expr {[llength $bad] ? $bad : 1}
     } -result 1
 }

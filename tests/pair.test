@@ -99,7 +99,7 @@ foreach set {pair_min pair_mid pair_max} {
     test pair-netlist-$set "$set: one device a finger, each device's fingers sum to w, two dummies on s alone" -body {
         lassign [prim::sets::get $set] prim p
         set p [prim::pair::check $p]
-        array set width {A 0.0 B 0.0}
+        array set device_width {A 0.0 B 0.0}
         array set count {A 0 B 0 DUM 0}
         set bad {}
         foreach line [devices [prim::pair::netlist $set $p]] {
@@ -112,11 +112,11 @@ foreach set {pair_min pair_mid pair_max} {
             }
             set k [expr {$kind eq "A" ? 1 : 2}]
             if {[lrange $line 1 4] ne [list d$k g$k s body]} { lappend bad "device $kind on the wrong nets: $line" }
-            set width($kind) [expr {$width($kind) + [devparam $line w]}]
+            set device_width($kind) [expr {$device_width($kind) + [devparam $line w]}]
         }
         foreach kind {A B} {
             if {$count($kind) != [dict get $p nf]} { lappend bad "$count($kind) fingers of $kind" }
-            if {abs($width($kind) - [dict get $p w]) > 1e-9} { lappend bad "$kind is $width($kind) um wide" }
+            if {abs($device_width($kind) - [dict get $p w]) > 1e-9} { lappend bad "$kind is $device_width($kind) um wide" }
         }
         if {$count(DUM) != 2} { lappend bad "$count(DUM) dummies" }
         expr {[llength $bad] ? $bad : 1}

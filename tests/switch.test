@@ -120,10 +120,10 @@ foreach set {switch_min switch_mid switch_max} {
             if {[dict get $p dummies $side]} { lappend islands $nfd $wfd }
         }
         set area 0.0; set perimeter 0.0
-        foreach {fingers width} $islands {
+        foreach {fingers finger_width} $islands {
             set regions [expr {$fingers + 1}]
-            set area [expr {$area + $regions * $region_width * $width}]
-            set perimeter [expr {$perimeter + 2 * $regions * ($region_width + $width)}]
+            set area [expr {$area + $regions * $region_width * $finger_width}]
+            set perimeter [expr {$perimeter + 2 * $regions * ($region_width + $finger_width)}]
         }
         set emitted_area 0.0; set emitted_perimeter 0.0
         foreach line [devices [prim::switch::netlist $set $p]] {
