@@ -99,7 +99,7 @@ foreach set {pair_min pair_mid pair_max} {
     test pair-netlist-$set "$set: one device a finger, each device's fingers sum to w, two dummies on s alone" -body {
         lassign [prim::sets::get $set] prim p
         set p [prim::pair::check $p]
-        array set width {A 0.0 B 0.0}
+        array set device_width {A 0.0 B 0.0}
         array set count {A 0 B 0 DUM 0}
         set bad {}
         foreach line [devices [prim::pair::netlist $set $p]] {
@@ -112,16 +112,47 @@ foreach set {pair_min pair_mid pair_max} {
             }
             set k [expr {$kind eq "A" ? 1 : 2}]
             if {[lrange $line 1 4] ne [list d$k g$k s body]} { lappend bad "device $kind on the wrong nets: $line" }
-            set width($kind) [expr {$width($kind) + [devparam $line w]}]
+            set device_width($kind) [expr {$device_width($kind) + [devparam $line w]}]
         }
         foreach kind {A B} {
             if {$count($kind) != [dict get $p nf]} { lappend bad "$count($kind) fingers of $kind" }
-            if {abs($width($kind) - [dict get $p w]) > 1e-9} { lappend bad "$kind is $width($kind) um wide" }
+            if {abs($device_width($kind) - [dict get $p w]) > 1e-9} { lappend bad "$kind is $device_width($kind) um wide" }
         }
         if {$count(DUM) != 2} { lappend bad "$count(DUM) dummies" }
         expr {[llength $bad] ? $bad : 1}
     } -result 1
 }
+
+# junctions
+foreach set {pair_min pair_mid pair_max} {
+    test pair-junction-area-$set "$set: ad + as and pd + ps summed over the devices give the drawn diffusion once" -body {
+        lassign [prim::sets::get $set] prim p
+        set p [prim::pair::check $p]
+        set wf [expr {double([dict get $p w]) / [dict get $p nf]}]
+        same_totals [junction_totals [prim::pair::netlist $set $p]] \
+            [row_diffusion [prim::pair::pattern $p] $wf [dict get $p l]]
+    } -result 1
+}
+
+test pair-junction-seam-half {pair_min: the source where the left dummy meets the first group, 0.30 um long with the
+    seam, goes half to the dummy and half to the finger} -body {
+    lassign [prim::sets::get pair_min] prim p
+    set lines [devices [prim::pair::netlist pair_min $p]]
+    set dummy [lsearch -inline -index 0 $lines XDUM0]
+    set finger [lsearch -inline -index 0 $lines XA0]
+    list [prim::mosrow::seam 0.15] [devparam $dummy as] [devparam $dummy ps] [devparam $finger as] [devparam $finger ps]
+} -result {0.01 0.063 0.72 0.063 0.72}
+
+test pair-junction-fingers-mismatch {a netlist with fewer or more fingers of a device than the row is refused} -body {
+    set p [prim::pair::check {}]
+    set ports [prim::pair::ports]
+    set order [prim::pair::order $p]
+    set fingers {}
+    foreach k {1 2} { foreach i {0 1 2 3} { lappend fingers X$k$i $k [list d$k g$k s] } }
+    list [refuses {prim::mosrow::subckt t pair $ports $p x $order [lrange $fingers 3 end]} "*row has 1 more fingers of 1*"] \
+        [refuses {prim::mosrow::subckt t pair $ports $p x $order [concat $fingers {X25 2 {d2 g2 s}}]} \
+            "*netlist has more fingers of 2*"]
+} -result {1 1}
 
 # common centroid
 foreach set {pair_min pair_mid pair_max} {
@@ -170,6 +201,11 @@ foreach set {pair_min pair_mid pair_max} {
 
     test pair-port-order-$set "$set: the port order of the built cell equals the subcircuit's" -body {
         port_order pair $set
+    } -result 1
+
+    test pair-junction-drawn-$set "$set: Magic's extracted ad, as, pd and ps equal the emitted ones, device by device,
+        for the devices with drain and source apart" -body {
+        junctions_against_drawn pair $set
     } -result 1
 }
 
