@@ -31,7 +31,7 @@ Findings of the reviews
        dnwtub_mid and switch_mid and of the emitted S3, each at its own bias, at ss and sf, -40 C, within
        25 % (doc/sizing.rst). The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
      - sizing done (vcm 0.2 V, every switch at its own bias). On the schematic the track and sfdr benches meet
-       their rows at ss_cold and sf_cold (track_bw 1.81 and 3.92 GHz, sfdr 73.3 and 80.6 dB); the extracted
+       their rows at ss_cold and sf_cold (track_bw 1.77 and 3.85 GHz, sfdr 80.1 and 81.6 dB); the extracted
        netlist is open (todo:sampler:layout)
    * - DR-2
      - An honest droop of a few microvolts is printed as droop_mv = 0.005, which signoff reads as a missing unit
@@ -41,8 +41,10 @@ Findings of the reviews
      - The droop bench declares ``as_printed = ["droop_mv"]``, and ``[spice] options`` set gmin at or below
        1e-15 with a tight reltol and vntol. The cross-check holds b and t with DC sources and reads their
        currents.
-     - The droop bench at the five 85 C corners, and its cross-check against I_leak t / C.
-     - open (todo:bench:droop)
+     - The droop bench at the five 85 C corners, and its cross-check against I_leak t / C (test
+       droop-crosscheck: at sf, 85 C the forced held nodes leak 41.7 and -1.7 pA, which gives 12.95 uV by hand
+       against 13.0 uV from the bench). Tests droop-read-* print 0.99 and 1.01 mV on either side of the row.
+     - done; droop on the schematic is 0.0115 mV at most (sf_cold, 85 C)
    * - DR-3
      - One ``signoff sim --samples 500`` keeps no per-sample figures of sfdr and droop, only mean and 3 sigma of
        the pedestal, and runs droop at 27 C, so the yield cannot be computed and would be optimistic.
@@ -57,8 +59,9 @@ Findings of the reviews
      - medium
      - The capacitor voltage is read at one phase point a cycle, and t_boot is the first cycle after which
        every reading lies within 1 % of the last.
-     - A startup test with a slow ramp whose settling cycle is known.
-     - open (todo:bench:startup)
+     - A startup test with a slow ramp whose settling cycle is known (tests startup-*: a 100 ns time constant
+       gives 480 ns, worked out by hand, and two unequal sides in both orders give the slower).
+     - done; t_boot_ns is 120 at every short-form corner, one precharge after the supply ramp ends
    * - DR-5
      - ngspice gives the supply current as negative, so an idd of the wrong sign passes supply_current. A noise
        figure taken as the rms of the held samples includes the held DC and offset.
@@ -66,8 +69,9 @@ Findings of the reviews
      - idd_ua = -mean(i(vdd)) x 1e6. vn is the standard deviation about the mean at zero differential input,
        printed with its interval.
      - idd against f C V of the switched nodes by hand at tt, sign included. vn against the .noise static case.
-     - idd done: test crosscheck-idd-fcv gives 6.79 uA simulated against 6.83 uA by hand at tt; vn open
-       (todo:bench:noise)
+     - done. idd: test crosscheck-idd-fcv gives 7.25 uA simulated against 6.83 uA by hand at tt. vn: the
+       standard deviation about the mean with its 95 % interval (tests noise-*), and the static trnoise check
+       against the .noise integral
    * - DR-6
      - A skew read against a fixed Vt is read hundreds of ps late, because S1's body sits at its input and S2's
        source at vcm, so a swapped phase order could print a positive skew.
@@ -77,7 +81,7 @@ Findings of the reviews
      - A copy of the schematic with the phases swapped must print a negative skew_ps (test
        sampler-skew-order, which also requires a positive one from the schematic as drawn). sfdr.tcl takes Vt
        from tests/cases/devices.txt at the lower terminal's vsb (tests sfdr-skew-*).
-     - done; skew_ps on the schematic lies between 168 ps (ff_cold) and 468 ps (ss_hot)
+     - done; skew_ps on the schematic lies between 175 ps (ff_cold) and 494 ps (ss_hot)
    * - DR-7
      - A fault with no build entry is judged on the clean build and reported as not caught, and
        ``build = "make"`` recurses into signoff. A dummy_removed fault that takes out the vcm-side dummy changes
@@ -87,8 +91,9 @@ Findings of the reviews
        the b-side dummy of S2+.
      - Tests switch-check-dummy-2, switch-check-dummy-2-other-side, switch-check-dummy-one-count and
        switch-netlist-* for the per-side dummies. signoff's faults check for gate_via_open.
-     - per-side dummies and gate_via_open done; boot_cap_fifth runs and is not caught (DR-10); dummy_removed
-       and guard_ring_deleted open (todo:fault:dummy_removed, todo:fault:guard_ring_deleted)
+     - per-side dummies, gate_via_open and dummy_removed done (dummy_removed leaves a pedestal of -38.7 mV as
+       mean -/+ 3 sigma over 40 samples, and spec:pedestal/schematic catches it); boot_cap_fifth runs and is not
+       caught (DR-10); guard_ring_deleted open (todo:fault:guard_ring_deleted)
    * - DR-8
      - A pedestal met in the short form but missed at a corner of the full form only leaves a row keyed
        sampler:spec:pedestal with nothing failing under it in the short run, and deleting the row hides an
@@ -116,8 +121,8 @@ Findings of the reviews
        left.
      - signoff's faults check on boot_cap_fifth at every short-form corner.
      - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.47, doc/sizing.rst). The
-       fault is not caught: the schematic with a fifth of the boot capacitor still gives 70.4 dB (ss_cold) to
-       85.9 dB (ff_cold), and it stands as a listed miss (sampler:faults:boot_cap_fifth)
+       fault is not caught: the schematic with a fifth of the boot capacitor still gives 66.5 dB (ss_cold) to
+       82.8 dB (ff_hot), and it stands as a listed miss (sampler:faults:boot_cap_fifth)
    * - R2-1
      - 60 fF from each output to vss halves the held gain and crossed outputs give +1, yet SFDR, droop,
        pedestal, noise and track bandwidth all pass.
@@ -127,7 +132,7 @@ Findings of the reviews
      - tests/cases/review2_held_gain.sp with ideal switches gives -0.5 with the parasitic and -1 without, as
        -C_H / (C_H + C_P) says (tests review2-case1-*). The held_gain row at every corner. Tests
        sfdr-held-gain-* (+1 and -0.5 read outside the row, -0.9 inside).
-     - done; held_gain on the schematic lies between -0.875 (ff_hot) and -0.905 (ss_cold)
+     - done; held_gain on the schematic lies between -0.845 (ff_hot) and -0.880 (ss_cold)
    * - R2-2
      - A sample read 19 ns into hold passes an S3 whose time constant is 3 ns (0.18 % residue), while a
        comparator latching at 5 ns sees 19 % of the step missing.
@@ -306,11 +311,70 @@ Weaknesses found while building
      - test sfdr-already-off.
      - open
    * - W-20
-     - The hand figure of the supply current agrees with the sfdr bench within 1 % at tt, but parts of it err in
+     - The hand figure of the supply current agrees with the sfdr bench within 6 % at tt, but parts of it err in
        opposite senses: the precharge pfet's gate is counted at the per-um figure of a 0.35 um gate, and the
        whole of it in C_P, while crowbar current and the precharge pfet's charge at the start of track are left
        out.
      - low
      - None: the check is held to a factor that catches 2x (0.6 to 1.6).
      - test crosscheck-idd-fcv.
+     - open
+   * - W-21
+     - The primitives' subcircuits gave each MOS device only w and l. With no ad, as, pd and ps the kit's BSIM4
+       models give a device no drain or source junction, so every schematic run left out the junction
+       capacitance on the plates and the junction leakage that sets the droop at 85 C.
+     - high
+     - Every emitted MOS line carries the area and perimeter of the diffusion that the primitive draws, a
+       region shared by two fingers split half to each. The held gain at tt moved from -0.890 to -0.861.
+     - tests switch-junctions-*, pair-junctions-*, mirror-junctions-*, ring-junctions-* and
+       dnwtub-junctions-*, against the drawn regions and against Magic's extraction.
+     - fixed
+   * - W-22
+     - trnoise joins its samples with straight lines, so at a 50 ps step its density falls as sinc^4(f T) and
+       carries 0.61 of the noise that the track bandwidth passes. A source sized from the density alone gave
+       211 uV on the noise bench, and the static trnoise check failed by far.
+     - medium
+     - The noise bench raises the source's power by noise_shape = 1.631, the .noise integral over the sinc^4
+       weighted one, which tests/noise.test recomputes.
+     - the static trnoise check in tests/noise.test (variance ratios of 0.958 to 0.994 in eight draws, band
+       +/- 7.07 %, 5 sigma of the estimator).
+     - fixed; the static check sits about 3 sigma inside its band, so about one run in a thousand fails it
+   * - W-23
+     - t_boot_ns reads 120 at every corner. The precharge pfet recharges the boot capacitor in every precharge,
+       so the figure follows the supply ramp and says nothing of the loop's own settling.
+     - low
+     - None: the stretch row is printed only.
+     - The startup bench at the seven corners.
+     - open
+   * - W-24
+     - startup.tcl takes a run as settled when its last five readings lie within 0.1 % of the last. A drift with a
+       4 us time constant, still 2 % under its final value, passes that rule and prints t_boot_ns = 14080.
+     - low
+     - None yet: on the schematic the capacitor settles within one precharge.
+     - test startup-unsettled-slow, a listed miss.
+     - open
+   * - W-25
+     - Half the channel charge of S2 over C_H, the hand estimate of the pedestal without the b-side dummy, gives
+       about 6 mV against the simulated -38 mV. The gate-drain overlap couples the gate's fall below S2's
+       threshold onto the floating plate, and at these sizes that is the larger part.
+     - medium
+     - The hand estimate counts the overlap and the plate's junction and overlap capacitance: -34.1 mV against
+       -38.4 mV simulated at tt, 1.08 V.
+     - tests pedestal-by-hand and pedestal-by-hand-channel-only.
+     - fixed
+   * - W-26
+     - vn_uv holds only the track-phase noise of S1 and S2, injected at the inputs. The reset noise of S3 and the
+       noise of the bootstrap loops during hold are not in it, though a comparator reading 5 ns into hold would
+       see S3's.
+     - low
+     - None: the row is a stretch row, compared with 2kT/C.
+     - The noise bench at tt, 16.85 C.
+     - open
+   * - W-27
+     - tests/bench.tcl loads the combined library at the process alone, with typical resistors and capacitors,
+       while signoff's ss and ff corners take the high and low ones. A test at ss or ff would not repeat
+       signoff's figure.
+     - low
+     - None: the tests that run benches do so at tt.
+     - None.
      - open

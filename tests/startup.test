@@ -156,6 +156,13 @@ test startup-unsettled-late {the tau = 100 ns approach cut at reading 15, 599 ns
     startup_fails [startup_write unsettled_late $readings $readings] "*side p has not settled*"
 } -result 1
 
+# A drift with tau = 4 us cut at reading 391, 15.6 us, still lies 2 % under its final value, but its last five
+# readings span only 0.08 %, inside the tail rule, so a figure is printed for a capacitor that has not settled.
+test startup-unsettled-slow {a tau = 4 us drift cut 2 % short of its final value fails} -body {
+    set readings [startup_exponential 391 4e-6]
+    startup_fails [startup_write unsettled_slow $readings $readings] "*has not settled*"
+} -result 1
+
 test startup-unsettled-n {the n side alone cut while settling fails} -body {
     startup_fails [startup_write unsettled_n [startup_step 15] [startup_exponential 15 100e-9]] \
         "*side n has not settled*"

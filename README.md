@@ -199,6 +199,7 @@ the greatest as `vstress_v`.
 | `startup` | vdd ramped from 0 in 100 ns with clk running, 10 cycles | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
 | `droop` | +full scale sampled at 140 ns, the input stepped to -full scale 2 ns later | `droop_mv`, the change of `voutp - voutn` from 6 ns to 26 ns into hold, and `vstress_v` |
 | `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
+| `noise` | a trnoise source in series with each input, both at vcm, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` with `vn_low_uv` and `vn_high_uv` |
 
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder. It reads each held sample 5 ns
 after the falling edge and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT
@@ -218,6 +219,19 @@ The droop window starts 1 ns after the held outputs become valid, 5 ns into hold
 settling to vcm is not read as droop, and the hold of the bench lasts 27 ns to hold the 20 ns window. The bench
 declares `as_printed = ["droop_mv"]` because honest droop is microvolts, and `[spice] options` set gmin to 1e-15
 with reltol 1e-4 and vntol 1e-7 for every bench.
+
+The pedestal row runs its bench over 40 fixed-seed mismatch samples at tt and 1.08 V. With no mismatch the
+schematic gives no pedestal, because both sides are alike.
+
+The noise bench stands in for the switches' thermal noise, which a transient does not simulate. Each trnoise source
+has the density of the switches' noise in track referred to its input, 9.187e-18 V^2/Hz, from a `.noise` run of
+the static track case at tt and 16.85 C (`tests/cases/noise_static.sp`). trnoise joins its samples with straight
+lines, so its density falls as sinc^4(f T) with its 50 ps step T and carries only 0.61 of the noise that the
+track bandwidth passes. The factor `noise_shape` (1.631) raises its power to the `.noise` integral, and
+`tests/noise.test` recomputes both numbers. `noise.tcl` reads the held differential samples 5 ns into each hold
+and prints their standard deviation about their mean as `vn_uv`, with its 95 % interval from the chi-square
+distribution. Only the track-phase noise of S1 and S2 is modelled. The reset noise of S3 and the noise of the
+bootstrap loops during hold are left out.
 
 ## Guard-ring rule
 
