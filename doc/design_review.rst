@@ -326,8 +326,8 @@ Weaknesses found while building
      - high
      - Every emitted MOS line carries the area and perimeter of the diffusion that the primitive draws, a
        region shared by two fingers split half to each. The held gain at tt moved from -0.890 to -0.861.
-     - tests switch-junctions-*, pair-junctions-*, mirror-junctions-*, ring-junctions-* and
-       dnwtub-junctions-*, against the drawn regions and against Magic's extraction.
+     - tests switch-junction-*, pair-junction-*, mirror-junction-*, ring-junction-area-* and
+       dnwtub-junction-area-*, against the drawn regions and against Magic's extraction.
      - fixed
    * - W-22
      - trnoise joins its samples with straight lines, so at a 50 ps step its density falls as sinc^4(f T) and
