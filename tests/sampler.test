@@ -105,3 +105,14 @@ test sampler-bench-post-missing "a bench whose post script signoff names but whi
     set ::root $saved
     list $rc [string match "*names*sfdr.tcl, which does not exist*" $out]
 } -result {1 1}
+
+test sampler-bench-vcm "every bench sets vcm to the design value of sampler/params.tcl" -body {
+    set wrong {}
+    foreach deck [lsort [glob -directory [file join $::root benches] *.sp]] {
+        set fh [open $deck]; set text [read $fh]; close $fh
+        if {![regexp {\mvcm=([0-9.eE+-]+)} $text -> value] || $value != $sampler::params::vcm} {
+            lappend wrong [file tail $deck]
+        }
+    }
+    set wrong
+} -result {}
