@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 namespace eval startup {
     variable columns {time_s boot_p_v boot_n_v}
     variable period_s 40e-9
@@ -9,38 +10,9 @@ namespace eval startup {
     variable tail 5
     variable tail_band 0.001
 
-    # columns by name, each a list of numbers
     proc read_table {path} {
         variable columns
-        if {![file exists $path]} { error "no $path" }
-        set fh [open $path]
-        set lines [split [read $fh] \n]
-        close $fh
-        set names [regexp -all -inline {\S+} [lindex $lines 0]]
-        set indices {}
-        foreach name $columns {
-            set index [lsearch -exact $names $name]
-            if {$index < 0} { error "$path has no column $name (columns: $names)" }
-            lappend indices $index
-        }
-
-        # Tcl takes nan, inf and hex as numbers, and 010 as octal, so a row may hold only the characters of %e
-        # numbers and no number may start with 0 and a digit.
-        set number 1
-        foreach line [lrange $lines 1 end] {
-            incr number
-            if {[string trim $line] eq ""} continue
-            if {![regexp {^[-+0-9.eE \t\r]*$} $line] || [regexp {(^|\s)[-+]?0[0-9]} $line]
-                    || [llength $line] != [llength $names]} {
-                error "$path line $number is garbled: '[string trim $line]'"
-            }
-            foreach field $line {
-                if {![string is double -strict $field]} { error "$path line $number: '$field' is not a number" }
-            }
-            foreach name $columns index $indices { lappend column($name) [lindex $line $index] }
-        }
-        if {![info exists column(time_s)]} { error "$path holds no readings" }
-        return [array get column]
+        return [wrdata::read $path $columns]
     }
 
     # Reading k (from 1) must lie 1 ns before the rising clk edge at k periods, so that a reading lost or

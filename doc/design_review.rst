@@ -331,10 +331,10 @@ Weaknesses found while building
      - fixed
    * - W-22
      - trnoise joins its samples with straight lines, so at a 50 ps step its density falls as sinc^4(f T) and
-       carries 0.61 of the noise that the track bandwidth passes. A source sized from the density alone gave
+       carries 0.62 of the noise that the track bandwidth passes. A source sized from the density alone gave
        211 uV on the noise bench, and the static trnoise check failed by far.
      - medium
-     - The noise bench raises the source's power by noise_shape = 1.631, the .noise integral over the sinc^4
+     - The noise bench raises the source's power by noise_shape = 1.624, the .noise integral over the sinc^4
        weighted one, which tests/noise.test recomputes.
      - the static trnoise check in tests/noise.test (variance ratios of 0.958 to 0.994 in eight draws, band
        +/- 7.07 %, 5 sigma of the estimator).

@@ -23,11 +23,16 @@ proc ::tcltest::test {name args} {
 namespace import -force ::tcltest::test
 
 source [file join $::test_dir helpers.tcl]
+# Test bodies run at the global level, so the variables that one file leaves behind are unset before the next.
 foreach f [lsort [glob -directory $::test_dir *.test]] {
+    set ::globals_before [info globals]
     if {[catch {source $f} err]} {
         puts "run.tcl: $f did not load: $err"
         incr ::tcltest::numTests(Failed)
         lappend ::failed_names "load:[file tail $f]"
+    }
+    foreach name [info globals] {
+        if {$name ni $::globals_before && $name ne "globals_before"} { unset -nocomplain ::$name }
     }
 }
 

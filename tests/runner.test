@@ -34,3 +34,10 @@ test runner-no-test {a run in which no test runs fails} -body {
     lassign [runner_copy [file join $::scratch runner-none] {one {set x 1}} ""] rc last out
     list $rc $last
 } -result {1 {0 passed, 0 failed}}
+
+test runner-globals-apart "an array that one test file leaves behind does not reach the next file" -body {
+    lassign [runner_copy [file join $::scratch runner-globals] \
+        {one {test left {} -body {array set count {a 1}; expr 1} -result 1}
+         two {test loop {} -body {foreach count {1 2} {}; set count} -result 2}} ""] rc last out
+    list $rc $last
+} -result {0 {2 passed, 0 failed}}

@@ -385,7 +385,7 @@ test sfdr-short-row {a row cut short, as a run stopped while writing leaves it, 
 } -result 1
 
 test sfdr-header-only {a file with its header and no rows fails} -body {
-    sfdr_fails [sfdr_edited header_only {lrange $lines 0 0}] "*fewer than two rows*"
+    sfdr_fails [sfdr_edited header_only {lrange $lines 0 0}] "*holds no rows*"
 } -result 1
 
 test sfdr-missing-column {a file without the s2n_gate column fails} -body {

@@ -201,7 +201,7 @@ test startup-no-dir {SIGNOFF_DIR unset fails} -body {
 } -result 1
 
 test startup-header-only {a file with its header and no readings fails} -body {
-    startup_fails [startup_edited header_only {lrange $lines 0 0}] "*holds no readings*"
+    startup_fails [startup_edited header_only {lrange $lines 0 0}] "*holds no rows*"
 } -result 1
 
 test startup-missing-column {a file without the boot_n_v column fails} -body {
