@@ -44,19 +44,7 @@ namespace eval noise {
         if {$high <= $low} { error "clk never changes" }
         set level [expr {($low + $high) / 2.0}]
 
-        set falling {}
-        set rising {}
-        set t0 [lindex $times 0]
-        set v0 [lindex $clk 0]
-        foreach t [lrange $times 1 end] v [lrange $clk 1 end] {
-            if {$v0 >= $level && $v < $level} {
-                lappend falling [expr {$t0 + ($t - $t0) * ($v0 - $level) / ($v0 - $v)}]
-            } elseif {$v0 < $level && $v >= $level} {
-                lappend rising [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
-            }
-            set t0 $t
-            set v0 $v
-        }
+        lassign [wrdata::crossings $times $clk $level] falling rising
 
         set end [lindex $times end]
         set out {}

@@ -46,24 +46,6 @@ namespace eval sfdr {
         return [expr {$v0 + ([lindex $values $j] - $v0) * ($t - $t0) / ($t1 - $t0)}]
     }
 
-    # falling and rising crossings of LEVEL, linear between rows
-    proc crossings {times values level} {
-        set falling {}
-        set rising {}
-        set t0 [lindex $times 0]
-        set v0 [lindex $values 0]
-        foreach t [lrange $times 1 end] v [lrange $values 1 end] {
-            if {$v0 >= $level && $v < $level} {
-                lappend falling [expr {$t0 + ($t - $t0) * ($v0 - $level) / ($v0 - $v)}]
-            } elseif {$v0 < $level && $v >= $level} {
-                lappend rising [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
-            }
-            set t0 $t
-            set v0 $v
-        }
-        return [list $falling $rising]
-    }
-
     # the measured holds, each {falling rising}
     proc holds {table} {
         variable warmup
@@ -74,7 +56,7 @@ namespace eval sfdr {
         set low [tcl::mathfunc::min {*}$clk]
         set high [tcl::mathfunc::max {*}$clk]
         if {$high <= $low} { error "clk never changes" }
-        lassign [crossings [dict get $table time] $clk [expr {($low + $high) / 2.0}]] falling rising
+        lassign [wrdata::crossings [dict get $table time] $clk [expr {($low + $high) / 2.0}]] falling rising
 
         set falling [lrange $falling $warmup end]
         if {[llength $falling] != $samples} {

@@ -39,4 +39,22 @@ namespace eval wrdata {
         }
         return [array get column]
     }
+
+    # falling and rising crossings of LEVEL, linear between rows
+    proc crossings {times values level} {
+        set falling {}
+        set rising {}
+        set t0 [lindex $times 0]
+        set v0 [lindex $values 0]
+        foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+            if {$v0 >= $level && $v < $level} {
+                lappend falling [expr {$t0 + ($t - $t0) * ($v0 - $level) / ($v0 - $v)}]
+            } elseif {$v0 < $level && $v >= $level} {
+                lappend rising [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
+            }
+            set t0 $t
+            set v0 $v
+        }
+        return [list $falling $rising]
+    }
 }
