@@ -5,20 +5,23 @@ namespace eval sizing::bootloop {
     variable cycles 4
     variable stress_limit_v 1.95
 
-    # name, primitive, parameters, nets in the primitive's port order, role
+    # The loop as drawn in sampler/bootswitch.spice, a device an instance: name, primitive, parameters and nets,
+    # the ports in, out, hold, vdd and vss on the loop's nets in, out, clkb, vdd and 0.
+    variable schematic [file join [file dirname [file dirname [file normalize [info script]]]] sampler bootswitch.spice]
     proc devices {} {
-        namespace upvar ::sampler::params s1 s1 boot boot precharge precharge pass pass pulldown pulldown \
-            discharge discharge follow follow
-        return [list \
-            [list s1 switch $s1 {in out g 0 in} "input switch S1, gate boosted in track, body at its input"] \
-            [list boot caparray $boot {ct cb 0} "boot capacitor C_B, dummies at 0"] \
-            [list precharge switch $precharge {vdd ct g 0 ct} \
-                "charges ct to vdd in hold, off in track because its gate follows ct through pass"] \
-            [list pass switch $pass {ct g clkb 0 ct} "joins ct to S1's gate in track"] \
-            [list pulldown switch $pulldown {g 0 clkb 0 0} "pulls S1's gate to 0 in hold"] \
-            [list discharge switch $discharge {cb 0 clkb 0 0} "holds cb at 0 in hold"] \
-            [list follow switch $follow {cb in g 0 0} "puts cb on the input in track, gate on the boosted node"] \
-        ]
+        variable schematic
+        set path $schematic
+        set fh [open $path]; set cells [stress::parse [read $fh]]; close $fh
+        set map {in in out out hold clkb vdd vdd vss 0}
+        set primitives [sampler::params::cells]
+        set out {}
+        foreach entry [dict get $cells bootswitch instances] {
+            lassign $entry number name nodes cell
+            if {![dict exists $primitives $cell]} { error "bootloop: $path line $number calls $cell, no primitive cell" }
+            set nets [lmap node $nodes { expr {[dict exists $map $node] ? [dict get $map $node] : $node} }]
+            lappend out [list [string range $name 1 end] {*}[dict get $primitives $cell] $nets]
+        }
+        return $out
     }
 
     proc lib_line {corner} {
@@ -27,49 +30,25 @@ namespace eval sizing::bootloop {
 
     proc nano {seconds} { return [format %.6gn [expr {$seconds * 1e9}]] }
 
-    proc node {net} { expr {$net eq "0" ? "0" : "v($net)"} }
-
-    # subcircuit text, instance line, and the top-level nets of every device inside
+    # subcircuit text, instance line, and every device inside as {name model {terminal net ...}}
     proc instance {name prim params nets} {
         set text [prim::${prim}::netlist $name $params]
         if {![regexp -line {^\.subckt \S+ (.*)$} $text -> ports]} { error "bootloop: no .subckt line for $name" }
         if {[llength $ports] != [llength $nets]} { error "bootloop: $name has ports {$ports}, given nets {$nets}" }
         set map {}
         foreach port $ports net $nets { dict set map $port $net }
-        set terminals {}
+        set devices {}
         foreach line [split $text \n] {
             if {![regexp -nocase {^X} $line]} continue
-            set count [expr {[string match -nocase *cap_mim* $line] ? 2 : 4}]
-            set device_nets {}
-            foreach port [lrange $line 1 $count] { lappend device_nets [dict get $map $port] }
-            lappend terminals $device_nets
-        }
-        return [list $text "x$name $nets $name" $terminals]
-    }
-
-    # every pair of distinct nets that some device has as two of its terminals
-    proc pairs {terminals} {
-        set seen {}
-        foreach nets $terminals {
-            foreach a $nets {
-                foreach b $nets {
-                    if {$a eq $b} continue
-                    dict set seen [lsort [list $a $b]] 1
-                }
+            set model [lindex [lsearch -all -inline -not -glob $line *=*] end]
+            set names [dict get $stress::kit $model]
+            set terminals {}
+            foreach terminal $names port [lrange $line 1 [llength $names]] {
+                lappend terminals $terminal [dict get $map $port]
             }
+            lappend devices [list $name.[lindex $line 0] $model $terminals]
         }
-        return [dict keys $seen]
-    }
-
-    # control lines that leave the greatest voltage over the run across any of PAIRS in vstress
-    proc stress_control {pairs} {
-        set out "let vstress = 0\nset stress_pair = none\n"
-        foreach pair $pairs {
-            lassign $pair a b
-            append out "let pair = vecmax(abs([node $a] - [node $b]))\n"
-            append out "if pair > vstress\nlet vstress = pair\nset stress_pair = \"$a $b\"\nend\n"
-        }
-        return $out
+        return [list $text "x$name $nets $name" $devices]
     }
 
     proc deck {corner temp vdd vin} {
@@ -78,14 +57,14 @@ namespace eval sizing::bootloop {
         append out "[lib_line $corner]\n.temp $temp\n"
         append out ".param vdd=$vdd vin=$vin period=$period_s edge=$edge_s\n\n"
 
-        set terminals {}
+        set devices {}
         set instances {}
         foreach device [devices] {
-            lassign $device name prim params nets role
-            lassign [instance $name $prim $params $nets] text line device_terminals
+            lassign $device name prim params nets
+            lassign [instance $name $prim $params $nets] text line inside
             append out $text\n
-            lappend instances "* $name: $role" $line
-            lappend terminals {*}$device_terminals
+            lappend instances $line
+            lappend devices {*}$inside
         }
         append out [join $instances \n]\n\n
 
@@ -110,13 +89,11 @@ namespace eval sizing::bootloop {
         append out "let track_drift = abs(vgs_end - vgs_early)\n"
         append out "let hold_drift = abs(boot_end - boot_early)\n"
         append out "let precharge_charge = -supply_charge\n"
-        append out [stress_control [pairs $terminals]]
+        append out [stress::measures [stress::pairs $devices]]
         append out "echo \"vgs_v = \$&vgs_end\"\n"
         append out "echo \"boot_v = \$&boot_end\"\n"
         append out "echo \"track_drift_v = \$&track_drift\"\n"
         append out "echo \"hold_drift_v = \$&hold_drift\"\n"
-        append out "echo \"vstress_v = \$&vstress\"\n"
-        append out "echo \"stress_pair = \$stress_pair\"\n"
         append out "echo \"precharge_charge_c = \$&precharge_charge\"\n"
         append out ".endc\n.end\n"
         return $out

@@ -1,42 +1,83 @@
 source [file join $::root sizing load.tcl]
 
-# A bench deck as signoff runs it: the title line, the kit's models at the process, temperature, supply and the
-# options of signoff/sampler.toml, the netlist, then the deck's own lines with $ROOT set.
-proc bench_deck {bench process temp vdd netlist {extra {}}} {
-    set fh [open [file join $::root benches $bench.sp]]; set text [read $fh]; close $fh
+proc bench_toml {} {
+    set fh [open [file join $::root signoff sampler.toml]]; set toml [read $fh]; close $fh
+    return $toml
+}
+
+# options as a dict, from text such as "reltol=1e-4 gmin=1e-15"; a bare word is a flag with no value
+proc options_parse {text} {
+    set out {}
+    foreach word $text {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set out $key $value
+        } elseif {[regexp {^\w+$} $word]} {
+            dict set out $word {}
+        } else {
+            error "options: cannot read the option '$word'"
+        }
+    }
+    return $out
+}
+
+# the options of signoff/sampler.toml's [spice] section, with the dict OVERRIDES over them
+proc bench_options {{overrides {}}} {
+    if {![regexp {\[spice\]\s*\noptions = "([^"]*)"} [bench_toml] -> options]} {
+        error "bench_options: no \[spice\] options"
+    }
+    set merged [dict merge [options_parse $options] $overrides]
+    return [join [lmap {key value} $merged { expr {$value eq "" ? $key : "$key=$value"} }]]
+}
+
+# The title line of the deck TEXT, the kit's models at the process, the temperature, OPTIONS, the .param line
+# PARAMS (a dict) and the sampler's netlist, then the deck's own lines with $ROOT set and EXTRA control lines
+# before its .endc.
+proc deck_assemble {text process temp params options netlist extra} {
     set lines [split $text \n]
     set out "[lindex $lines 0]\n"
     append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process\n"
-    append out ".temp $temp\n.option [bench_options]\n.param vdd=$vdd\n.include $netlist\n"
+    append out ".temp $temp\n.option $options\n"
+    append out ".param [join [lmap {key value} $params {string cat $key = $value}]]\n.include $netlist\n"
     set body [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]]
     if {$extra ne ""} {
         set at [string first "\n.endc" $body]
-        if {$at < 0} { error "bench_deck: $bench has no .endc" }
+        if {$at < 0} { error "deck: no .endc to put the extra lines before" }
         set body [string replace $body $at $at "\n$extra\n"]
     }
     append out $body
     return $out
 }
 
-proc bench_options {} {
-    set fh [open [file join $::root signoff sampler.toml]]; set toml [read $fh]; close $fh
-    if {![regexp {\[spice\]\s*\noptions = "([^"]*)"} $toml -> options]} { error "bench_options: no \[spice\] options" }
-    return $options
+proc deck_read {path} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    return $text
+}
+
+# a bench deck as signoff runs it
+proc bench_deck {bench process temp vdd netlist {extra {}} {overrides {}}} {
+    deck_assemble [deck_read [file join $::root benches $bench.sp]] $process $temp [list vdd $vdd] \
+        [bench_options $overrides] $netlist $extra
+}
+
+# a deck of tests/cases with PARAMS, the options and the sampler's netlist
+proc case_deck {case process temp params {overrides {}}} {
+    deck_assemble [deck_read [file join $::root tests cases $case]] $process $temp $params \
+        [bench_options $overrides] [file join $::root build spice sampler.spice] {}
 }
 
 # whether signoff/sampler.toml gives BENCH a post script
 proc bench_has_post {bench} {
-    set fh [open [file join $::root signoff sampler.toml]]; set toml [read $fh]; close $fh
-    return [regexp [format {\[\[bench\]\]\s*\nname = "%s"\s*\ndeck = "[^"]*"\s*\npost = } $bench] $toml]
+    return [regexp [format {\[\[bench\]\]\s*\nname = "%s"\s*\ndeck = "[^"]*"\s*\npost = } $bench] [bench_toml]]
 }
 
 # Runs BENCH in DIR and then its post script, if any, with signoff's variables; returns every figure.
-proc bench_run {bench process temp vdd dir {netlist {}} {extra {}} {wanted {}}} {
+proc bench_run {bench process temp vdd dir {netlist {}} {extra {}} {wanted {}} {overrides {}}} {
     if {$netlist eq ""} { set netlist [file join $::root build spice sampler.spice] }
     set post [file join $::root benches $bench.tcl]
     set has_post [bench_has_post $bench]
     if {$has_post && ![file exists $post]} { error "bench_run: signoff/sampler.toml names $post, which does not exist" }
-    set figures [sizing::spice::simulate [bench_deck $bench $process $temp $vdd $netlist $extra] $dir $bench $wanted]
+    set deck [bench_deck $bench $process $temp $vdd $netlist $extra $overrides]
+    set figures [sizing::spice::simulate $deck $dir $bench $wanted]
     if {!$has_post} { return $figures }
     set env [list SIGNOFF_DIR=[file normalize $dir] SIGNOFF_CORNER=$process SIGNOFF_PROCESS=$process \
         SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp]
@@ -46,4 +87,30 @@ proc bench_run {bench process temp vdd dir {netlist {}} {extra {}} {wanted {}}} 
         if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value]} { dict set figures $key $value }
     }
     return $figures
+}
+
+# The track bench with S1's gates read against their inputs just before the step, as gate_p_v and gate_n_v, and
+# the inputs as input_p_v and input_n_v: the boosted level of the static track case.
+proc track_boost {process temp vdd dir} {
+    set extra "let boost_p = v(xdut.xbootp.g) - v(vinp)\nlet boost_n = v(xdut.xbootn.g) - v(vinn)\n"
+    append extra "meas tran gate_p find boost_p at=169.9n\nmeas tran gate_n find boost_n at=169.9n\n"
+    append extra "meas tran input_p find v(vinp) at=169.9n\nmeas tran input_n find v(vinn) at=169.9n\n"
+    foreach name {gate_p gate_n input_p input_n} { append extra "echo \"${name}_v = \$&$name\"\n" }
+    bench_run track $process $temp $vdd $dir {} $extra {bw_hz gate_p_v gate_n_v input_p_v input_n_v}
+}
+
+# a copy of sampler/ and prims/ in DIR, with the fault PATCH (a file of tests/faults) applied when given
+proc sampler_copy {dir {patch {}}} {
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::root sampler] [file join $::root prims] $dir
+    if {$patch ne ""} { exec patch -p1 -s -d $dir < [file join $::root tests faults $patch] }
+    return $dir
+}
+
+# the netlist of CELL that the copy in DIR writes
+proc sampler_netlist {dir {cell sampler}} {
+    set out [file join $dir $cell.net.spice]
+    exec tclsh [file join $dir sampler netlist.tcl] $cell > $out
+    return $out
 }

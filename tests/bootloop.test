@@ -97,12 +97,10 @@ proc bootloop_plain {body} {
 }
 
 test bootloop-stress-greatest-both-orders {the greatest pair wins whichever order the pairs come in} -body {
-    set first [sizing::bootloop::stress_control {{a b} {b 0}}]
-    set second [sizing::bootloop::stress_control {{b 0} {a b}}]
-    list [dict get [sizing::spice::simulate [bootloop_plain "$first\necho \"vstress_v = \$&vstress\"\n"] \
-            $::bootloop_dir plain_first vstress_v] vstress_v] \
-        [dict get [sizing::spice::simulate [bootloop_plain "$second\necho \"vstress_v = \$&vstress\"\n"] \
-            $::bootloop_dir plain_second vstress_v] vstress_v]
+    set first [stress::measures {{a b r1 1-2} {b 0 r2 1-2}}]
+    set second [stress::measures {{b 0 r2 1-2} {a b r1 1-2}}]
+    list [dict get [sizing::spice::simulate [bootloop_plain $first] $::bootloop_dir plain_first vstress_v] vstress_v] \
+        [dict get [sizing::spice::simulate [bootloop_plain $second] $::bootloop_dir plain_second vstress_v] vstress_v]
 } -result {0.7 0.7}
 
 test bootloop-run-nokit {a deck asking for the library section nokit makes run fail} -body {

@@ -105,27 +105,9 @@ test crosscheck-ratio-band-ends {0.75 and 1.33 pass, 0.7499 and 1.3301 fail; 0.6
 
 proc xcheck_track {} {
     if {![info exists ::xcheck_track]} {
-        # S1's gates just before the step, against their inputs
-        set extra "let boost_p = v(xdut.xbootp.g) - v(vinp)\nlet boost_n = v(xdut.xbootn.g) - v(vinn)\n"
-        append extra "meas tran gate_p find boost_p at=169.9n\nmeas tran gate_n find boost_n at=169.9n\n"
-        append extra "meas tran input_p find v(vinp) at=169.9n\nmeas tran input_n find v(vinn) at=169.9n\n"
-        foreach name {gate_p gate_n input_p input_n} { append extra "echo \"${name}_v = \$&$name\"\n" }
-        set ::xcheck_track [bench_run track $::xcheck_process $::xcheck_temp $::xcheck_vdd \
-            [file join $::xcheck_dir track] {} $extra {bw_hz gate_p_v gate_n_v input_p_v input_n_v}]
+        set ::xcheck_track [track_boost $::xcheck_process $::xcheck_temp $::xcheck_vdd [file join $::xcheck_dir track]]
     }
     return $::xcheck_track
-}
-
-# the case deck with the models, the options, PARAMS and the sampler's netlist after its title
-proc xcheck_case_deck {case params} {
-    set fh [open [file join $::root tests cases $case]]; set lines [split [read $fh] \n]; close $fh
-    set out "[lindex $lines 0]\n"
-    append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $::xcheck_process\n"
-    append out ".temp $::xcheck_temp\n.option [bench_options]\n"
-    append out ".param [join [lmap {key value} $params {string cat $key = $value}]]\n"
-    append out ".include [file join $::root build spice sampler.spice]\n"
-    append out [join [lrange $lines 1 end] \n]
-    return $out
 }
 
 proc xcheck_track_ac {} {
@@ -136,7 +118,7 @@ proc xcheck_track_ac {} {
         set params [list vdd $::xcheck_vdd vcm $::sampler::params::vcm vgatep $vgatep vgaten $vgaten]
         set dir [file join $::xcheck_dir track_ac]
         file delete [file join $dir track_ac.txt]
-        set deck [xcheck_case_deck track_ac.sp $params]
+        set deck [case_deck track_ac.sp $::xcheck_process $::xcheck_temp $params]
         # the deck prints no figure; its magnitude file is read instead
         sizing::spice::simulate $deck $dir track_ac {}
         set ::xcheck_track_ac [xcheck_f3db [xcheck_read_points [file join $dir track_ac.txt]]]
@@ -180,37 +162,24 @@ proc xcheck_mos {path} {
     stress::check $cells
     if {![dict exists $cells $stress::top]} { error "fcv: $path defines no subcircuit $stress::top" }
 
-    # flatten keeps no parameters, so each kit device's name carries its line number back to its width
-    set lines {}
-    foreach entry [stress::lines [string tolower $text]] { dict set lines {*}$entry }
-    dict for {cell body} $cells {
-        set renamed {}
-        foreach entry [dict get $body instances] {
-            lassign $entry number name nodes model
-            if {[dict exists $stress::kit $model]} { set name $name@$number }
-            lappend renamed [list $number $name $nodes $model]
-        }
-        dict set cells $cell instances $renamed
-    }
-
     set out {}
     foreach device [stress::flatten $cells $stress::top $stress::instance $stress::bench_nets] {
-        lassign $device name model terminals
+        lassign $device name model terminals params
         switch -glob -- $model {
             *nfet* { set kind n }
             *pfet* { set kind p }
             *cap_mim* continue
             default { error "fcv: $name is a $model, which has no capacitance per um here" }
         }
-        set number [lindex [split $name @] end]
-        set line [dict get $lines $number]
-        if {![regexp {\mw=(\S+)} $line -> width] || ![string is double -strict $width] || $width <= 0} {
-            error "fcv: line $number gives no width in um: '$line'"
+        if {![dict exists $params w] || ![string is double -strict [dict get $params w]] || [dict get $params w] <= 0} {
+            error "fcv: $name gives no width in um"
         }
-        if {[regexp {\m(m|nf|mult)=(\S+)} $line -> key value] && $value != 1} {
-            error "fcv: line $number has $key=$value, which this count does not multiply"
+        foreach key {m nf mult} {
+            if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                error "fcv: $name has $key=[dict get $params $key], which this count does not multiply"
+            }
         }
-        lappend out [list [lindex [split $name @] 0] $kind $width $terminals]
+        lappend out [list $name $kind [dict get $params w] $terminals]
     }
     if {![llength $out]} { error "fcv: $path holds no MOS device" }
     return $out

@@ -8,41 +8,9 @@ set ::droop_process sf
 set ::droop_temp 85
 set ::droop_vdd 1.08
 
-# Options for the droop runs until signoff/sampler.toml carries them; any option the toml sets wins.
-set ::droop_trial {reltol 1e-4 gmin 1e-15 vntol 1e-7}
-
 proc droop_bench_text {} {
     set fh [open [file join $::root benches droop.sp]]; set text [read $fh]; close $fh
     return $text
-}
-
-# options as a dict, from text such as "reltol=1e-4 gmin=1e-15"; a bare word is a flag with no value
-proc droop_parse_options {text} {
-    set out {}
-    foreach word $text {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set out $key $value
-        } elseif {[regexp {^\w+$} $word]} {
-            dict set out $word {}
-        } else {
-            error "droop: cannot read the option '$word'"
-        }
-    }
-    return $out
-}
-
-proc droop_options {{overrides {}} {toml {}}} {
-    if {$toml eq ""} { set toml [bench_options] }
-    set merged [dict merge $::droop_trial [droop_parse_options $toml] $overrides]
-    return [join [lmap {key value} $merged { expr {$value eq "" ? $key : "$key=$value"} }]]
-}
-
-# the droop bench as bench_deck assembles it, with the options of droop_options
-proc droop_deck {process temp vdd options {extra {}}} {
-    set deck [bench_deck droop $process $temp $vdd [file join $::root build spice sampler.spice] $extra]
-    set line ".option [bench_options]\n"
-    if {[string first $line $deck] < 0} { error "droop: bench_deck wrote no line '[string trim $line]'" }
-    return [string map [list $line ".option $options\n"] $deck]
 }
 
 # the two read times of the bench, s, from its held_start and held_end measures
@@ -70,7 +38,7 @@ proc droop_param {text name} {
 }
 
 # the bench at the cross-check's point, with both outputs read at the bench's read times
-proc droop_run {name options} {
+proc droop_run {name {overrides {}}} {
     set times [droop_read_times [droop_bench_text]]
     set extra ""
     foreach side {p n} {
@@ -79,18 +47,17 @@ proc droop_run {name options} {
             append extra "echo \"out_${side}_${tag}_v = \$&out_${side}_$tag\"\n"
         }
     }
-    set deck [droop_deck $::droop_process $::droop_temp $::droop_vdd $options $extra]
     set start [clock milliseconds]
-    set figures [sizing::spice::simulate $deck [file join $::droop_dir $name] droop \
-        {droop_mv vstress_v out_p_start_v out_p_end_v out_n_start_v out_n_end_v}]
+    set figures [bench_run droop $::droop_process $::droop_temp $::droop_vdd [file join $::droop_dir $name] {} $extra \
+        {droop_mv vstress_v out_p_start_v out_p_end_v out_n_start_v out_n_end_v} $overrides]
     puts [format "droop %s at %s %s C %s V (%s): droop_mv %s, vstress_v %s, %.1f s" $name $::droop_process \
-        $::droop_temp $::droop_vdd $options [dict get $figures droop_mv] [dict get $figures vstress_v] \
+        $::droop_temp $::droop_vdd [bench_options $overrides] [dict get $figures droop_mv] [dict get $figures vstress_v] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $figures
 }
 
 proc droop_bench {} {
-    if {![info exists ::droop_bench]} { set ::droop_bench [droop_run bench [droop_options]] }
+    if {![info exists ::droop_bench]} { set ::droop_bench [droop_run bench] }
     return $::droop_bench
 }
 
@@ -112,17 +79,6 @@ test droop-within-ends {1/1.5 and 1.5 pass, 0.6666 and 1.5001 fail; 0.9 and 1.1 
     lappend out [expr {[droop_within nan 0.9 1.1] eq "1"}] [expr {[droop_within Inf 0.9 1.1] eq "1"}]
 } -result {1 0 1 0 1 0 1 0 0 0}
 
-# the operating-point case deck with the models, the options, PARAMS and the sampler's netlist after its title
-proc droop_leak_deck {params} {
-    set fh [open [file join $::root tests cases droop_leak.sp]]; set lines [split [read $fh] \n]; close $fh
-    set out "[lindex $lines 0]\n"
-    append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $::droop_process\n"
-    append out ".temp $::droop_temp\n.option [droop_options]\n"
-    append out ".param [join [lmap {key value} $params {string cat $key = $value}]]\n"
-    append out ".include [file join $::root build spice sampler.spice]\n"
-    append out [join [lrange $lines 1 end] \n]
-    return $out
-}
 
 # Droop by hand, mV: the leakage each forcing source carries over its node's capacitance, over the bench's
 # window. C_H is the caparray's figure; each node's parasitics are its ac capacitance less that of a lone
@@ -150,7 +106,7 @@ proc droop_leak {} {
         set bench [droop_bench]
         set params [list vdd $::droop_vdd vcm [droop_param $text vcm] amplitude [droop_param $text amplitude] \
             heldp [dict get $bench out_p_start_v] heldn [dict get $bench out_n_start_v]]
-        set ::droop_leak [sizing::spice::simulate [droop_leak_deck $params] [file join $::droop_dir leak] \
+        set ::droop_leak [sizing::spice::simulate [case_deck droop_leak.sp $::droop_process $::droop_temp $params] [file join $::droop_dir leak] \
             droop_leak {leak_p_a leak_n_a top_p_v top_n_v cap_ref_f cap_p_f cap_n_f}]
     }
     return $::droop_leak
@@ -186,18 +142,12 @@ test droop-hand-sign {the hand droop adds a rise on voutp and a fall on voutn, a
 # Leakage, not the solver's tolerance, is measured if a tenfold tighter reltol moves the droop by under a tenth.
 test droop-reltol {droop_mv at reltol 1e-5 lies within 10 % of droop_mv at the options' reltol} -body {
     set loose [dict get [droop_bench] droop_mv]
-    set tight [dict get [droop_run reltol [droop_options {reltol 1e-5}]] droop_mv]
+    set tight [dict get [droop_run reltol {reltol 1e-5}] droop_mv]
     puts "droop-reltol: $loose mV, $tight mV at reltol 1e-5"
     if {$loose <= 0} { return "droop $loose mV at the options' reltol" }
     droop_within [expr {$tight / $loose}] 0.9 1.1
 } -result 1
 
-test droop-options {the trial options fill in what the toml leaves out, the toml's own win, and a garbled option
-    fails} -body {
-    list [droop_options {} "reltol=1e-4"] [droop_options {} "reltol=1e-5 gmin=1e-16 klu"] \
-        [droop_options {reltol 1e-6} "reltol=1e-5"] [refuses {droop_options {} "reltol=1e-4 gmin="} "*cannot read*"]
-} -result {{reltol=1e-4 gmin=1e-15 vntol=1e-7} {reltol=1e-5 gmin=1e-16 vntol=1e-7 klu}\
-    {reltol=1e-6 gmin=1e-15 vntol=1e-7} 1}
 
 # reading of the held outputs
 

@@ -199,28 +199,12 @@ test noise-spectrum-garbled {a missing file, a line that is not three numbers, a
         [refuses {noise_spectrum {{1e6 0 1e-9} {1e7 1e-9 1e-9}} gain} "*not positive*"]
 } -result {1 1 1 1}
 
-# S1's gate level in track, from the track bench at the noise bench's point, as tests/crosscheck.test reads it
+# S1's gate level in track
 proc noise_track {} {
     if {![info exists ::noise_track]} {
-        set extra "let boost_p = v(xdut.xbootp.g) - v(vinp)\nlet boost_n = v(xdut.xbootn.g) - v(vinn)\n"
-        append extra "meas tran gate_p find boost_p at=169.9n\nmeas tran gate_n find boost_n at=169.9n\n"
-        append extra "meas tran input_p find v(vinp) at=169.9n\nmeas tran input_n find v(vinn) at=169.9n\n"
-        foreach name {gate_p gate_n input_p input_n} { append extra "echo \"${name}_v = \$&$name\"\n" }
-        set ::noise_track [bench_run track $::noise_process $::noise_temp $::noise_vdd \
-            [file join $::noise_dir track] {} $extra {gate_p_v gate_n_v input_p_v input_n_v}]
+        set ::noise_track [track_boost $::noise_process $::noise_temp $::noise_vdd [file join $::noise_dir track]]
     }
     return $::noise_track
-}
-
-proc noise_case_deck {case params} {
-    set fh [open [file join $::root tests cases $case]]; set lines [split [read $fh] \n]; close $fh
-    set out "[lindex $lines 0]\n"
-    append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $::noise_process\n"
-    append out ".temp $::noise_temp\n.option [bench_options]\n"
-    append out ".param [join [lmap {key value} $params {string cat $key = $value}]]\n"
-    append out ".include [file join $::root build spice sampler.spice]\n"
-    append out [join [lrange $lines 1 end] \n]
-    return $out
 }
 
 # One run of the static track case with the bench's trnoise sources: the density referred to each input, the
@@ -235,8 +219,8 @@ proc noise_static {} {
             noise_rms [dict get $bench noise_rms] noise_step [dict get $bench noise_step]]
         set dir [file join $::noise_dir static]
         foreach name {noise_p.txt noise_n.txt static.txt} { file delete [file join $dir $name] }
-        set figures [sizing::spice::simulate [noise_case_deck noise_static.sp $params] $dir noise_static \
-            {onoise_total_v}]
+        set deck [case_deck noise_static.sp $::noise_process $::noise_temp $params]
+        set figures [sizing::spice::simulate $deck $dir noise_static {onoise_total_v}]
         set rows_p [noise_read_rows [file join $dir noise_p.txt] 3]
         set rows_n [noise_read_rows [file join $dir noise_n.txt] 3]
 

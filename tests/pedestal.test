@@ -29,13 +29,7 @@ proc pedestal_by_hand {vdd} {
 }
 
 proc pedestal_fault_copy {dir} {
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $::root sampler] [file join $::root prims] $dir
-    exec patch -p1 -s -d $dir < [file join $::root tests faults dummy_removed.patch]
-    set netlist [file join $dir sampler.net.spice]
-    exec tclsh [file join $dir sampler netlist.tcl] sampler > $netlist
-    return $netlist
+    sampler_netlist [sampler_copy $dir dummy_removed.patch]
 }
 
 test pedestal-fault-one-dummy "the dummy_removed patch takes out S2+'s b-side dummies and nothing else" -body {

@@ -6,22 +6,14 @@ proc sampler_text {name} {
 }
 
 # a copy of sampler/ and prims/ in DIR, with MAP applied to the copy of sampler.spice
-proc sampler_copy {dir map} {
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $::root sampler] [file join $::root prims] $dir
+proc sampler_edited {dir map} {
+    sampler_copy $dir
     set path [file join $dir sampler sampler.spice]
     set fh [open $path]; set text [read $fh]; close $fh
     set changed [string map $map $text]
-    if {$changed eq $text} { error "sampler_copy: the map changed nothing" }
+    if {$changed eq $text} { error "sampler_edited: the map changed nothing" }
     set fh [open $path w]; puts -nonewline $fh $changed; close $fh
     return $dir
-}
-
-proc sampler_netlist {dir {cell sampler}} {
-    set out [file join $dir $cell.net.spice]
-    exec tclsh [file join $dir sampler netlist.tcl] $cell > $out
-    return $out
 }
 
 test sampler-ports "the sampler's ports in the order of every view" -body {
@@ -51,7 +43,7 @@ foreach name {sampler bootswitch} {
 }
 
 test sampler-netlist-unknown "the netlist writer refuses an instance of an unknown subcircuit" -body {
-    set dir [sampler_copy [file join $::scratch sampler-unknown] {sampler_s3 sampler_s9}]
+    set dir [sampler_edited [file join $::scratch sampler-unknown] {sampler_s3 sampler_s9}]
     set rc [catch {sampler_netlist $dir} out]
     list $rc [string match "*sampler_s9*neither a schematic nor a primitive cell*" $out]
 } -result {1 1}
@@ -70,11 +62,7 @@ test sampler-netlist-cells "the sampler's netlist defines each primitive cell it
 } -result {18 18 bootswitch sampler}
 
 test sampler-boot-cap-fifth "the boot_cap_fifth patch cuts the boot capacitor to a fifth by the model" -body {
-    set dir [file join $::scratch boot-fifth]
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $::root sampler] [file join $::root prims] $dir
-    exec patch -p1 -s -d $dir < [file join $::root tests faults boot_cap_fifth.patch]
+    set dir [sampler_copy [file join $::scratch boot-fifth] boot_cap_fifth.patch]
     set fifth [exec tclsh << "source [file join $dir prims load.tcl]; source [file join $dir sampler params.tcl]
         puts \[prim::caparray::cap_fF \$sampler::params::boot\]"]
     format %.3f [expr {$fifth / [prim::caparray::cap_fF $sampler::params::boot]}]
@@ -85,7 +73,7 @@ test sampler-boot-cap-fifth "the boot_cap_fifth patch cuts the boot capacitor to
 test sampler-skew-order "skew_ps is positive as drawn and negative with S1's and S2's phases swapped, at tt" -body {
     set dir [file join $::scratch skew-as-drawn]
     set drawn [bench_run sfdr tt 27 1.2 $dir [file join $::root build spice sampler.spice] {} {idd_ua}]
-    set copy [sampler_copy [file join $::scratch skew-swapped] {
+    set copy [sampler_edited [file join $::scratch skew-swapped] {
         "xbootp vinp tp hold " "xbootp vinp tp clkb "
         "xbootn vinn tn hold " "xbootn vinn tn clkb "
         "xearlyp vdd early track1 " "xearlyp vdd early hold "
@@ -116,3 +104,10 @@ test sampler-bench-vcm "every bench sets vcm to the design value of sampler/para
     }
     set wrong
 } -result {}
+
+test sampler-bench-options "the options of signoff/sampler.toml, an override winning over them, and a garbled option" -body {
+    set toml [options_parse [bench_options]]
+    set changed [options_parse [bench_options {reltol 1e-5 klu {}}]]
+    list [dict exists $toml gmin] [dict get $changed reltol] [dict exists $changed klu] \
+        [expr {[dict get $changed gmin] eq [dict get $toml gmin]}] [refuses {options_parse "reltol=1e-4 gmin="} "*cannot read*"]
+} -result {1 1e-5 1 1 1}
