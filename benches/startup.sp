@@ -10,9 +10,7 @@ vinn vinn 0 {vcm}
 
 * clk swings to the full vdd from the start, above the ramping supply; it drives only gates. The run starts
 * from every node at 0 V (uic), the supply being off, rather than from an operating point with no supply.
-* Each reading is taken 1 ns before a rising clk edge, at the end of a precharge. The run is 10 cycles long:
-* startup.tcl needs 5 readings after the ramp with the last 5 settled, and on the schematic the capacitor
-* settles in the first precharge after the ramp, which leaves 3 cycles to spare.
+* Each reading is taken 1 ns before a rising clk edge, at the end of a precharge.
 .control
 set num_threads = 1
 tran 50p 400n uic

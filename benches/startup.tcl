@@ -30,10 +30,8 @@ namespace eval startup {
         }
     }
 
-    # A run must hold 5 readings after the ramp, and its last 5 readings must lie within 0.1 % of the last, ten
-    # times tighter than the band of t_boot, or it prints no figure. An exponential approach of tau cycles passes
-    # this only within about 0.1 % x tau / 4 of its final value, which is inside the 1 % band for tau up to 40
-    # cycles; a slower drift can pass.
+    # The last 5 readings must lie within 0.1 % of the last, ten times tighter than the band of t_boot. A drift
+    # slower than about 40 cycles can still pass.
     proc check_settled {side times readings} {
         variable ramp_s
         variable least_after_ramp
