@@ -76,15 +76,17 @@ namespace eval prim::caparray {
             if {abs($rr - $cc) < abs($rows - $total / $rows)} { set rows $rr }
         }
         set cols [expr {$total / $rows}]
-        # The upper half is the lower half's image through the centre, so every capacitor centres there. A row
-        # that holds every capacitor equally often starts half the capacitors further on than the row below.
+        # The upper half is the lower half's image through the centre, so every capacitor centres there. In a row
+        # that holds every capacitor equally often, each capacitor's units stand together, because the bottom
+        # plates of two capacitors couple where they meet; the row starts half the capacitors further on than
+        # the row below.
         set shift [expr {max(1, $n / 2)}]
         set grid {}
         for {set r 0} {$r < $rows} {incr r} { lappend grid [lrepeat $cols 0] }
         set i 0
         for {set r 0} {$r < $rows / 2} {incr r} {
             for {set c 0} {$c < $cols} {incr c} {
-                if {$cols % $n == 0} { set k [expr {($c + $r * $shift) % $n + 1}] } else { set k [expr {$i % $n + 1}] }
+                if {$cols % $n == 0} { set k [expr {($c * $n / $cols + $r * $shift) % $n + 1}] } else { set k [expr {$i % $n + 1}] }
                 lset grid $r $c $k
                 lset grid [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}] $k
                 incr i
@@ -137,10 +139,13 @@ namespace eval prim::caparray {
         return [dict create sc $sc cl $cl ww $ww pitch $pitch v3cap $v3cap ccin $ccin etie $etie]
     }
 
+    # Lanes and trunks of different capacitors are separated by a shield on dum, one pitch from each, because
+    # the coupling between two bottom plates counts twice in the differential held gain while the coupling to
+    # the shield counts once. A channel holds n lanes, n - 1 shields and the landing slot.
     proc channel {n} {
         set g [geometry]
         dict with g {}
-        return [expr {2 * $cl + $ww + $pitch * ($n + 1)}]
+        return [expr {2 * $cl + $ww + $pitch * 2 * $n}]
     }
 
     proc via {t x y} {
@@ -183,9 +188,13 @@ namespace eval prim::caparray {
             set yu [lindex $ys [expr {$r + 2}]]
             set yut [expr {$yu - $cl - $ww / 2.0}]
             set lanes {}
-            for {set k 1} {$k <= $n} {incr k} { lappend lanes [expr {$yut - $pitch * $k}] }
-            set ylb [expr {$yut - $pitch * ($n + 1)}]
-            lappend chans [dict create yut $yut ylb $ylb lanes $lanes]
+            set shields {}
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend lanes [expr {$yut - $pitch * (2 * $k - 1)}]
+                if {$k < $n} { lappend shields [expr {$yut - $pitch * 2 * $k}] }
+            }
+            set ylb [expr {$yut - $pitch * 2 * $n}]
+            lappend chans [dict create yut $yut ylb $ylb lanes $lanes shields $shields]
         }
 
         # active units
@@ -246,18 +255,29 @@ namespace eval prim::caparray {
             }
         }
 
-        # lanes and trunks
+        # lanes, shields and trunks
         set lx0 [expr {[lindex $xs 1] - $e3}]
         set lx1 [expr {[lindex $xs $cols] - $e3 + 3 * $pitch + $ww}]
         set xt [expr {$xend + $cl}]
         set trunks [expr {[llength $chans] > 1}]
+        set xdum [expr {[lindex $xs 0] + $w / 2.0}]
         set first {}
         foreach ch $chans {
+            set k 1
+            foreach y [dict get $ch shields] {
+                set xshield [expr {$trunks ? $xt + (3 * $k - 1) * $pitch + $ww : $lx1}]
+                rect m2 [expr {$xdum - $h}] [expr {$y - $h}] $xshield [expr {$y + $h}]
+                rect m4 [expr {$xdum - $h}] [expr {$y - $h}] $lx1 [expr {$y + $h}]
+                via via2 $xdum $y
+                via via3 $xdum $y
+                if {$trunks} { via via2 [expr {$xshield - $h}] $y }
+                incr k
+            }
             set lanes {}
             for {set k 1} {$k <= $n} {incr k} {
                 set y [lindex [dict get $ch lanes] [expr {$k - 1}]]
-                set xtt [expr {$xt + (2 * $k - 2) * $pitch + $h}]
-                set xtb [expr {$xt + (2 * $k - 1) * $pitch + $h}]
+                set xtt [expr {$xt + (3 * $k - 3) * $pitch + $h}]
+                set xtb [expr {$xt + (3 * $k - 2) * $pitch + $h}]
                 set t [list $lx0 [expr {$y - $h}] [expr {$trunks ? $xtt + $h : $lx1}] [expr {$y + $h}]]
                 set b [list $lx0 [expr {$y - $h}] [expr {$trunks ? $xtb + $h : $lx1}] [expr {$y + $h}]]
                 rect m4 {*}$t
@@ -273,7 +293,7 @@ namespace eval prim::caparray {
         if {$trunks} {
             set ylo [expr {[lindex [dict get [lindex $chans 0] lanes] end] - $h}]
             set yhi [expr {[lindex [dict get [lindex $chans end] lanes] 0] + $h}]
-            for {set m 0} {$m < 2 * $n} {incr m} {
+            for {set m 0} {$m < 3 * $n - 1} {incr m} {
                 set x [expr {$xt + $m * $pitch}]
                 rect m3 $x $ylo [expr {$x + $ww}] $yhi
             }
