@@ -47,7 +47,7 @@ ringcheck: $(CELLS:%=build/mag/%.mag)
 	done
 
 sizing: views
-	signoff extract signoff/sampler.toml switch_mid dnwtub_mid
+	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid
 	tclsh sizing/report.tcl >doc/sizing.rst.tmp && mv doc/sizing.rst.tmp doc/sizing.rst
 
 devices:

@@ -38,7 +38,7 @@ namespace eval sizing::report {
         sizing::model::load [file join $root tests cases devices.txt]
         lassign [sizing::ron::choose] design refused
         set vcm $sampler::params::vcm
-        set needed [sizing::ron::design $vcm [expr {1.0 - [sizing::ron::input share_s2]}]]
+        set needed [sizing::ron::best_split $vcm]
         set s1 $sampler::params::s1; set s2 $sampler::params::s2; set s3 $sampler::params::s3
         set w1 [dict get $s1 w]
         set finger1 [expr {$w1 / [dict get $s1 nf]}]
@@ -50,7 +50,7 @@ namespace eval sizing::report {
         set greatest [sizing::bootcap::greatest_ratio 1.32 $vin_max]
         set bound [sizing::bootcap::accept $ratio 1.32 $vin_max]
         set chosen {}
-        foreach {case vdd} {{ss -40} 1.08 {sf -40} 1.08 {tt 27} 1.2 {ff 85} 1.32} {
+        foreach {case vdd} {{ss -40} 1.08 {sf -40} 1.08 {tt 27} 1.2 {ff -40} 1.32 {ff 85} 1.32} {
             dict set chosen $case [sizing::ron::evaluate $vcm $s1 $s2 $s3 $ratio $case $vdd]
         }
 
@@ -87,16 +87,44 @@ namespace eval sizing::report {
         append out "Common mode\n-----------\n\n"
         append out "Every switch is sized at its own gate-source and source-body voltage at ss and sf, 1.08 V, -40 C,\n"
         append out "for a track bandwidth of [fmt %.2f [expr {[sizing::ron::input f_track] * [sizing::ron::input margin] / 1e9}]] GHz "
-        append out "(1 GHz with a margin of [sizing::ron::input margin]) into 60 fF and the plate parasitics.\n"
-        append out "The common mode is the highest value, in steps of [sizing::ron::input vcm_step] V from [sizing::ron::input vcm_least] V "
-        append out "(below which a held bottom plate would fall under vss), at which S2 takes [expr {round([sizing::ron::input share_s2] * 100)}] % of the resistance "
-        append out "with a held gain of at least [sizing::ron::input gain_least] and a gate drive within [fmt %.0f [expr {[sizing::ron::input share_s2s3] * 1e6}]] uA.\n\n"
+        append out "(1 GHz with a margin of [sizing::ron::input margin]) into the nominal holding capacitor and the plate parasitics.\n"
+        append out "The held gain is sized at ff, -40 C and 85 C, at the holding capacitor's low corner (the next section).\n"
+        append out "At each common mode, in steps of [sizing::ron::input vcm_step] V from [sizing::ron::input vcm_least] V "
+        append out "(below which a held bottom plate would fall under vss), S2 takes the greatest share of the resistance, "
+        append out "from [lindex [sizing::ron::input shares_s2] 0] up to [lindex [sizing::ron::input shares_s2] end], "
+        append out "that gives a held gain of at least [sizing::ron::input gain_least] with the gate drive within "
+        append out "[fmt %.0f [expr {[sizing::ron::input share_s2s3] * 1e6}]] uA. The common mode is the highest at which a share does.\n\n"
         append out [table {quantity value} [list \
             [list "highest feasible common mode" "[fmt %.3f [dict get $design vcm]] V"] \
             [list "common mode in sampler/params.tcl" "$vcm V"] \
+            [list "S2's share of the resistance at $vcm V" [fmt %.2f [expr {1.0 - [dict get $needed split]}]]] \
+            [list "least held gain at $vcm V" "[fmt %.3f [dict get $needed gain]] ([dict get $needed gain_case] C)"] \
             [list "refused next" [expr {[llength $refused] ? "[fmt %.3f [dict get $refused vcm]] V, [dict get $refused why]" : "none up to [sizing::ron::input vcm_most] V"}]] \
             [list "S2 and S3 gate drive at $vcm V" "[fmt %.2f [expr {[dict get $needed i_s2s3] * 1e6}]] uA"] \
             [list "bootstrap charge at $vcm V" "[fmt %.2f [expr {[dict get $needed i_boot] * 1e6}]] uA"]]]
+
+        append out "Held gain\n---------\n\n"
+        append out "The held gain is (C_H + C_own - C_cross) / (C_H + C_own + C_cross + 2 C_bb + C_ground + C_route + C_S2) for\n"
+        append out "each side, the lesser of the two. C_H is one holding capacitor by the kit's MIM model at the capacitor corner,\n"
+        append out "read from the library section of that corner under PDK_ROOT. The wiring is read from ``signoff extract`` of\n"
+        append out "caparray_mid, the holding array: C_own between the plates of one capacitor, less the metal4 pad that Magic counts\n"
+        append out "through the capm and that the model already holds, C_cross from a bottom plate to the other top plate, C_bb\n"
+        append out "between the bottom plates (seen twice by a differential signal), and C_ground to dum and the substrate, which\n"
+        append out "the sampler ties to vss. C_route is the routing allowance of sizing/hold.tcl, and C_S2 is S2's load at the case.\n\n"
+        set rows {}
+        foreach corner {low nominal high} {
+            set m [sizing::hold::mim $corner]
+            lappend rows [list "C_H, MIM $corner" "[fmt %.2f [expr {[sizing::hold::capacitor $sampler::params::hold $corner] * 1e15}]] fF" \
+                "ca [fmt %.3f [expr {[dict get $m sw_cap_mim_ca] * 1e15}]] fF/um2, dw [fmt %.3f [dict get $m sw_cap_mim_dw]] um"]
+        }
+        set a [sizing::hold::parasitics]
+        foreach {label key} {"C_own as extracted" own "C_cross" cross "C_bb" bottoms "C_ground" ground "top plate load" top} {
+            lappend rows [list "$label, side 1 and 2" "[fmt %.2f [expr {[dict get $a 1 $key] * 1e15}]] and [fmt %.2f [expr {[dict get $a 2 $key] * 1e15}]] fF" "extracted"]
+        }
+        lappend rows [list "metal4 pad counted through the capm" "[fmt %.2f [expr {[sizing::hold::pad_count $sampler::params::hold] * 1e15}]] fF" "Magic's tech file"]
+        lappend rows [list "C_route on each output" "[fmt %.1f [expr {$sizing::hold::route_bottom * 1e15}]] fF" "allowance"]
+        lappend rows [list "routing on each top plate" "[fmt %.1f [expr {$sizing::hold::route_top * 1e15}]] fF" "allowance"]
+        append out [table {quantity value source} $rows]
 
         append out "Switches\n--------\n\n"
         append out "The needed figures are at the common mode of sampler/params.tcl. Ron x W is the worst of the two cases, with the\n"
@@ -130,9 +158,10 @@ namespace eval sizing::report {
         }
         append out [table {switch case "hand (ohm)" "simulated (ohm)" "difference (%)"} $rows]
 
-        append out "Chosen sizes at four cases\n--------------------------\n\n"
+        append out "Chosen sizes at five cases\n--------------------------\n\n"
+        append out "The held gain is at the case's own capacitor corner (high at ss, low at ff, nominal elsewhere).\n\n"
         set rows {}
-        foreach {case vdd} {{ss -40} 1.08 {sf -40} 1.08 {tt 27} 1.2 {ff 85} 1.32} {
+        foreach {case vdd} {{ss -40} 1.08 {sf -40} 1.08 {tt 27} 1.2 {ff -40} 1.32 {ff 85} 1.32} {
             set c [dict get $chosen $case]
             lappend rows [list "[lindex $case 0] [lindex $case 1] C $vdd V" [fmt %.2f [expr {[dict get $c f3db] / 1e9}]] \
                 [fmt %.1f [expr {[dict get $c c_top] * 1e15}]] [fmt %.1f [expr {[dict get $c c_bottom] * 1e15}]] \

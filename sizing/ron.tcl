@@ -1,7 +1,6 @@
 namespace eval sizing::ron {
     # design inputs, SI units
     variable inputs {
-        c_hold 60e-15
         f_track 1e9
         margin 1.5
         vdd_min 1.08
@@ -9,10 +8,9 @@ namespace eval sizing::ron {
         swing 0.15
         fs 25e6
         cases {{ss -40} {sf -40}}
+        gain_cases {{ff -40} {ff 85}}
         ratio 9.0
-        gain_least 0.8
-        c_top_wiring 7e-15
-        c_bottom_wiring 6e-15
+        gain_least 0.76
         c_gate_wiring 10e-15
         drive_factor 2.0
         share_s2s3 15e-6
@@ -22,16 +20,19 @@ namespace eval sizing::ron {
         vcm_least 0.2
         vcm_most 0.4
         vcm_step 0.005
-        share_s2 0.6
+        shares_s2 {0.6 0.65 0.7 0.75 0.8}
         fingers {s1 1 s2 4 s3 1}
         width_least 0.42e-6
     }
-    # c_top_wiring and c_bottom_wiring count the coupling between the two sides twice, because it is seen
-    # differentially (the extraction of caparray_mid gives 3.2 fF between the top plates and 2.6 fF between the
-    # bottom plates). c_gate_wiring is what the bootstrap's own devices and wiring put on S1's gate: a small-signal
-    # run of sizing/bootloop.tcl gives 8.2 fF for the devices, and 2 fF is allowed for wiring. ratio is C_B/C_P of
-    # the bootstrap, settled in bootcap.tcl. S2 takes the larger share of the resistance because its gate is not
-    # boosted.
+    # The held gain is sized at ff, where the kit's low MIM corner gives the least holding capacitor and the
+    # wiring does not scale, with the extracted holding array and the routing allowance of hold.tcl.
+    # gain_least keeps 0.01 over the held_gain row's 0.75 for what the hand figure leaves out, the charge that
+    # the switches inject and the junctions' nonlinearity at full scale. S2's share of the resistance stops at
+    # 0.8 because S1's width and its boot capacitor grow as 1 / (1 - share). The bandwidth is sized at the
+    # nominal MIM, and the margin of 1.5 covers its high corner.
+    # c_gate_wiring is what the bootstrap's own devices and wiring put on S1's gate: a small-signal run of
+    # sizing/bootloop.tcl gives 8.2 fF for the devices, and 2 fF is allowed for wiring. ratio is C_B/C_P of the
+    # bootstrap, settled in bootcap.tcl.
 
     proc input {name} {
         variable inputs
@@ -52,7 +53,7 @@ namespace eval sizing::ron {
         set cases [input cases]
         set vdd [input vdd_min]
         set vin_max [expr {$vcm + [input swing]}]
-        set c_hold [input c_hold]
+        set c_hold [c_hold nominal]
         set vgs1 [sizing::bootcap::vgs [input ratio] $vdd $vin_max]
 
         # S3's width does not move the track pole, so the pole is solved first; the resistance per um
@@ -64,11 +65,8 @@ namespace eval sizing::ron {
             set cgg [per_um cgg 0 [finger s2 $w2]]
             set cjd_top [per_um cjd 0 [finger s1 $w1]]
             set cjd_bottom [per_um cjd $vcm [finger s2 $w2]]
-            set c_top [expr {[input c_top_wiring] + $cjd_top * ($w1 + $w3)}]
-            # S2 with an even finger count puts half its regions and half its gate edges on b, and its b-side
-            # dummy of half the width has both regions on b and its channel on in hold
-            set cg_off [per_um cg_off $vcm [finger s2 $w2]]
-            set c_bottom [expr {[input c_bottom_wiring] + $w2 * ($cjd_bottom + $cgg / 2.0 + $cg_off / 2.0)}]
+            set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
+            set c_bottom [expr {[sizing::hold::bottom_wiring] + [s2_load {*}[lindex $cases 0] $vcm $w2]}]
             # open-circuit time constants: C_H sees R1 + R2, the top plate R1, the bottom plate R2
             set tau [expr {1.0 / (2 * acos(-1) * [input f_track] * [input margin])}]
             set r_total [expr {$tau / ($c_hold + $split * $c_top + (1 - $split) * $c_bottom)}]
@@ -79,8 +77,8 @@ namespace eval sizing::ron {
         set r3 [expr {[input settle_time] / [input settle_taus] / (($c_top + $c_series) / 2.0)}]
         lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [expr {[input width_least] * 1e6}]] rho3
         set w3 [expr {max([input width_least] * 1e6, $rho3 / $r3)}]
-        set c_top [expr {[input c_top_wiring] + $cjd_top * ($w1 + $w3)}]
-        set gain [expr {$c_hold / ($c_hold + $c_bottom)}]
+        set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
+        lassign [least_gain $vcm $w2] gain gain_case
 
         # supply current: S2 and its two half-size dummies on each side, S3 once, each through a driver
         set f [input fs]; set vmax [input vdd_max]
@@ -90,14 +88,23 @@ namespace eval sizing::ron {
         set i_boot [expr {2 * $f * ($c_gate * ($vmax + $vin_max) + 0.05 * $c_boot * $vmax)}]
 
         set why {}
-        if {$gain < [input gain_least]} { lappend why "held gain [format %.3f $gain] under [input gain_least]" }
+        if {$gain < [input gain_least]} { lappend why "held gain [format %.3f $gain] at $gain_case under [input gain_least]" }
         if {$i_s2s3 > [input share_s2s3]} { lappend why "S2 and S3 drive [format %.1f [expr {$i_s2s3 * 1e6}]] uA over its share" }
         if {$i_boot > [input share_boot]} { lappend why "bootstrap [format %.1f [expr {$i_boot * 1e6}]] uA over its share" }
         return [dict create feasible [expr {![llength $why]}] why [join $why {, }] vcm $vcm split $split \
             rho1 $rho1 rho2 $rho2 rho3 $rho3 corner1 "$corner1 $temp1" corner2 "$corner2 $temp2" \
-            r1 $r1 r2 $r2 r3 $r3 w1 $w1 w2 $w2 w3 $w3 c_top $c_top c_bottom $c_bottom gain $gain \
+            r1 $r1 r2 $r2 r3 $r3 w1 $w1 w2 $w2 w3 $w3 c_top $c_top c_bottom $c_bottom gain $gain gain_case $gain_case \
             c_gate $c_gate i_s2s3 $i_s2s3 i_boot $i_boot \
             f3db [expr {1.0 / (2 * acos(-1) * (($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom))}]]
+    }
+
+    # the design at common mode vcm with the greatest share of S2 that is feasible, else the last refused
+    proc best_split {vcm} {
+        foreach share [input shares_s2] {
+            set d [design $vcm [expr {1.0 - $share}]]
+            if {[dict get $d feasible]} break
+        }
+        return $d
     }
 
     # the highest common mode with a feasible design, and the first refused above it
@@ -107,11 +114,42 @@ namespace eval sizing::ron {
         set n [expr {round(([input vcm_most] - [input vcm_least]) / [input vcm_step])}]
         for {set i 0} {$i <= $n} {incr i} {
             set vcm [expr {[input vcm_least] + $i * [input vcm_step]}]
-            set d [design $vcm [expr {1.0 - [input share_s2]}]]
+            set d [best_split $vcm]
             if {[dict get $d feasible]} { set chosen $d } elseif {[llength $chosen]} { set refused $d; break }
         }
         if {![llength $chosen]} { error "ron: no common mode from [input vcm_least] V up gives a feasible design" }
         return [list $chosen $refused]
+    }
+
+    # one holding capacitor at the kit's capacitor corner, with its own wiring from the extracted array, F
+    proc c_hold {corner} {
+        return [expr {[sizing::hold::capacitor $sampler::params::hold $corner] + [sizing::hold::own_wiring]}]
+    }
+
+    # the capacitor corner of each process corner, as the specification's corners take it
+    proc cap_corner {corner} {
+        return [dict get {ss high ff low tt nominal sf nominal fs nominal} $corner]
+    }
+
+    # what S2 puts on the bottom plate at one case, F: with an even finger count it puts half its regions and
+    # half its gate edges on b, and its b-side dummy of half the width has both regions on b and its channel
+    # on in hold
+    proc s2_load {corner temp vcm w2} {
+        set f [finger s2 $w2]
+        return [expr {$w2 * ([sizing::model::cjd $corner n15 $temp $vcm $f] + [sizing::model::cgg $corner n15 $temp $f] / 2.0 \
+            + [sizing::model::cg_off $corner n15 $temp $vcm $f] / 2.0)}]
+    }
+
+    # the least held gain over the gain cases, at the holding capacitor's low corner; returns {gain case}
+    proc least_gain {vcm w2} {
+        set least {}
+        foreach case [input gain_cases] {
+            lassign $case corner temp
+            set g [sizing::hold::gain [sizing::hold::capacitor $sampler::params::hold [cap_corner $corner]] \
+                [s2_load $corner $temp $vcm $w2]]
+            if {![llength $least] || $g < [lindex $least 0]} { set least [list $g "$corner $temp"] }
+        }
+        return $least
     }
 }
 
@@ -129,17 +167,17 @@ namespace eval sizing::ron {
         set r1 [expr {[sizing::model::ron_w $corner n15 $temp 0 [sizing::bootcap::vgs $ratio $vdd $vin_max] $f1] / $w1}]
         set r2 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f2] / $w2}]
         set r3 [expr {[sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] $f3] / $w3}]
-        set cgg [sizing::model::cgg $corner n15 $temp $f2]
-        set c_top [expr {[input c_top_wiring] + [sizing::model::cjd $corner n15 $temp 0 $f1] * $w1 \
+        set c_top [expr {[sizing::hold::top_wiring] + [sizing::model::cjd $corner n15 $temp 0 $f1] * $w1 \
             + [sizing::model::cjd $corner n15 $temp 0 $f3] * $w3}]
-        set c_bottom [expr {[input c_bottom_wiring] + $w2 * ([sizing::model::cjd $corner n15 $temp $vcm $f2] + $cgg / 2.0 \
-            + [sizing::model::cg_off $corner n15 $temp $vcm $f2] / 2.0)}]
-        set c_hold [input c_hold]
+        set devices [s2_load $corner $temp $vcm $w2]
+        set c_bottom [expr {[sizing::hold::bottom_wiring] + $devices}]
+        set c_hold [c_hold nominal]
         set tau [expr {($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom}]
         set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
         set tau3 [expr {$r3 * ($c_top + $c_series) / 2.0}]
         return [dict create r1 $r1 r2 $r2 r3 $r3 c_top $c_top c_bottom $c_bottom \
-            f3db [expr {1.0 / (2 * acos(-1) * $tau)}] gain [expr {$c_hold / ($c_hold + $c_bottom)}] \
+            f3db [expr {1.0 / (2 * acos(-1) * $tau)}] \
+            gain [sizing::hold::gain [sizing::hold::capacitor $sampler::params::hold [cap_corner $corner]] $devices] \
             tau3 $tau3 settle_taus [expr {[input settle_time] / $tau3}]]
     }
 }
