@@ -4,7 +4,7 @@ namespace eval prim::sets {
     # least width with a dummy each side
     set set(switch_min) {switch {flavour nfet w 0.84 l 0.15 nf 1 dummies {a 1 b 1}} pring}
     # S2 as sized
-    set set(switch_mid) {switch {flavour nfet w 5.44 l 0.15 nf 4 dummies {a 1 b 1}} pring}
+    set set(switch_mid) {switch {flavour nfet w 4.52 l 0.15 nf 4 dummies {a 1 b 1}} pring}
     # wide pfet, one dummy
     set set(switch_max) {switch {flavour pfet w 16.0 l 0.35 nf 8 dummies {a 1 b 0}} nring}
     # least legal array
@@ -28,7 +28,7 @@ namespace eval prim::sets {
     # least tub around a least nfet
     set set(dnwtub_min) {dnwtub {inner_width 1.27 inner_height 2.46 device {w 0.42 l 0.15}}}
     # S1 as sized, in its tub
-    set set(dnwtub_mid) {dnwtub {inner_width 1.27 inner_height 6.04 device {w 4.0 l 0.15}}}
+    set set(dnwtub_mid) {dnwtub {inner_width 1.27 inner_height 10.04 device {w 8.0 l 0.15}}}
     # widest square opening within latch-up reach of the tap
     set set(dnwtub_max) {dnwtub {inner_width 30.21 inner_height 30.21 device {w 2.0 l 0.5}}}
     # least band and opening round a least nfet

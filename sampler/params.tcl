@@ -1,16 +1,15 @@
 namespace eval sampler::params {
-    # Common mode of the input and the bottom plates, V. It sits one 5 mV step under the highest that the
-    # sizing allows, so that S2 rounds to the grid with the held gain still met.
+    # common mode of the input and the bottom plates, V
     variable vcm 0.2
 
     # input switch, in its tub, body at its input
-    variable s1 {flavour nfet w 4.0 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable s1 {flavour nfet w 8.0 l 0.15 nf 1 dummies {a 0 b 0}}
 
     # opening of S1's tub, um
-    variable tub {inner_width 1.27 inner_height 6.04}
+    variable tub {inner_width 1.27 inner_height 10.04}
 
     # bottom-plate switch, half-size dummies on both sides
-    variable s2 {flavour nfet w 5.44 l 0.15 nf 4 dummies {a 1 b 1}}
+    variable s2 {flavour nfet w 4.52 l 0.15 nf 4 dummies {a 1 b 1}}
 
     # top-plate reset
     variable s3 {flavour nfet w 0.42 l 0.15 nf 1 dummies {a 0 b 0}}
@@ -19,13 +18,13 @@ namespace eval sampler::params {
     variable hold {caps 2 units 4 w 2.59 l 2.59}
 
     # boot capacitor, one in each bootstrapped switch
-    variable boot {caps 1 units 4 w 3.69 l 3.69}
+    variable boot {caps 1 units 4 w 4.41 l 4.41}
 
-    # bootstrap loop
-    variable precharge {flavour pfet w 8.0 l 1.0 nf 1 dummies {a 0 b 0}}
+    # bootstrap loop, its precharge and discharge scaled with the boot capacitor and its pull-down with S1's gate
+    variable precharge {flavour pfet w 11.5 l 1.0 nf 1 dummies {a 0 b 0}}
     variable pass {flavour pfet w 2.0 l 0.35 nf 1 dummies {a 0 b 0}}
-    variable pulldown {flavour nfet w 0.5 l 0.15 nf 1 dummies {a 0 b 0}}
-    variable discharge {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable pulldown {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable discharge {flavour nfet w 1.5 l 0.15 nf 1 dummies {a 0 b 0}}
     variable follow {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
 
     # clock phase gates

@@ -29,13 +29,40 @@ proc bench_options {{overrides {}}} {
     return [join [lmap {key value} $merged { expr {$value eq "" ? $key : "$key=$value"} }]]
 }
 
+# The kit's models at PROCESS with resistors and capacitors at RESCAP (low, typical or high), as signoff
+# includes them for a corner of the specification. The library's process sections keep both typical.
+proc corner_models {process rescap} {
+    set files {low {low low} typical {nom typical} high {high high}}
+    if {![dict exists $files $rescap]} { error "corner_models: no resistor and capacitor corner '$rescap'" }
+    lassign [dict get $files $rescap] parameters rescaps
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set out ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n"
+    append out ".param mismatch_factor=1\n"
+    set names [list continuous/parameters_fet_$process.spice continuous/parameters_res_$parameters.spice \
+        continuous/parameters_cap_$parameters.spice]
+    foreach model {global fet bjt diodes resistors capacitors} { lappend names continuous/models_$model.spice }
+    lappend names corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${rescaps}__cap_$rescaps.spice rescap/res_${rescaps}__cap_${rescaps}__lin.spice
+    foreach name $names {
+        set path [file join $lib $name]
+        if {![file exists $path]} { error "corner_models: the kit has no $name" }
+        append out ".include $path\n"
+    }
+    return $out
+}
+
 # The title line of the deck TEXT, the kit's models at the process, the temperature, OPTIONS, the .param line
 # PARAMS (a dict) and the sampler's netlist, then the deck's own lines with $ROOT set and EXTRA control lines
-# before its .endc.
+# before its .endc. PROCESS is a process corner, with typical resistors and capacitors, or a list of the
+# process and its resistor and capacitor corner.
 proc deck_assemble {text process temp params options netlist extra} {
     set lines [split $text \n]
     set out "[lindex $lines 0]\n"
-    append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process\n"
+    if {[llength $process] == 2} {
+        append out [corner_models {*}$process]
+    } else {
+        append out ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process\n"
+    }
     append out ".temp $temp\n.option $options\n"
     append out ".param [join [lmap {key value} $params {string cat $key = $value}]]\n.include $netlist\n"
     set body [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]]
@@ -79,7 +106,7 @@ proc bench_run {bench process temp vdd dir {netlist {}} {extra {}} {wanted {}} {
     set deck [bench_deck $bench $process $temp $vdd $netlist $extra $overrides]
     set figures [sizing::spice::simulate $deck $dir $bench $wanted]
     if {!$has_post} { return $figures }
-    set env [list SIGNOFF_DIR=[file normalize $dir] SIGNOFF_CORNER=$process SIGNOFF_PROCESS=$process \
+    set env [list SIGNOFF_DIR=[file normalize $dir] SIGNOFF_CORNER=[lindex $process 0] SIGNOFF_PROCESS=[lindex $process 0] \
         SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp]
     set rc [catch {exec env {*}$env tclsh $post 2>@1} out]
     if {$rc} { error "bench_run: $bench.tcl failed: $out" }
@@ -113,4 +140,29 @@ proc sampler_netlist {dir {cell sampler}} {
     set out [file join $dir $cell.net.spice]
     exec tclsh [file join $dir sampler netlist.tcl] $cell > $out
     return $out
+}
+
+# The sampler's netlist in DIR with the subcircuit of its holding array replaced by the extraction of
+# caparray_mid, which must be the same array with the same ports.
+proc sampler_extracted_hold {dir} {
+    lassign [prim::sets::get caparray_mid] prim params
+    if {[prim::caparray::check $params] ne [prim::caparray::check $sampler::params::hold]} {
+        error "sampler_extracted_hold: caparray_mid is not the holding array of sampler/params.tcl"
+    }
+    exec signoff extract [file join $::root signoff sampler.toml] caparray_mid 2>@1
+    set net [deck_read [file join $::root build spice sampler.spice]]
+    set ext [deck_read [file join $::root build extracted caparray_mid.spice]]
+    if {![regexp {(?w)^\.subckt caparray_mid ([^\n]*)\n(.*?)\n\.ends caparray_mid} $ext -> ports body]} {
+        error "sampler_extracted_hold: the extraction holds no subcircuit caparray_mid"
+    }
+    set pattern {(?w)^\.subckt sampler_hold ([^\n]*)\n.*?\n\.ends sampler_hold$}
+    if {![regexp $pattern $net -> held]} { error "sampler_extracted_hold: the netlist has no subcircuit sampler_hold" }
+    if {[string trim $held] ne [string trim $ports]} {
+        error "sampler_extracted_hold: the extraction's ports '$ports' are not the subcircuit's '$held'"
+    }
+    set net [regsub $pattern $net [string map {\\ \\\\ & \\&} ".subckt sampler_hold $ports\n$body\n.ends sampler_hold"]]
+    file mkdir $dir
+    set path [file join $dir sampler.spice]
+    set fh [open $path w]; puts -nonewline $fh $net; close $fh
+    return $path
 }
