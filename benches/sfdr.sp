@@ -24,6 +24,11 @@ let s2n_gate = v(xdut.early)
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.txt clk vinp vinn voutp voutn tp tn vcm s1p_gate s1n_gate s2p_gate s2n_gate
+
+* numdgt also sets the digits of wrdata, so it is raised only after sfdr.txt is written
+let fin_hz = @vinp[sin][2]
+set numdgt = 15
+print fin_hz > sfdr_fin.txt
 source $ROOT/benches/stress.inc
 .endc
 .end

@@ -10,7 +10,8 @@ namespace eval sfdr {
     variable columns {time clk vinp vinn voutp voutn tp tn vcm s1p_gate s1n_gate s2p_gate s2n_gate}
     variable warmup 4
     variable samples 64
-    variable input_cycles 113
+    # a tone off its bin by 1e-4 of a bin spills 80 dB under itself into the next
+    variable bin_tolerance 1e-4
     variable early_s 5e-9
     variable late_s 1e-9
     variable temps {-40 27 85}
@@ -75,17 +76,44 @@ namespace eval sfdr {
         return $holds
     }
 
+    # the input frequency that the deck prints to sfdr_fin.txt, Hz
+    proc read_fin {path} {
+        if {![file exists $path]} { error "no $path" }
+        set fh [open $path]
+        set text [string trim [read $fh]]
+        close $fh
+        if {![regexp {^fin_hz = ([0-9]\.[0-9]+e[-+][0-9]+)$} $text -> fin] || $fin <= 0} {
+            error "$path does not hold one line fin_hz = a positive number: '$text'"
+        }
+        return $fin
+    }
+
+    # the bin of the DFT of SAMPLES points that FIN aliases to at the sampling rate FS
+    proc alias_bin {fin fs} {
+        variable samples
+        variable bin_tolerance
+        set fold [expr {fmod($fin, $fs)}]
+        if {$fold > $fs / 2} { set fold [expr {$fs - $fold}] }
+        set position [expr {$fold / $fs * $samples}]
+        set bin [expr {round($position)}]
+        if {abs($position - $bin) > $bin_tolerance} {
+            error "fin = $fin Hz aliases to bin [format %.5f $position] at fs = [format %.10g $fs] Hz, between\
+                two bins, so it would leak"
+        }
+        if {$bin == 0 || $bin == $samples / 2} {
+            error "fin = $fin Hz aliases to bin $bin at fs = [format %.10g $fs] Hz, on DC or on fs/2"
+        }
+        return $bin
+    }
+
     proc differential {table plus minus t} {
         return [expr {[value_at $table $plus $t] - [value_at $table $minus $t]}]
     }
 
-    # The fundamental's bin comes from the input's cycles, not from the largest bin, so that a collapsed
-    # fundamental reads as a low SFDR.
-    proc sfdr_db {values} {
+    # The fundamental's bin is the input's alias, not the largest bin, so that neither a deck with another
+    # input frequency nor a collapsed fundamental is read as an SFDR between two spurs.
+    proc sfdr_db {values bin} {
         variable samples
-        variable input_cycles
-        set bin [expr {$input_cycles % $samples}]
-        if {$bin > $samples / 2} { set bin [expr {$samples - $bin}] }
         set powers {}
         foreach coefficient [lrange [math::fourier::dft $values] 0 [expr {$samples / 2}]] {
             lassign $coefficient re im
@@ -93,11 +121,16 @@ namespace eval sfdr {
         }
         set fundamental [lindex $powers $bin]
         set spur 0.0
+        set spur_bin 0
         for {set i 1} {$i <= $samples / 2} {incr i} {
-            if {$i != $bin} { set spur [expr {max($spur, [lindex $powers $i])}] }
+            if {$i != $bin && [lindex $powers $i] > $spur} {
+                set spur [lindex $powers $i]
+                set spur_bin $i
+            }
         }
-        if {$fundamental <= 0.0} { error "bin $bin of the held samples holds no power" }
-        if {$spur <= 0.0} { error "the held samples hold no power outside bin $bin" }
+        if {$spur > 0.0 && $spur >= $fundamental} { error "peak in bin $spur_bin, not in bin $bin" }
+        if {$fundamental <= 0.0} { error "hold no power in bin $bin" }
+        if {$spur <= 0.0} { error "hold no power outside bin $bin" }
         return [expr {10.0 * log10($fundamental / $spur)}]
     }
 
@@ -210,7 +243,10 @@ namespace eval sfdr {
         sizing::model::load [file join $::root tests cases devices.txt]
 
         set table [read_table [file join $::env(SIGNOFF_DIR) sfdr.txt]]
+        set fin [read_fin [file join $::env(SIGNOFF_DIR) sfdr_fin.txt]]
         set holds [holds $table]
+        set fs [expr {([llength $holds] - 1) / ([lindex $holds end 0] - [lindex $holds 0 0])}]
+        set bin [alias_bin $fin $fs]
         set inputs {}
         set early {}
         set late {}
@@ -220,8 +256,12 @@ namespace eval sfdr {
             lappend early [differential $table voutp voutn [expr {$edge + $early_s}]]
             lappend late [differential $table voutp voutn [expr {$end - $late_s}]]
         }
-        set early_db [sfdr_db $early]
-        set late_db [sfdr_db $late]
+        foreach read {early late} {
+            if {[catch {sfdr_db [set $read] $bin} db]} {
+                error "the $read held samples $db, the alias of fin = $fin Hz at fs = [format %.10g $fs] Hz"
+            }
+            set ${read}_db $db
+        }
         set gain [held_gain $inputs $early]
         set skew [skew_ps $table $holds $process $temp]
 

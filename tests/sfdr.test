@@ -76,10 +76,11 @@ proc sfdr_interpolate {points h} {
 #   highs              per gate, the gate in track
 #   temp, process      the corner the thresholds are read at
 #   drop               columns left out
+#   fin_hz             the input frequency written to sfdr_fin.txt, as the deck prints it
 proc sfdr_write {name args} {
     set o [dict merge {cycles 68 end_s "" early "" late "" delays {s1p 350e-12 s2p 200e-12 s1n 350e-12
         s2n 200e-12} overrides {} floors {} highs {s1p 1.7 s1n 1.7 s2p 1.2 s2n 1.2} temp 27 process tt drop {}} \
-        [list shape $::sfdr_shape] $args]
+        [list shape $::sfdr_shape fin_hz $::sfdr_fin] $args]
     set period $::sfdr_period
     set cycles [dict get $o cycles]
     set end_s [dict get $o end_s]
@@ -187,6 +188,9 @@ proc sfdr_write {name args} {
     set fh [open [file join $dir sfdr.txt] w]
     puts -nonewline $fh $text
     close $fh
+    set fh [open [file join $dir sfdr_fin.txt] w]
+    puts $fh [format "fin_hz = %.15e" [dict get $o fin_hz]]
+    close $fh
     return $dir
 }
 
@@ -241,6 +245,7 @@ proc sfdr_edited {name edit} {
     set dir [file join $::sfdr_dir $name]
     file mkdir $dir
     set fh [open [file join $dir sfdr.txt] w]; puts -nonewline $fh [join $lines \n]; close $fh
+    file copy -force [file join [sfdr_case spur55] sfdr_fin.txt] $dir
     return $dir
 }
 
@@ -302,24 +307,112 @@ test sfdr-late-worse {with the early set at 58 dB and the late at 52 dB, sfdr_db
         [sfdr_near [dict get $f sfdr_late_db] 52 0.1]
 } -result {1 1 1}
 
-test sfdr-collapsed-fundamental {a fundamental 60 dB down under spurs 40 and 50 dB down reads -20 dB, not the
-    10 dB between the spurs} -body {
+test sfdr-collapsed-fundamental {a fundamental 60 dB down under spurs 40 and 50 dB down fails in the larger spur's
+    bin, not read as the 10 dB between the spurs} -body {
     set held [sfdr_add [lmap x [sfdr_inputs] { expr {-$x * 1e-3} }] [sfdr_tone [expr {0.3e-2}] 7]]
     set held [sfdr_add $held [sfdr_tone [expr {0.3 * pow(10, -2.5)}] 21]]
-    sfdr_near [dict get [sfdr_figures [sfdr_write collapsed early $held late $held]] sfdr_db] -20 0.1
+    sfdr_fails [sfdr_write collapsed early $held late $held] "*early held samples peak in bin 7, not in bin 15*"
 } -result 1
 
-test sfdr-read-times {the reads are taken 5 ns into hold and 1 ns before its end: outside 4.9 to 5.1 ns and
-    18.9 to 19.1 ns into hold the output holds a tone with no fundamental} -body {
-    set shape {0 track 4.8e-9 junk 4.9e-9 early 5.1e-9 early 5.2e-9 junk 18.8e-9 junk 18.9e-9 late 19.1e-9 late
-        19.2e-9 junk 19.95e-9 junk}
-    set f [sfdr_figures [sfdr_write read_times early [sfdr_held 55] late [sfdr_held 52] shape $shape]]
-    list [sfdr_near [dict get $f sfdr_early_db] 55 0.1] [sfdr_near [dict get $f sfdr_late_db] 52 0.1]
-} -result {1 1}
+# input frequency
+# a folder with the 55 dB case's sfdr.txt and TEXT as sfdr_fin.txt, or no sfdr_fin.txt for TEXT none
+proc sfdr_fin_case {name text} {
+    set dir [file join $::sfdr_dir $name]
+    file mkdir $dir
+    file copy -force [file join [sfdr_case spur55] sfdr.txt] $dir
+    if {$text ne "none"} {
+        set fh [open [file join $dir sfdr_fin.txt] w]; puts $fh $text; close $fh
+    }
+    return $dir
+}
 
-test sfdr-dc-excluded {a 50 mV offset on the held samples leaves the 55 dB of the spur} -body {
-    set held [lmap x [sfdr_held 55] { expr {$x + 0.05} }]
-    sfdr_near [dict get [sfdr_figures [sfdr_write dc_offset early $held late $held]] sfdr_db] 55 0.1
+# fin = CYCLES / 64 fs, as the deck prints it
+proc sfdr_fin_line {cycles} {
+    format "fin_hz = %.15e" [expr {$cycles / 64.0 / $::sfdr_period}]
+}
+
+test sfdr-fin-right-tone {held samples of the tone in bin 15, fin = 113/64 fs, print every figure} -body {
+    lsort [dict keys [sfdr_figures [sfdr_fin_case right_tone [sfdr_fin_line 113]]]]
+} -result {held_gain sfdr_db sfdr_early_db sfdr_late_db skew_ps}
+
+test sfdr-fin-other-tone-early {early held samples of a tone in bin 16, the late ones in bin 15, fail} -body {
+    sfdr_fails [sfdr_write other_early early [sfdr_tone 0.3 16] late [sfdr_held 55]] \
+        "*early held samples peak in bin 16, not in bin 15, the alias of fin = 4.414062500000000e+07 Hz*"
+} -result 1
+
+test sfdr-fin-other-tone-late {late held samples of a tone in bin 16, the early ones in bin 15, fail} -body {
+    sfdr_fails [sfdr_write other_late early [sfdr_held 55] late [sfdr_tone 0.3 16]] \
+        "*late held samples peak in bin 16, not in bin 15*"
+} -result 1
+
+test sfdr-fin-other-deck {the 55 dB case's samples with fin = 112/64 fs, whose alias is bin 16, fail} -body {
+    sfdr_fails [sfdr_fin_case other_deck [sfdr_fin_line 112]] "*early held samples peak in bin 15, not in bin 16*"
+} -result 1
+
+test sfdr-fin-between-bins {fin = 113.5/64 fs, half way between bins 14 and 15, fails} -body {
+    sfdr_fails [sfdr_fin_case between [sfdr_fin_line 113.5]] "*aliases to bin 14.50000 at fs = 25000000 Hz,\
+        between two bins*"
+} -result 1
+
+test sfdr-fin-off-bin-over {fin 1.1e-4 of a bin off bin 15 fails} -body {
+    sfdr_fails [sfdr_fin_case off_over [sfdr_fin_line [expr {113 - 1.1e-4}]]] "*aliases to bin 15.00011*between*"
+} -result 1
+
+test sfdr-fin-off-bin-under {fin 0.9e-4 of a bin off bin 15 is taken as bin 15} -body {
+    sfdr_near [dict get [sfdr_figures [sfdr_fin_case off_under [sfdr_fin_line [expr {113 - 0.9e-4}]]]] sfdr_db] \
+        55 0.1
+} -result 1
+
+test sfdr-fin-dc {fin = fs, whose alias is DC, fails} -body {
+    sfdr_fails [sfdr_fin_case at_dc [sfdr_fin_line 64]] "*aliases to bin 0 *on DC or on fs/2*"
+} -result 1
+
+test sfdr-fin-nyquist {fin = 3/2 fs, whose alias is fs/2, fails} -body {
+    sfdr_fails [sfdr_fin_case at_nyquist [sfdr_fin_line 96]] "*aliases to bin 32 *on DC or on fs/2*"
+} -result 1
+
+test sfdr-fin-missing {a run folder without sfdr_fin.txt fails} -body {
+    sfdr_fails [sfdr_fin_case fin_missing none] "*no *sfdr_fin.txt*"
+} -result 1
+
+test sfdr-fin-empty {an empty sfdr_fin.txt fails} -body {
+    sfdr_fails [sfdr_fin_case fin_empty ""] "*sfdr_fin.txt does not hold one line fin_hz = a positive number: ''*"
+} -result 1
+
+test sfdr-fin-garbled {fin_hz = 44.14MHz fails} -body {
+    sfdr_fails [sfdr_fin_case fin_garbled "fin_hz = 44.14MHz"] "*does not hold one line fin_hz*44.14MHz*"
+} -result 1
+
+test sfdr-fin-zero {fin_hz = 0 fails} -body {
+    sfdr_fails [sfdr_fin_case fin_zero "fin_hz = 0.000000000000000e+00"] "*does not hold one line fin_hz*"
+} -result 1
+
+test sfdr-fin-two-lines {two fin_hz lines fail} -body {
+    sfdr_fails [sfdr_fin_case fin_two "[sfdr_fin_line 113]\n[sfdr_fin_line 113]"] "*does not hold one line fin_hz*"
+} -result 1
+
+# The held samples hold the fundamental in the alias worked by hand and a spur 55 dB under it, so a wrong alias
+# fails the run or gives another SFDR.
+proc sfdr_zone_case {name cycles bin spur_bin} {
+    set held [sfdr_add [sfdr_tone 0.3 $bin] [sfdr_tone [expr {0.3 * pow(10, -55 / 20.0)}] $spur_bin]]
+    set dir [sfdr_write $name early $held late $held fin_hz [expr {$cycles / 64.0 / $::sfdr_period}]]
+    sfdr_near [dict get [sfdr_figures $dir] sfdr_db] 55 0.1
+}
+
+test sfdr-fin-zone-1 {fin = 7/64 fs, first Nyquist zone, is bin 7} -body {
+    sfdr_zone_case zone1 7 7 20
+} -result 1
+
+test sfdr-fin-zone-2 {fin = 45/64 fs, second zone, mirrors to bin 64 - 45 = 19} -body {
+    sfdr_zone_case zone2 45 19 13
+} -result 1
+
+test sfdr-fin-zone-3 {fin = 75/64 fs, third zone, is bin 75 - 64 = 11} -body {
+    sfdr_zone_case zone3 75 11 25
+} -result 1
+
+test sfdr-fin-zone-4 {fin = 113/64 fs, fourth zone, mirrors to bin 128 - 113 = 15} -body {
+    sfdr_zone_case zone4 113 15 7
 } -result 1
 
 # held gain

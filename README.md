@@ -201,9 +201,13 @@ the greatest as `vstress_v`.
 | `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
 | `noise` | a trnoise source in series with each input, both at vcm, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` with `vn_low_uv` and `vn_high_uv` |
 
-`sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder. It reads each held sample 5 ns
-after the falling edge and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT
-(fundamental in bin 15, DC left out) and prints the worse as `sfdr_db`. `held_gain` is the least-squares slope of the
+`sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder, and the input frequency that
+the deck prints from its source to `sfdr_fin.txt` as `fin_hz`. It reads each held sample 5 ns after the falling edge
+and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT (DC left out) and prints
+the worse as `sfdr_db`. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
+edges, bin 15 for 113/64 fs. The script fails if the frequency is missing or garbled, if its alias lies more than
+1e-4 of a bin from a bin (the tone would leak) or on DC or fs/2, and if another bin of either set holds as much
+power as the fundamental's. `held_gain` is the least-squares slope of the
 5 ns samples against the input difference at the falling edge. `skew_ps` is the least, over the 64 edges and both
 sides, of the time at which S1 turns off minus the time at which S2 turns off. A switch is off once its gate minus
 the lower of its drain and source falls below its threshold at its body bias, read from `tests/cases/devices.txt`
