@@ -589,6 +589,46 @@ test sfdr-already-off {S2+ off at the falling edge, its gate in track under vcm 
     sfdr_fails [sfdr_write already_off highs {s1p 1.7 s1n 1.7 s2p 0.5 s2n 1.2}] "*S2+ is already off*"
 } -result 1
 
+# Turns S1+ off at the falling edge of cycle 30 and sets its gate on the edge's row to OVER volts of overdrive.
+# Zero must come out exactly, so the gate is searched ulp by ulp for the value at which sfdr.tcl's arithmetic
+# gives 0. The edge falls on that row, where clk is at half vdd, so nothing is interpolated, vsb reads as 0
+# because the body sits at vinp, and sfdr_vt works the threshold by sfdr.tcl's expression.
+proc sfdr_edge_overdrive {name over} {
+    set dir [sfdr_write $name overrides {30 s1p 0}]
+    set path [file join $dir sfdr.txt]
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set names [lindex $lines 0]
+    set row [lsearch -exact -index 0 [lrange $lines 1 end] [sfdr_edge 30]]
+    if {$row < 0} { error "no row at the falling edge of cycle 30" }
+    incr row
+    set line [lindex $lines $row]
+    set vinp [lindex $line [lsearch -exact $names vinp]]
+    set low [expr {min($vinp, [lindex $line [lsearch -exact $names tp]])}]
+    set vt [sfdr_vt tt 27 0.0 [sfdr_width $::sampler::params::s1]]
+    set gate [expr {$low + $vt}]
+    set ulp [expr {pow(2, floor(log($gate) / log(2)) - 52)}]
+    set found ""
+    foreach step {0 1 -1 2 -2 3 -3 4 -4} {
+        set candidate [expr {$gate + $step * $ulp}]
+        if {$candidate - $low - $vt == 0.0} { set found $candidate; break }
+    }
+    if {$found eq ""} { error "no gate within 4 ulp gives an overdrive of exactly 0" }
+    set column [lsearch -exact $names s1p_gate]
+    lset lines $row [lreplace $line $column $column [format %.16e [expr {$found + $over}]]]
+    set fh [open $path w]; puts -nonewline $fh [join $lines \n]; close $fh
+    return $dir
+}
+
+# A switch is off once its overdrive falls below 0, so at exactly 0 on the falling edge S1+ is still on there.
+test sfdr-edge-overdrive-zero {S1+ at exactly zero overdrive on the falling edge is not already off, and turns off
+    on that edge: skew_ps = 0 - 200 ps} -body {
+    sfdr_near [dict get [sfdr_figures [sfdr_edge_overdrive edge_zero 0.0]] skew_ps] -200 2
+} -result 1
+
+test sfdr-edge-overdrive-under {S1+ 1 uV under zero overdrive on the falling edge is already off} -body {
+    sfdr_fails [sfdr_edge_overdrive edge_under -1e-6] "*S1+ is already off at the falling edge*"
+} -result 1
+
 # corner
 test sfdr-temp-limits {the ends of the device data, -40 and 85 C, run} -body {
     list [dict exists [sfdr_figures [sfdr_write cold temp -40] tt -40] skew_ps] \
