@@ -196,7 +196,7 @@ the greatest as `vstress_v`.
 |---|---|---|
 | `track` | four clock cycles, then clk held high and a 10 mV differential step at 170 ns | `bw_hz` = 0.35 / t_10-90 of the differential voltage across the holding capacitors, `vstress_v` |
 | `sfdr` | 4 + 64 cycles at 25 MHz, 0.6 Vppd at 44.140625 MHz (113/64 fs) | `idd_ua`, `vstress_v`; its post script `sfdr.tcl` prints `sfdr_db`, `sfdr_early_db`, `sfdr_late_db`, `held_gain` and `skew_ps` |
-| `startup` | vdd ramped from 0 in 100 ns with clk running, 10 cycles | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
+| `startup` | vdd ramped from 0 in 100 ns with clk running, both inputs at vcm, 20 cycles from 0 V (uic) | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
 | `droop` | +full scale sampled at 140 ns, the input stepped to -full scale 2 ns later | `droop_mv`, the change of `voutp - voutn` from 6 ns to 26 ns into hold, and `vstress_v` |
 | `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
 | `noise` | a trnoise source in series with each input, both at vcm, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` with `vn_low_uv` and `vn_high_uv` |
@@ -210,10 +210,22 @@ the lower of its drain and source falls below its threshold at its body bias, re
 at the run's process and temperature. The project's own row `held_gain` in `signoff/sampler.toml` bounds the held
 gain to -1.00 to -0.75.
 
-`startup.tcl` reads the boot capacitor's voltage on both sides 1 ns before each rising clock edge, at the end of a
-precharge. A cycle starts at its rising edge, and `t_boot_ns` is the start of the first cycle from which every
-reading lies within 1 % of the last, the later of the two sides. It fails on fewer than five readings after the
-ramp or on a run whose last five readings are not within 0.1 % of the last.
+`startup.tcl` reads S1's gate-source voltage on both sides (`v(xdut.xbootp.g) - v(vinp)` and the n side's) 1 ns
+before each falling clock edge, at the end of a track phase, together with the time at which vdd reaches its final
+value, which the deck measures and writes on every row. Only the readings taken after that time count. A cycle
+starts at its rising edge, and `t_boot_ns` is the time from the supply's end to the start of the first cycle from
+which every reading lies within 1 % of the last, the later of the two sides (0 where that cycle began on the ramp).
+The script fails on fewer than five readings after the supply settles, on a last reading that is not positive, on a
+run whose last five readings are not within 0.1 % of the last, and on a run that is still drifting. A run is taken
+as drifting when the least-squares slope of its last five readings, carried on for as many cycles as the run has
+after the supply settled, would move the reading by more than 1 % of the last.
+
+The boot capacitor is recharged to vdd within each hold phase, so the gate reaches its final level in the first
+track phase after the supply settles. `t_boot_ns` reads 20.000 (the rising edge at 120 ns) at each of the seven
+short-form corners on the schematic (`signoff sim signoff/sampler.toml startup --schematic`, short form, commit
+a5d01d7), with every reading after the supply within 0.06 % of the last. The figure resolves settling in whole
+cycles only. Test `startup-bench-tt` compares it at tt with a hand estimate of the precharge and the final readings
+with S1's boosted level in the track bench.
 
 The droop window starts 1 ns after the held outputs become valid, 5 ns into hold, so that the top plates'
 settling to vcm is not read as droop, and the hold of the bench lasts 27 ns to hold the 20 ns window. The bench
