@@ -97,7 +97,7 @@ namespace eval noise {
         set k 0
         foreach start $starts x $inputs {
             if {abs(abs($x) - $magnitude) > $band} {
-                error "the known input of sample $k is $x V, not within [expr {$level_tolerance * 100}] % of\
+                error "the known input of sample $k is $x V, not within [format %g [expr {$level_tolerance * 100}]] % of\
                     the mean magnitude $magnitude V"
             }
             if {abs($x - $start) > $band} {
@@ -140,7 +140,7 @@ namespace eval noise {
         set gain_error [expr {$deviation / sqrt($sxx)}]
         if {$gain_error > $gain_error_limit * abs($gain)} {
             error "the held gain $gain is near zero: its standard error $gain_error is more than\
-                [expr {$gain_error_limit * 100}] % of it"
+                [format %g [expr {$gain_error_limit * 100}]] % of it"
         }
         return [dict create gain $gain gain_error $gain_error deviation $deviation degrees $degrees]
     }

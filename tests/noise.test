@@ -304,20 +304,37 @@ test noise-trnoise-static {the bench's trnoise sources in the static track case 
 set ::noise_period 40e-9
 set ::noise_pi [expr {acos(-1)}]
 
-# Writes noise.txt into a scratch folder NAME, with the bench's clock and VALUES held 5 ns into each hold after
-# WARMUP cycles held at 1 V (which must not count), and returns the folder. Columns in an order of our own, with
-# one the script ignores.
-proc noise_synthetic {name values {warmup 4} {offset 0.5}} {
+# Writes noise.txt into a scratch folder NAME and returns the folder. The file holds the bench's clock and a known
+# input of -amplitude on each side whose sign changes every cycle, and the outputs hold the offset plus -gain
+# times the known input plus VALUES, 5 ns into each hold after -warmup cycles held at 1 V (which must not count).
+# -inputs replaces the known input of each sample after the warm-up, and -moved {K V} starts the track phase of
+# sample K at V. Columns in an order of our own, with one the script ignores.
+proc noise_synthetic {name values args} {
+    set options [dict merge {-gain -0.86 -amplitude 0.01 -warmup 4 -offset 0.5 -inputs {} -moved {}} $args]
+    set warmup [dict get $options -warmup]
+    set amplitude [dict get $options -amplitude]
+    set inputs {}
+    for {set k 0} {$k < $warmup + [llength $values]} {incr k} {
+        lappend inputs [expr {$k % 2 ? 2.0 * $amplitude : -2.0 * $amplitude}]
+    }
+    if {[llength [dict get $options -inputs]]} {
+        set inputs [concat [lrange $inputs 0 [expr {$warmup - 1}]] [dict get $options -inputs]]
+    }
+    set moved [dict get $options -moved]
+
     set dir [file join $::noise_dir $name]
     file mkdir $dir
-    set lines [list " time voutn clk extra voutp"]
+    set lines [list " time voutn sourcen clk extra voutp sourcep"]
     set k 0
-    foreach value [concat [lrepeat $warmup 1.0] $values] {
+    foreach value [concat [lrepeat $warmup 1.0] $values] input $inputs {
         set start [expr {$k * $::noise_period}]
+        set output [expr {$k < $warmup ? 1.0 : [dict get $options -offset] + [dict get $options -gain] * $input + $value}]
         foreach {t clk held} [list 0 0 0 50e-12 1.2 0 20e-9 1.2 0 20.05e-9 0 0 21e-9 0 1 39.9e-9 0 1] {
-            set output [expr {$held ? $offset + $value : 0.0}]
-            lappend lines [format " %.8e %.8e %.8e %.8e %.8e" [expr {$start + $t}] [expr {0.1 - $output / 2}] \
-                $clk 0.0 [expr {0.1 + $output / 2}]]
+            set level $input
+            if {[llength $moved] && [lindex $moved 0] == $k - $warmup && $t < 20e-9} { set level [lindex $moved 1] }
+            set out [expr {$held ? $output : 0.0}]
+            lappend lines [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e" [expr {$start + $t}] [expr {0.1 - $out / 2}] \
+                [expr {0.2 - $level / 2}] $clk 0.0 [expr {0.1 + $out / 2}] [expr {0.2 + $level / 2}]]
         }
         incr k
     }
@@ -341,6 +358,13 @@ proc noise_post {dir} {
     return [list $status $figures $message]
 }
 
+# the figures of a run that must pass
+proc noise_figures {dir} {
+    lassign [noise_post $dir] status figures message
+    if {$status} { error "noise.tcl failed on [file tail $dir]: $message" }
+    return $figures
+}
+
 # COUNT gaussian values of standard deviation SIGMA, from a fixed seed
 proc noise_gaussian {count sigma} {
     expr {srand(7)}
@@ -352,38 +376,163 @@ proc noise_gaussian {count sigma} {
     return $out
 }
 
+# COUNT values of +D, +D, -D, -D and so on: no mean and nothing in step with the known input
+proc noise_pattern {count d} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out [expr {$i % 4 < 2 ? $d : -$d}] }
+    return $out
+}
+
 # Wilson and Hilferty's chi-square quantile, for z the standard normal quantile
 proc noise_wilson_hilferty {degrees z} {
     set a [expr {2.0 / (9.0 * $degrees)}]
     return [expr {$degrees * (1.0 - $a + $z * sqrt($a)) ** 3}]
 }
 
-test noise-post-deviation {300 uV of gaussian noise on a 0.5 V offset: vn_uv is the samples' standard deviation
-    about their mean, not their rms, and 300 uV lies inside vn_low_uv to vn_high_uv} -body {
-    set values [noise_gaussian 256 300e-6]
-    lassign [noise_post [noise_synthetic gaussian $values]] status figures message
-    if {$status} { error "noise.tcl failed: $message" }
-    set deviation [expr {[math::statistics::stdev $values] * 1e6}]
-    list [expr {abs([dict get $figures vn_uv] - $deviation) < 0.01 ? 1 : "vn_uv [dict get $figures vn_uv], not $deviation"}] \
+# the 95 % interval about VALUE for DEGREES, with the gain's relative standard error SHARE folded in on a log scale
+proc noise_interval {value degrees share} {
+    set z 1.959964
+    set below [expr {0.5 * log([noise_wilson_hilferty $degrees $z] / $degrees)}]
+    set above [expr {0.5 * log($degrees / [noise_wilson_hilferty $degrees -$z])}]
+    set spread [expr {$z * $share}]
+    return [list [expr {$value * exp(-sqrt($below ** 2 + $spread ** 2))}] \
+        [expr {$value * exp(sqrt($above ** 2 + $spread ** 2))}]]
+}
+
+# the known inputs of COUNT samples after the warm-up, as noise_synthetic writes them
+proc noise_inputs {count amplitude {warmup 4}} {
+    set out {}
+    for {set k $warmup} {$k < $warmup + $count} {incr k} { lappend out [expr {$k % 2 ? 2.0 * $amplitude : -2.0 * $amplitude}] }
+    return $out
+}
+
+test noise-post-deviation {300 uV of gaussian noise at the input through a gain of -0.86 on a 0.5 V offset: vn_uv
+    is the residual's standard deviation about tcllib's least-squares line over its slope, vn_output_uv the
+    residual's own, noise_gain the slope, and 300 uV lies inside vn_low_uv to vn_high_uv} -body {
+    set noise [noise_gaussian 256 300e-6]
+    set values {}
+    foreach n $noise { lappend values [expr {-0.86 * $n}] }
+    set figures [noise_figures [noise_synthetic gaussian $values]]
+    set inputs [noise_inputs 256 0.01]
+    set outputs {}
+    foreach x $inputs value $values { lappend outputs [expr {0.5 - 0.86 * $x + $value}] }
+    lassign [math::statistics::linear-model $inputs $outputs 1] intercept slope residual
+    set input_uv [expr {$residual / abs($slope) * 1e6}]
+    list [expr {abs([dict get $figures vn_uv] - $input_uv) < 0.01 ? 1 : "vn_uv [dict get $figures vn_uv], not $input_uv"}] \
+        [expr {abs([dict get $figures vn_output_uv] - $residual * 1e6) < 0.01 ? 1 : "vn_output_uv [dict get $figures vn_output_uv], not [expr {$residual * 1e6}]"}] \
+        [expr {abs([dict get $figures noise_gain] - $slope) < 1e-5 ? 1 : "noise_gain [dict get $figures noise_gain], not $slope"}] \
         [expr {[dict get $figures vn_low_uv] < 300 && [dict get $figures vn_high_uv] > 300}] \
         [dict get $figures vn_samples]
-} -result {1 1 256}
+} -result {1 1 1 1 256}
 
-test noise-post-interval {the interval of 256 samples is s sqrt(255 / chi2) at 97.5 % and 2.5 %, within 0.05 % of
-    Wilson and Hilferty's quantiles; and the chi-square quantiles of tables for 100 degrees, 74.222 and 129.561,
-    through tcllib's distribution} -body {
-    set values {}
-    for {set i 0} {$i < 256} {incr i} { lappend values [expr {$i % 2 ? 200e-6 : -200e-6}] }
-    lassign [noise_post [noise_synthetic alternate $values]] status figures message
-    if {$status} { error "noise.tcl failed: $message" }
+# The gain's standard error is g sigma / sqrt(sum x^2) = 0.86 x 300 uV / 0.32 V = 0.8 mV at -0.86, and the
+# standard deviation's spread is sigma / sqrt(2 x 254) = 13.3 uV: each band is 5 of these.
+test noise-post-gains {the same 300 uV of input noise through gains of -0.86, -0.5 and +0.86 gives the same vn_uv
+    within 0.01 uV and vn_low_uv and vn_high_uv within 0.02 uV; noise_gain lies within 5 standard errors of each
+    gain, vn_uv within 5 sigma of 300 uV, 300 uV inside the interval, and vn_output_uv scales with the gain} -body {
+    set noise [noise_gaussian 256 300e-6]
+    set out {}
+    set first {}
+    foreach gain {-0.86 -0.5 0.86} {
+        set values {}
+        foreach n $noise { lappend values [expr {$gain * $n}] }
+        set figures [noise_figures [noise_synthetic gain$gain $values -gain $gain]]
+        set error [expr {abs($gain) * 300e-6 / sqrt(256 * 0.02 ** 2)}]
+        set spread [expr {300.0 / sqrt(2 * 254)}]
+        set row {}
+        lappend row [expr {abs([dict get $figures noise_gain] - $gain) <= 5 * $error ? 1 : "noise_gain [dict get $figures noise_gain]"}]
+        lappend row [expr {abs([dict get $figures vn_uv] - 300) <= 5 * $spread ? 1 : "vn_uv [dict get $figures vn_uv]"}]
+        lappend row [expr {[dict get $figures vn_low_uv] < 300 && 300 < [dict get $figures vn_high_uv]}]
+        set ratio [expr {[dict get $figures vn_output_uv] / [dict get $figures vn_uv] / abs([dict get $figures noise_gain])}]
+        lappend row [expr {abs($ratio - 1.0) < 1e-4 ? 1 : "vn_output_uv over vn_uv is $ratio of the gain"}]
+        if {$first eq ""} {
+            set first $figures
+        } else {
+            foreach {key band} {vn_uv 0.0101 vn_low_uv 0.0201 vn_high_uv 0.0201} {
+                set change [expr {abs([dict get $figures $key] - [dict get $first $key])}]
+                lappend row [expr {$change <= $band ? 1 : "$key [dict get $figures $key] against [dict get $first $key]"}]
+            }
+        }
+        lappend out $row
+    }
+    set out
+} -result {{1 1 1 1} {1 1 1 1 1 1 1} {1 1 1 1 1 1 1}}
+
+test noise-post-interval {the interval of 256 samples is s sqrt(254 / chi2) at 97.5 % and 2.5 %, within 0.05 % of
+    Wilson and Hilferty's quantiles with the gain's error folded in, the mean and the gain each taking a degree of
+    freedom; and the chi-square quantiles of tables for 100 degrees, 74.222 and 129.561, through tcllib's
+    distribution} -body {
+    set figures [noise_figures [noise_synthetic pattern [noise_pattern 256 200e-6] -gain -0.5]]
     set s [dict get $figures vn_uv]
-    set low [expr {$s * sqrt(255.0 / [noise_wilson_hilferty 255 1.959964])}]
-    set high [expr {$s * sqrt(255.0 / [noise_wilson_hilferty 255 -1.959964])}]
-    list [expr {abs($s / (200 * sqrt(256.0 / 255)) - 1.0) < 1e-5}] \
+    set share [expr {200e-6 * sqrt(256.0 / 254) / (0.5 * sqrt(256 * 0.02 ** 2))}]
+    lassign [noise_interval $s 254 $share] low high
+    list [expr {abs($s / (2 * 200 * sqrt(256.0 / 254)) - 1.0) < 1e-5 ? 1 : "vn_uv $s"}] \
         [expr {abs([dict get $figures vn_low_uv] / $low - 1.0) < 5e-4 ? 1 : "low [dict get $figures vn_low_uv], not $low"}] \
         [expr {abs([dict get $figures vn_high_uv] / $high - 1.0) < 5e-4 ? 1 : "high [dict get $figures vn_high_uv], not $high"}] \
         [format %.4f [math::statistics::cdf-chisquare 100 74.222]] [format %.4f [math::statistics::cdf-chisquare 100 129.561]]
 } -result {1 1 1 0.0250 0.9750}
+
+# At 0.2 mV on each side the gain's relative standard error is 6.3 %, which widens the upper end from +9.2 % to
+# +16.5 %.
+test noise-post-gain-error {with a small known input the gain's own error widens vn_low_uv and vn_high_uv as
+    the quadrature sum on a log scale, within 0.05 %, and by more than a tenth over the chi-square interval
+    alone} -body {
+    set figures [noise_figures [noise_synthetic small [noise_pattern 256 200e-6] -gain -0.5 -amplitude 0.2e-3]]
+    set s [dict get $figures vn_uv]
+    set share [expr {200e-6 * sqrt(256.0 / 254) / (0.5 * sqrt(256 * 0.4e-3 ** 2))}]
+    lassign [noise_interval $s 254 $share] low high
+    lassign [noise_interval $s 254 0] low_alone high_alone
+    list [expr {abs([dict get $figures vn_low_uv] / $low - 1.0) < 5e-4 ? 1 : "low [dict get $figures vn_low_uv], not $low"}] \
+        [expr {abs([dict get $figures vn_high_uv] / $high - 1.0) < 5e-4 ? 1 : "high [dict get $figures vn_high_uv], not $high"}] \
+        [expr {($high - $s) > 1.1 * ($high_alone - $s) && ($s - $low) > 1.1 * ($s - $low_alone)}]
+} -result {1 1 1}
+
+test noise-post-gain-limit {a gain whose standard error is 9 % of it passes, 11 % and a zero gain fail as near
+    zero} -body {
+    set values [noise_pattern 256 200e-6]
+    set out {}
+    foreach share {0.09 0.11 zero} {
+        if {$share eq "zero"} {
+            set gain 0.0
+        } else {
+            set gain [expr {-200e-6 * sqrt(256.0 / 254) / (sqrt(256 * 0.4e-3 ** 2) * $share)}]
+        }
+        lassign [noise_post [noise_synthetic share$share $values -gain $gain -amplitude 0.2e-3]] status figures message
+        lappend out [expr {$status == 0 ? 0 : [string match "*near zero*" $message] ? 1 : $message}]
+    }
+    set out
+} -result {0 1 1}
+
+test noise-post-least-deviation {a residual of 12 nV passes and one of 8 nV fails as no noise} -body {
+    set out {}
+    foreach d {12e-9 8e-9} {
+        lassign [noise_post [noise_synthetic least$d [noise_pattern 256 $d]]] status figures message
+        lappend out [expr {$status == 0 ? 0 : [string match "*do not vary*" $message] ? 1 : $message}]
+    }
+    set out
+} -result {0 1}
+
+test noise-post-known-input {a known input that does not alternate, that is zero, whose level is 2 % off in one
+    sample or that moves by 2 % in one track phase fails; 0.5 % off or moving passes} -body {
+    set values [noise_gaussian 256 300e-6]
+    set inputs [noise_inputs 256 0.01]
+    set cases [list same [list -inputs [lreplace $inputs 100 100 [expr {-[lindex $inputs 100]}]]] "*does not alternate*" \
+        zero [list -inputs [lrepeat 256 0.0]] "*zero at every*" \
+        level2 [list -inputs [lreplace $inputs 50 50 [expr {0.98 * [lindex $inputs 50]}]]] "*not within 1 %*" \
+        level05 [list -inputs [lreplace $inputs 50 50 [expr {0.995 * [lindex $inputs 50]}]]] "" \
+        moved2 [list -moved [list 60 [expr {0.98 * [lindex $inputs 60]}]]] "*moves*during its track phase*" \
+        moved05 [list -moved [list 60 [expr {0.995 * [lindex $inputs 60]}]]] ""]
+    set out {}
+    foreach {name options pattern} $cases {
+        lassign [noise_post [noise_synthetic input$name $values {*}$options]] status figures message
+        if {$pattern eq ""} {
+            lappend out [expr {$status == 0 ? 0 : $message}]
+        } else {
+            lappend out [expr {$status != 0 && [string match $pattern $message] ? 1 : "status $status: $message"}]
+        }
+    }
+    set out
+} -result {1 1 1 0 1 0}
 
 test noise-post-counts {127 samples fail and 128 pass; 256 pass and 257 fail} -body {
     set out {}
@@ -394,23 +543,28 @@ test noise-post-counts {127 samples fail and 128 pass; 256 pass and 257 fail} -b
     set out
 } -result {1 0 0 1}
 
-test noise-post-garbled {a missing file, a garbled line, a missing column and samples that do not vary each exit
-    non-zero with a message} -body {
+test noise-post-garbled {a missing file, a garbled line, a missing output or known-input column and samples that
+    do not vary each exit non-zero with a message} -body {
     set missing [file join $::noise_dir missing]
     file mkdir $missing
     set garbled [noise_synthetic garbled [noise_gaussian 256 300e-6]]
     set fh [open [file join $garbled noise.txt]]; set lines [split [read $fh] \n]; close $fh
-    lset lines 40 " 1.2e-07 0.1 nan 0.0 0.1"
+    lset lines 40 " 1.2e-07 0.1 0.21 nan 0.0 0.1 0.19"
     set fh [open [file join $garbled noise.txt] w]; puts $fh [join $lines \n]; close $fh
-    set nocolumn [noise_synthetic nocolumn [noise_gaussian 256 300e-6]]
-    set fh [open [file join $nocolumn noise.txt]]; set text [read $fh]; close $fh
-    set fh [open [file join $nocolumn noise.txt] w]; puts -nonewline $fh [string map {voutp vout_p} $text]; close $fh
+    set columns {}
+    foreach {name from to} {nooutput voutp vout_p noinput sourcen source_n} {
+        set dir [noise_synthetic $name [noise_gaussian 256 300e-6]]
+        set fh [open [file join $dir noise.txt]]; set text [read $fh]; close $fh
+        set fh [open [file join $dir noise.txt] w]; puts -nonewline $fh [string map [list $from $to] $text]; close $fh
+        lappend columns $dir
+    }
+    lassign $columns nooutput noinput
     set flat [noise_synthetic flat [lrepeat 256 0.0]]
     set out {}
     foreach {dir pattern} [list $missing "*no *noise.txt*" $garbled "*line 41 is garbled*" \
-            $nocolumn "*no column voutp*" $flat "*do not vary*"] {
+            $nooutput "*no column voutp*" $noinput "*no column sourcen*" $flat "*do not vary*"] {
         lassign [noise_post $dir] status figures message
         lappend out [expr {$status != 0 && [string match $pattern $message] ? 1 : "status $status: $message"}]
     }
     set out
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
