@@ -159,7 +159,7 @@ namespace eval noise {
     # The output deviation's interval comes from the chi-square distribution of the residual variance. The gain's
     # own error is folded in: on a log scale each end of the interval and z times the gain's relative standard
     # error add in quadrature, z being the normal quantile at the same confidence. The two are independent for
-    # a least-squares fit. With the bench's square wave the gain's share widens each end by about 0.01 %.
+    # a least-squares fit. With the bench's square wave the gain's share widens each end by about 0.002 %.
     proc input_referred {fit confidence} {
         dict with fit {}
         set tail [expr {(1.0 - $confidence) / 2.0}]

@@ -199,7 +199,7 @@ the greatest as `vstress_v`.
 | `startup` | vdd ramped from 0 in 100 ns with clk running, 10 cycles | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
 | `droop` | +full scale sampled at 140 ns, the input stepped to -full scale 2 ns later | `droop_mv`, the change of `voutp - voutn` from 6 ns to 26 ns into hold, and `vstress_v` |
 | `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
-| `noise` | a trnoise source in series with each input, both at vcm, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` with `vn_low_uv` and `vn_high_uv` |
+| `noise` | a trnoise source in series with each input, both at vcm, and a 20 mV differential square wave at fs/2, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` (referred to the input) with `vn_low_uv` and `vn_high_uv`, `vn_output_uv` and `noise_gain` |
 
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder. It reads each held sample 5 ns
 after the falling edge and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT
@@ -228,10 +228,16 @@ has the density of the switches' noise in track referred to its input, 9.2605e-1
 the static track case at tt and 16.85 C (`tests/cases/noise_static.sp`). trnoise joins its samples with straight
 lines, so its density falls as sinc^4(f T) with its 50 ps step T and carries only 0.62 of the noise that the
 track bandwidth passes. The factor `noise_shape` (1.624) raises its power to the `.noise` integral, and
-`tests/noise.test` recomputes both numbers. `noise.tcl` reads the held differential samples 5 ns into each hold
-and prints their standard deviation about their mean as `vn_uv`, with its 95 % interval from the chi-square
-distribution. Only the track-phase noise of S1 and S2 is modelled. The reset noise of S3 and the noise of the
-bootstrap loops during hold are left out.
+`tests/noise.test` recomputes both numbers. A known input of +/-10 mV on each side, whose sign changes from one
+sample to the next, is added to vcm, and its edges fall 10 ns after each read. `noise.tcl` reads the held
+differential samples 5 ns into each hold and the known input at each falling edge. It fits the held gain and the
+mean by least squares against the known input, and prints the gain as `noise_gain` and the standard deviation of
+what remains as `vn_output_uv`. `vn_uv` is that deviation divided by the magnitude of the gain, so it is referred
+to the input and compares directly with 2kT/C. Its 95 % interval comes from the chi-square distribution with
+N - 2 degrees of freedom, because the mean and the gain are fitted, and is widened by the gain's own error, which
+is about 0.1 % of the gain. The script fails when the known input does not alternate, moves during a track phase
+or leaves the gain's standard error above a tenth of the gain. Only the track-phase noise of S1 and S2 is
+modelled. The reset noise of S3 and the noise of the bootstrap loops during hold are left out.
 
 ## Guard-ring rule
 
