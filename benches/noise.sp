@@ -1,11 +1,11 @@
 sampler kT/C noise, trnoise in series with each input, 20 mV differential square wave at fs/2, 256 held samples
 .param period=40n edge=50p offset=225p vcm=0.2 square=10m square_edge=1n square_delay={offset+period/2+10n}
-+ noise_density=9.2605e-18 noise_shape=1.6241 noise_step=50p noise_rms={sqrt(noise_shape*noise_density/(2*noise_step))}
++ noise_density=8.0883e-18 noise_shape=1.7190 noise_step=50p noise_rms={sqrt(noise_shape*noise_density/(2*noise_step))}
 
 * noise_density, V^2/Hz one-sided, is the switches' thermal noise in track referred to each input, from a .noise
 * run of the static track case at tt 16.85 C (tests/noise.test recomputes it and noise_shape). trnoise
 * interpolates linearly between its samples, so its density falls as sinc^4(f noise_step): at a 50 ps step it
-* carries 0.62 of the noise that the track bandwidth passes, and noise_shape raises its power to the .noise
+* carries 0.58 of the noise that the track bandwidth passes, and noise_shape raises its power to the .noise
 * integral.
 
 xdut vinp vinn vcm clk voutp voutn vdd 0 sampler
