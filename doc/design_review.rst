@@ -1,9 +1,10 @@
 Design review record
 ====================
 
-Each finding of the design review of the first release's plan (DR-1 to DR-10), and each case of the second
-review of the plan (R2-1, R2-2), is listed with its failing case, its severity, the fix or the reason for none, the
-test or run that covers it and its state. High severity marks a case that would fail a binding row or let a
+Each finding of the design review of the first release's plan (DR-1 to DR-10), each case of the second
+review of the plan (R2-1, R2-2) and each case of the third review, of the schematic as built (R3-1 to R3-4), is
+listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
+state. High severity marks a case that would fail a binding row or let a
 planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
 signoff/pending, which is named in the state column.
 
@@ -143,6 +144,49 @@ Findings of the reviews
        1 - exp(-t / 3 ns) says (test review2-case2-read-at-5ns). The sfdr bench's two reads, and the tests of
        sfdr.tcl that pick the worse set in both orders.
      - done; sfdr_db is the worse of the two reads at every corner
+   * - R3-1
+     - At ff the kit's low MIM corner makes each holding capacitor 49.8 fF while wiring does not scale. With only
+       the holding array's extracted parasitics added (2.61 fF between the bottom plates, which counts twice), the
+       sfdr bench gave held_gain -0.746 at ff_hot and -0.749 at ff_cold, outside the row's -0.75.
+     - high
+     - caparray separates the lanes and trunks of different capacitors by a shield on dum and keeps each
+       capacitor's units together in a row. In caparray_mid the bottom plates now couple by 0.73 fF (2.61 fF
+       before) and the top plates by 0.98 fF (3.20 fF), while each bottom plate's load to dum and the substrate
+       rose from 2.73 to 4.15 fF. The sizing sizes the held gain at ff with the kit's low MIM corner, the
+       extracted array and a routing allowance of 2.5 fF (sizing/hold.tcl), and re-picked S2's share of the
+       resistance (0.8), S1 (8.0 um), S2 (4.52 um) and the boot capacitor (166 fF) at vcm 0.2 V.
+     - Tests heldgain-extracted-array-ff_hot and -ff_cold (the sfdr bench on the schematic with the extracted
+       array, at the low resistor and capacitor corner), heldgain-hand-* (the hand figure against that bench
+       within 0.02), hold-* and hold-extracted-shield.
+     - fixed on the schematic with the extracted array: held_gain -0.7905 at ff_hot and -0.7924 at ff_cold,
+       margins 0.041 and 0.042 before routing (-0.7463 and -0.7489 with the former array and sizes). The
+       extracted sampler is open (todo:sampler:layout)
+   * - R3-2
+     - Every transient bench read its stress probes with ``source benches/stress.inc``. signoff maps schematic
+       probe names onto the extracted netlist in the deck's own text only, so every run on the extracted sampler
+       would be voided.
+     - high
+     - STRESS_FIX
+     - STRESS_TEST
+     - STRESS_STATE
+   * - R3-3
+     - Under a layout fault signoff maps only nets labelled in the top cell, and the stress pairs probe 11 nets
+       inside the clock-phase gates, so runs under dummy_removed and boot_cap_fifth would be voided and a fault
+       caught today would count as a miss.
+     - medium
+     - The top-cell label list is to be generated from the probe list and tested against the built sampler.
+     - None yet: the sampler has no layout.
+     - open (todo:sampler:layout)
+   * - R3-4
+     - vn_uv was the output noise, scaled by the held gain, while the stretch row compares it with 2kT/C, an
+       input figure. A layout that lowered the gain would print less noise with no better signal-to-noise ratio.
+     - low
+     - The noise bench adds a known input of +/-10 mV a side, alternating from sample to sample, and noise.tcl
+       fits the held gain against it, removes it with the mean and divides the rest by the gain's magnitude.
+       The 95 % interval has N - 2 degrees of freedom and is widened by the gain's own error.
+     - Tests noise-post-* on synthetic samples with known gains (-0.86, -0.5 and +0.86) and known noise, and on
+       an input that does not alternate, moves in track or is missing.
+     - fixed; NOISE_STATE
 
 Weaknesses found while building
 -------------------------------
@@ -162,17 +206,19 @@ Weaknesses found while building
        about 2.3 fF of the 4.1 fF that the ``c`` extraction of caparray_mid adds between t1 and b1, so each
        60 fF capacitor simulates about 7 % larger after extraction.
      - medium
-     - None yet. The kit's own MIM generator draws the same full contact, so the figure is the extraction's and
-       not the layout's. It is weighed when the benches run on the extracted sampler.
-     - ``signoff extract`` of caparray_mid.
-     - open (todo:bench:track, todo:bench:sfdr)
+     - None in the layout: the kit's own MIM generator draws the same full contact, so the figure is the
+       extraction's and not the layout's. The sizing takes the pad, read as the metal4 over metal3 overlap of
+       Magic's tech file (2.25 fF on caparray_mid), off the extracted wiring between the plates.
+     - Test hold-pad-count. ``signoff extract`` of caparray_mid.
+     - open for the extracted sampler, whose figures carry the pad (todo:sampler:layout)
    * - W-2
      - The same extraction puts 2.6 fF between b1 and b2 and 3.2 fF between t1 and t2 of caparray_mid. The
        coupling is differential, so it scales the held gain rather than adding distortion.
      - medium
-     - None yet. Wider lane spacing would cut it at some area, once the held gain shows how much it costs.
-     - The held_gain row of the sfdr bench on the extracted sampler.
-     - open (todo:bench:held_gain)
+     - The third review showed its cost (R3-1). Shield lanes on dum and grouped units cut it to 0.73 fF between
+       the bottom plates and 0.98 fF between the top plates.
+     - Test hold-extracted-shield, and the held_gain row on the extracted sampler.
+     - fixed in caparray; the extracted sampler is open (todo:sampler:layout)
    * - W-3
      - LVS drops a capacitor whose two plates share one net, so it checks neither the count nor the wiring of
        caparray's dummies. A copy with the dummies removed from the schematic still matched.
@@ -307,9 +353,13 @@ Weaknesses found while building
        there. It does not check the clock period or the input frequency, so a deck with another input frequency
        shows a low SFDR rather than an error.
      - low
-     - None: the deck fixes both, and a failure is loud.
-     - test sfdr-already-off.
-     - open
+     - The deck writes its input frequency to sfdr_fin.txt, and sfdr.tcl takes the alias bin from it and the
+       clock rate measured from the 64 falling edges. It fails when the frequency is missing or garbled, falls
+       off a bin, aliases to DC or fs/2, or when another bin holds as much power as the alias bin. The clock
+       period is measured but not held to an expected value.
+     - tests sfdr-fin-* (a tone in bin 16 fails, the right tone passes, each read once; the alias in each of the
+       first four Nyquist zones against a hand value), sfdr-edge-overdrive-zero and -under, sfdr-already-off.
+     - fixed
    * - W-20
      - The hand figure of the supply current agrees with the sfdr bench within 6 % at tt, but parts of it err in
        opposite senses: the precharge pfet's gate is counted at the per-um figure of a 0.35 um gate, and the
@@ -331,11 +381,11 @@ Weaknesses found while building
      - fixed
    * - W-22
      - trnoise joins its samples with straight lines, so at a 50 ps step its density falls as sinc^4(f T) and
-       carries 0.62 of the noise that the track bandwidth passes. A source sized from the density alone gave
+       carries about 0.6 of the noise that the track bandwidth passes. A source sized from the density alone gave
        211 uV on the noise bench, and the static trnoise check failed by far.
      - medium
-     - The noise bench raises the source's power by noise_shape = 1.624, the .noise integral over the sinc^4
-       weighted one, which tests/noise.test recomputes.
+     - The noise bench raises the source's power by noise_shape, the .noise integral over the sinc^4 weighted
+       one, which tests/noise.test recomputes (1.719 at the sizes of R3-1).
      - the static trnoise check in tests/noise.test (variance ratios of 0.958 to 0.994 in eight draws, band
        +/- 7.07 %, 5 sigma of the estimator).
      - fixed; the static check sits about 3 sigma inside its band, so about one run in a thousand fails it
@@ -343,16 +393,22 @@ Weaknesses found while building
      - t_boot_ns reads 120 at every corner. The precharge pfet recharges the boot capacitor in every precharge,
        so the figure follows the supply ramp and says nothing of the loop's own settling.
      - low
-     - None: the stretch row is printed only.
-     - The startup bench at the seven corners.
-     - open
+     - The startup bench reads S1's gate-source voltage 1 ns before each falling clock edge, at the end of each
+       track phase, and counts t_boot from the moment the supply reaches its final value, which the deck
+       measures. The loop settles within the first track phase after the supply, so the figure reads 20 ns at
+       every corner, and it resolves whole cycles only.
+     - Tests startup-* (a 100 ns exponential gives 460 ns by hand, readings before the supply settles do not
+       count), startup-bench-tt, and the startup bench at the seven short-form corners.
+     - fixed
    * - W-24
      - startup.tcl takes a run as settled when its last five readings lie within 0.1 % of the last. A drift with a
        4 us time constant, still 2 % under its final value, passes that rule and prints t_boot_ns = 14080.
      - low
-     - None yet: on the schematic the capacitor settles within one precharge.
-     - test startup-unsettled-slow, a listed miss.
-     - open
+     - startup.tcl also fails a run whose last five readings still drift: their least-squares slope, over the
+       readings after the supply, must stay within 1 % of the last.
+     - test startup-unsettled-slow (passes now), and the drift cases at 0.99 and 1.01 times the limit, rising
+       and falling.
+     - fixed
    * - W-25
      - Half the channel charge of S2 over C_H, the hand estimate of the pedestal without the b-side dummy, gives
        about 6 mV against the simulated -38 mV. The gate-drain overlap couples the gate's fall below S2's
@@ -375,6 +431,8 @@ Weaknesses found while building
        while signoff's ss and ff corners take the high and low ones. A test at ss or ff would not repeat
        signoff's figure.
      - low
-     - None: the tests that run benches do so at tt.
-     - None.
-     - open
+     - tests/bench.tcl can include the kit's models with the low, typical or high resistors and capacitors of a
+       corner, as signoff does (corner_models). The held-gain tests of R3-1 run at ff with the low corner. Other
+       tests still load a process section with typical resistors and capacitors.
+     - Tests heldgain-extracted-array-*.
+     - open for the other tests
