@@ -54,8 +54,7 @@ devices:
 	tclsh sizing/devices.tcl
 
 stress: build/spice/sampler.spice
-	tclsh benches/stress.tcl build/spice/sampler.spice >benches/stress.inc.tmp && mv benches/stress.inc.tmp benches/stress.inc \
-		|| { rm -f benches/stress.inc.tmp; exit 1; }
+	tclsh benches/stress.tcl build/spice/sampler.spice $(wildcard benches/*.sp)
 
 test: views
 	tclsh tests/run.tcl

@@ -153,14 +153,11 @@ test droop-reltol {droop_mv at reltol 1e-5 lies within 10 % of droop_mv at the o
 
 # the bench's control block, less its stress probes, which need the sampler
 proc droop_reading_lines {text} {
+    set text [stress::strip $text]
     set start [string first "\n.control\n" $text]
     set end [string first "\n.endc" $text]
     if {$start < 0 || $end < $start} { error "droop: the bench has no .control block" }
-    set lines {}
-    foreach line [split [string range $text [expr {$start + 1}] [expr {$end - 1}]] \n] {
-        if {[string match {source *stress.inc} $line]} continue
-        lappend lines $line
-    }
+    set lines [split [string range $text [expr {$start + 1}] [expr {$end - 1}]] \n]
     if {![llength [lsearch -all -regexp $lines {^tran }]]} { error "droop: the bench's control block runs no tran" }
     if {![llength [lsearch -all -regexp $lines {^echo "droop_mv = }]]} { error "droop: the bench prints no droop_mv" }
     return [join $lines \n]
