@@ -187,10 +187,12 @@ than an inverter stage) and S3 closes last. At the rising edge S3 opens before S
 
 The benches in `benches/` are plain ngspice decks that instantiate `sampler` as
 `xdut vinp vinn vcm clk voutp voutn vdd 0 sampler`, are fed from `{vdd}` and print each figure as `name = number`.
-signoff supplies the models, the temperature and the netlist. Every transient bench ends by reading
-`benches/stress.inc`, which `make stress` writes from the sampler's netlist (`benches/stress.tcl`, committed with
-its output). It measures the greatest voltage over the run across each pair of terminals of every device and prints
-the greatest as `vstress_v`.
+signoff supplies the models, the temperature and the netlist. The control block of every transient bench ends with
+its stress probes, generated from the sampler's netlist by `make stress` (`benches/stress.tcl`, committed with its
+output) and placed between two comment lines that are not edited by hand. They measure the greatest voltage over
+the run across each pair of terminals of every device and print the greatest as `vstress_v`. The probes stand in
+the deck's own text because signoff maps schematic net names onto the extracted netlist only there. A probe that
+finds no vector prints `stress: error` lines in place of `vstress_v`.
 
 | bench | stimulus | prints |
 |---|---|---|
@@ -249,7 +251,7 @@ to a net, and any enclosing ring satisfies it, however far away.
 | command | what it does |
 |---|---|
 | `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set, and the netlists of `sampler` and `bootswitch` |
-| `make stress` | writes `benches/stress.inc` from the sampler's netlist |
+| `make stress` | writes the stress probes into every deck of `benches/` from the sampler's netlist |
 | `make ringcheck` | runs `checks/ringcheck.tcl` on every built cell |
 | `make sizing` | extracts switch_mid and dnwtub_mid, runs the hand sizing and its second simulations, and writes `doc/sizing.rst` |
 | `make devices` | runs the device-data deck at the five corners and writes `tests/cases/devices.txt` |
@@ -277,6 +279,6 @@ KLayout deck), LVS (netgen), extraction and the specification. Only a last line 
 | `sizing/` | the hand sizing (`ron.tcl`, `bootcap.tcl`, `ktc.tcl`), the device model, the second simulations and `report.tcl` |
 | `sampler/` | `params.tcl` (the chosen sizes), the schematics `sampler.spice` and `bootswitch.spice`, and `netlist.tcl` |
 | `signoff/` | `sampler.toml`, the two locked limits files (copied unchanged) and `pending` |
-| `benches/` | the sampler's benches, their post scripts and the overstress include (rules in `benches/README.md`) |
+| `benches/` | the sampler's benches, their post scripts and the generator of their stress probes (rules in `benches/README.md`) |
 | `tests/` | `run.tcl` (tcltest), `*.test`, `cases/`, `fixtures/`, and `faults/` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst` (the design-review record), `sizing.rst` (generated) and `attempts/` |
