@@ -210,29 +210,42 @@ namespace eval stress {
         return [join [lreplace $lines $start $end] \n]
     }
 
-    # control lines that print the greatest of PAIRS over the run as vstress_v, or no vstress_v if a probe fails
+    # the label of one pair
+    proc label {pair} {
+        lassign $pair a b device terminals
+        return "$a to $b ($device $terminals)"
+    }
+
+    # Control lines that print the greatest of PAIRS over the run as vstress_v, or no vstress_v if a probe fails.
+    # Each pair's greatest voltage goes into one element of a vector that starts at -1, and a probe that names no
+    # vector leaves its element there, since ngspice goes on after the error.
     proc measures {pairs} {
-        set out "let vstress = 0\nlet stress_missing = 0\nset stress_pair = none\n\n"
+        set count [llength $pairs]
+        set out "let stress = vector($count) * 0 - 1\n"
+        set k 0
         foreach pair $pairs {
-            lassign $pair a b device terminals
-            set label "$a to $b ($device $terminals)"
-            # A probe that names no vector leaves stress_now at -1 and is counted, since ngspice goes on after it.
-            append out "let stress_now = -1\n"
-            append out "let stress_now = vecmax(abs([difference $a $b]))\n"
-            append out "if stress_now < 0\n"
-            append out "let stress_missing = stress_missing + 1\n"
-            append out "echo \"stress: error: no vector for $label\"\n"
-            append out "end\n"
-            append out "if stress_now > vstress\n"
-            append out "let vstress = stress_now\n"
-            append out "set stress_pair = \"$label\"\n"
-            append out "end\n\n"
+            lassign $pair a b
+            append out "* pair $k: [label $pair]\n"
+            append out "let stress\[$k\] = vecmax(abs([difference $a $b]))\n"
+            incr k
         }
-        append out "echo \"terminal pairs measured: [llength $pairs]\"\n"
+        append out "let stress_missing = 0\nlet stress_worst = 0\nlet stress_k = 0\n"
+        append out "while stress_k < $count\n"
+        append out "if stress\[stress_k\] < 0\n"
+        append out "let stress_missing = stress_missing + 1\n"
+        append out "echo \"stress: error: no vector for pair \$&stress_k\"\n"
+        append out "end\n"
+        append out "if stress\[stress_k\] > stress\[stress_worst\]\n"
+        append out "let stress_worst = stress_k\n"
+        append out "end\n"
+        append out "let stress_k = stress_k + 1\n"
+        append out "end\n"
+        append out "echo \"terminal pairs measured: $count\"\n"
         append out "if stress_missing > 0\n"
         append out "echo \"stress: error: \$&stress_missing terminal pairs had no vector, vstress_v is not printed\"\n"
         append out "else\n"
-        append out "echo \"greatest terminal pair: \$stress_pair\"\n"
+        append out "let vstress = vecmax(stress)\n"
+        append out "echo \"greatest terminal pair: \$&stress_worst\"\n"
         append out "echo \"vstress_v = \$&vstress\"\n"
         append out "end\n"
         return $out

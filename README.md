@@ -216,7 +216,8 @@ The benches in `benches/` are plain ngspice decks that instantiate `sampler` as
 signoff supplies the models, the temperature and the netlist. The control block of every transient bench ends with
 its stress probes, generated from the sampler's netlist by `make stress` (`benches/stress.tcl`, committed with its
 output) and placed between two comment lines that are not edited by hand. They measure the greatest voltage over
-the run across each pair of terminals of every device and print the greatest as `vstress_v`. The probes stand in
+the run across each pair of terminals of every device, each pair in one element of a vector and named in a
+comment line above it, and print the greatest as `vstress_v` with the number of its pair. The probes stand in
 the deck's own text because signoff maps schematic net names onto the extracted netlist only there. A probe that
 finds no vector prints `stress: error` lines in place of `vstress_v`.
 
