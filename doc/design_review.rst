@@ -6,7 +6,8 @@ review of the plan (R2-1, R2-2) and each case of the third review, of the schema
 listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 state. High severity marks a case that would fail a binding row or let a
 planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
-signoff/pending, which is named in the state column.
+signoff/pending, which is named in the state column. The figures of the schematic in the state column come from
+``.ci/run`` on a clean clone of commit e83b8df (short form), unless another run is named.
 
 Findings of the reviews
 -----------------------
@@ -32,8 +33,8 @@ Findings of the reviews
        dnwtub_mid and switch_mid and of the emitted S3, each at its own bias, at ss and sf, -40 C, within
        25 % (doc/sizing.rst). The track and sfdr benches at ss_cold and sf_cold on the extracted netlist.
      - sizing done (vcm 0.2 V, every switch at its own bias). On the schematic the track and sfdr benches meet
-       their rows at ss_cold and sf_cold (track_bw 1.77 and 3.85 GHz, sfdr 80.1 and 81.6 dB); the extracted
-       netlist is open (todo:sampler:layout)
+       their rows at ss_cold and sf_cold (track_bw 1.71 and 4.27 GHz, sfdr 77.1 and 78.4 dB); the
+       extracted netlist is open (todo:sampler:layout)
    * - DR-2
      - An honest droop of a few microvolts is printed as droop_mv = 0.005, which signoff reads as a missing unit
        prefix. The operating point of a floating held node nets the leakage to zero, and the default gmin is as
@@ -43,9 +44,9 @@ Findings of the reviews
        1e-15 with a tight reltol and vntol. The cross-check holds b and t with DC sources and reads their
        currents.
      - The droop bench at the five 85 C corners, and its cross-check against I_leak t / C (test
-       droop-crosscheck: at sf, 85 C the forced held nodes leak 41.7 and -1.7 pA, which gives 12.95 uV by hand
-       against 13.0 uV from the bench). Tests droop-read-* print 0.99 and 1.01 mV on either side of the row.
-     - done; droop on the schematic is 0.0115 mV at most (sf_cold, 85 C)
+       droop-crosscheck: at sf, 85 C the forced held nodes leak 32.7 and -3.6 pA, which gives 10.8 uV by hand
+       against 10 uV from the bench). Tests droop-read-* print 0.99 and 1.01 mV on either side of the row.
+     - done; droop on the schematic is 0.0099 mV at most (sf_cold, 85 C)
    * - DR-3
      - One ``signoff sim --samples 500`` keeps no per-sample figures of sfdr and droop, only mean and 3 sigma of
        the pedestal, and runs droop at 27 C, so the yield cannot be computed and would be optimistic.
@@ -58,19 +59,20 @@ Findings of the reviews
      - The boot capacitor swings by (1 - r)(vdd + vin) every half cycle, so a reading that must stay within 1 %
        of its final value never settles and t_boot reports the end of the run.
      - medium
-     - The capacitor voltage is read at one phase point a cycle, and t_boot is the first cycle after which
-       every reading lies within 1 % of the last.
+     - The voltage is read at one phase point a cycle (now S1's gate-source voltage at the end of each track
+       phase, W-23), and t_boot is the first cycle after which every reading lies within 1 % of the last.
      - A startup test with a slow ramp whose settling cycle is known (tests startup-*: a 100 ns time constant
-       gives 480 ns, worked out by hand, and two unequal sides in both orders give the slower).
-     - done; t_boot_ns is 120 at every short-form corner, one precharge after the supply ramp ends
+       gives 460 ns from the supply's end, worked out by hand, and two unequal sides in both orders give the
+       slower).
+     - done; t_boot_ns is 20 at every short-form corner
    * - DR-5
      - ngspice gives the supply current as negative, so an idd of the wrong sign passes supply_current. A noise
        figure taken as the rms of the held samples includes the held DC and offset.
      - high
-     - idd_ua = -mean(i(vdd)) x 1e6. vn is the standard deviation about the mean at zero differential input,
-       printed with its interval.
+     - idd_ua = -mean(i(vdd)) x 1e6. vn is the standard deviation about the fitted mean and known input,
+       referred to the input by the gain measured in the same run (R3-4), printed with its interval.
      - idd against f C V of the switched nodes by hand at tt, sign included. vn against the .noise static case.
-     - done. idd: test crosscheck-idd-fcv gives 7.25 uA simulated against 6.83 uA by hand at tt. vn: the
+     - done. idd: test crosscheck-idd-fcv gives 8.53 uA simulated against 7.66 uA by hand at tt. vn: the
        standard deviation about the mean with its 95 % interval (tests noise-*), and the static trnoise check
        against the .noise integral
    * - DR-6
@@ -82,7 +84,7 @@ Findings of the reviews
      - A copy of the schematic with the phases swapped must print a negative skew_ps (test
        sampler-skew-order, which also requires a positive one from the schematic as drawn). sfdr.tcl takes Vt
        from tests/cases/devices.txt at the lower terminal's vsb (tests sfdr-skew-*).
-     - done; skew_ps on the schematic lies between 175 ps (ff_cold) and 494 ps (ss_hot)
+     - done; skew_ps on the schematic lies between 172 ps (ff_cold) and 471 ps (ss_hot)
    * - DR-7
      - A fault with no build entry is judged on the clean build and reported as not caught, and
        ``build = "make"`` recurses into signoff. A dummy_removed fault that takes out the vcm-side dummy changes
@@ -92,7 +94,7 @@ Findings of the reviews
        the b-side dummy of S2+.
      - Tests switch-check-dummy-2, switch-check-dummy-2-other-side, switch-check-dummy-one-count and
        switch-netlist-* for the per-side dummies. signoff's faults check for gate_via_open.
-     - per-side dummies, gate_via_open and dummy_removed done (dummy_removed leaves a pedestal of -38.7 mV as
+     - per-side dummies, gate_via_open and dummy_removed done (dummy_removed leaves a pedestal of -32.2 mV as
        mean -/+ 3 sigma over 40 samples, and spec:pedestal/schematic catches it); boot_cap_fifth runs and is not
        caught (DR-10); guard_ring_deleted open (todo:fault:guard_ring_deleted)
    * - DR-8
@@ -121,9 +123,9 @@ Findings of the reviews
        current, never with the fault in mind. A fault that survives stays in signoff/pending with the SFDR it
        left.
      - signoff's faults check on boot_cap_fifth at every short-form corner.
-     - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.47, doc/sizing.rst). The
-       fault is not caught: the schematic with a fifth of the boot capacitor still gives 66.5 dB (ss_cold) to
-       82.8 dB (ff_hot), and it stands as a listed miss (sampler:faults:boot_cap_fifth)
+     - ratio chosen as the least that meets S1's resistance at 1.08 V (C_B / C_P = 7.69, doc/sizing.rst). The
+       fault is not caught: the schematic with a fifth of the boot capacitor still gives 71.1 dB (ss_cold) to
+       96.9 dB (ff_cold), and it stands as a listed miss (sampler:faults:boot_cap_fifth)
    * - R2-1
      - 60 fF from each output to vss halves the held gain and crossed outputs give +1, yet SFDR, droop,
        pedestal, noise and track bandwidth all pass.
@@ -133,7 +135,7 @@ Findings of the reviews
      - tests/cases/review2_held_gain.sp with ideal switches gives -0.5 with the parasitic and -1 without, as
        -C_H / (C_H + C_P) says (tests review2-case1-*). The held_gain row at every corner. Tests
        sfdr-held-gain-* (+1 and -0.5 read outside the row, -0.9 inside).
-     - done; held_gain on the schematic lies between -0.845 (ff_hot) and -0.880 (ss_cold)
+     - done; held_gain on the schematic lies between -0.870 (ff_hot) and -0.908 (ss_cold)
    * - R2-2
      - A sample read 19 ns into hold passes an S3 whose time constant is 3 ns (0.18 % residue), while a
        comparator latching at 5 ns sees 19 % of the step missing.
@@ -158,17 +160,21 @@ Findings of the reviews
      - Tests heldgain-extracted-array-ff_hot and -ff_cold (the sfdr bench on the schematic with the extracted
        array, at the low resistor and capacitor corner), heldgain-hand-* (the hand figure against that bench
        within 0.02), hold-* and hold-extracted-shield.
-     - fixed on the schematic with the extracted array: held_gain -0.7905 at ff_hot and -0.7924 at ff_cold,
-       margins 0.041 and 0.042 before routing (-0.7463 and -0.7489 with the former array and sizes). The
-       extracted sampler is open (todo:sampler:layout)
+     - fixed on the schematic with the extracted array: held_gain -0.7904 at ff_hot and -0.7924 at ff_cold,
+       margins 0.040 and 0.042 before routing. The same tests on a copy of 23e6d03, with the former array and
+       sizes, gave -0.7463 and -0.7489. The extracted sampler is open (todo:sampler:layout)
    * - R3-2
      - Every transient bench read its stress probes with ``source benches/stress.inc``. signoff maps schematic
        probe names onto the extracted netlist in the deck's own text only, so every run on the extracted sampler
        would be voided.
      - high
-     - STRESS_FIX
-     - STRESS_TEST
-     - STRESS_STATE
+     - The probes are generated into each deck by benches/stress.tcl (``make stress``), between two comment lines,
+       one vector element a pair with the pair named in a comment line above it. No deck reads another file.
+     - Tests stress-decks-current (every committed deck equals a fresh generation), stress-decks-stale-edit and
+       -stale-netlist, stress-no-sourced-probes over every deck, stress-reads-planted. One run of each bench at
+       tt on the schematic gave the same figures before and after the move (vn_uv apart, which follows the
+       trnoise draw).
+     - fixed in the decks; probe names resolving in the extracted sampler are open (todo:sampler:layout)
    * - R3-3
      - Under a layout fault signoff maps only nets labelled in the top cell, and the stress pairs probe 11 nets
        inside the clock-phase gates, so runs under dummy_removed and boot_cap_fifth would be voided and a fault
@@ -186,7 +192,8 @@ Findings of the reviews
        The 95 % interval has N - 2 degrees of freedom and is widened by the gain's own error.
      - Tests noise-post-* on synthetic samples with known gains (-0.86, -0.5 and +0.86) and known noise, and on
        an input that does not alternate, moves in track or is missing.
-     - fixed; NOISE_STATE
+     - fixed; vn_uv 347.6 uV referred to the input (95 % interval 319.9 to 380.8 uV), noise_gain -0.888,
+       against 2kT/C = 365.3 uV at tt, 16.85 C
 
 Weaknesses found while building
 -------------------------------
@@ -331,14 +338,15 @@ Weaknesses found while building
      - The sfdr bench's samples; no test holds the common mode yet.
      - fixed
    * - W-17
-     - Every transient bench reads benches/stress.inc with ngspice's ``source``. signoff maps schematic probe
-       names onto the extracted netlist in the deck, and a file read at run time may not be mapped, so the
-       stress probes could fail on the extracted sampler or under a layout fault. A probe that finds no vector
+     - Every transient bench read benches/stress.inc with ngspice's ``source``. signoff maps schematic probe
+       names onto the extracted netlist in the deck's own text only, so the stress probes would fail on the
+       extracted sampler or under a layout fault (shown by the third review, R3-2). A probe that finds no vector
        prints no vstress_v, so the run fails rather than passes.
      - medium
-     - None yet: the sampler has no layout. To be tried on the first extracted run.
-     - test stress-include-missing-vector (no vstress_v printed when a vector is missing).
-     - open (todo:sampler:layout)
+     - The probes stand in each deck's own text (R3-2).
+     - tests stress-include-missing-vector (no vstress_v printed when a vector is missing) and
+       stress-no-sourced-probes.
+     - fixed in the decks; the extracted run is open (todo:sampler:layout)
    * - W-18
      - ngspice's default reltol sets a numerical floor under the SFDR. The same probe as W-16, after the fix,
        gave 64.7 dB at ff 85 C 1.32 V with the default reltol, while signoff's run with reltol 1e-4 gave 87.5 dB
@@ -414,8 +422,8 @@ Weaknesses found while building
        about 6 mV against the simulated -38 mV. The gate-drain overlap couples the gate's fall below S2's
        threshold onto the floating plate, and at these sizes that is the larger part.
      - medium
-     - The hand estimate counts the overlap and the plate's junction and overlap capacitance: -34.1 mV against
-       -38.4 mV simulated at tt, 1.08 V.
+     - The hand estimate counts the overlap and the plate's junction and overlap capacitance: -28.6 mV against
+       -31.2 mV simulated at tt, 1.08 V.
      - tests pedestal-by-hand and pedestal-by-hand-channel-only.
      - fixed
    * - W-26
