@@ -11,14 +11,15 @@ Two commands run the project from its root:
 
 | command | what it does | time here |
 |---|---|---|
-| `make` | the main job: builds every netlist and layout (`make views`), then runs `signoff run signoff/sampler.toml`, whose last line is the verdict | about 8 minutes with `-j 8` |
-| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` | about 15 minutes with `-j 8` |
+| `make` | the main job: builds every netlist and layout (`make views`), then runs `signoff run signoff/sampler.toml`, whose last line is the verdict | 7 minutes with `-j 8` |
+| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` | 15 minutes with `-j 8` |
 
 Both need Magic 8.3, netgen, ngspice, openvaf, tclsh 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT` and
 `signoff` on the PATH (see Tools). signoff uses the cores that `SIGNOFF_FLAGS` gives it (for example
 `make SIGNOFF_FLAGS="-j 8"`). Only a last line `SIGNOFF PASS` is signed off, and `signoff/pending` lists what is
-still unmet. The times are those of `.ci/run` (which passes `-j` with the machine's core count) on a clean
-clone of commit e83b8df on an 8-core machine. On 2 cores `signoff run` alone takes about TWO_CORE minutes.
+still unmet. The times were taken on an 8-core machine: `make` on a clean clone of commit 1f504a0, and
+`make test` within `.ci/run` (which passes `-j` with the machine's core count) on a clean clone of commit e83b8df.
+On 2 cores, `signoff run signoff/sampler.toml -j 2` alone took 9.4 minutes on the same clone of e83b8df.
 
 ## Primitives
 
