@@ -64,7 +64,6 @@ namespace eval sizing::ron {
             lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [finger s2 $w2]] rho2 corner2 temp2
             set cgg [per_um cgg 0 [finger s2 $w2]]
             set cjd_top [per_um cjd 0 [finger s1 $w1]]
-            set cjd_bottom [per_um cjd $vcm [finger s2 $w2]]
             set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
             set c_bottom [expr {[sizing::hold::bottom_wiring] + [s2_load {*}[lindex $cases 0] $vcm $w2]}]
             # open-circuit time constants: C_H sees R1 + R2, the top plate R1, the bottom plate R2
