@@ -156,10 +156,9 @@ namespace eval noise {
         return [expr {($low + $high) / 2.0}]
     }
 
-    # The output deviation's interval comes from the chi-square distribution of the residual variance. The gain's
-    # own error is folded in: on a log scale each end of the interval and z times the gain's relative standard
-    # error add in quadrature, z being the normal quantile at the same confidence. The two are independent for
-    # a least-squares fit. With the bench's square wave the gain's share widens each end by about 0.002 %.
+    # The gain's own error is folded into the chi-square interval: on a log scale each end and z times the gain's
+    # relative standard error add in quadrature, which holds because the two are independent in a least-squares
+    # fit.
     proc input_referred {fit confidence} {
         dict with fit {}
         set tail [expr {(1.0 - $confidence) / 2.0}]

@@ -48,9 +48,8 @@ namespace eval startup {
         return $out
     }
 
-    # Least-squares slope of the last TAIL readings, in volts a cycle. Carried on for as many cycles as the run
-    # has after the supply settled, it must stay within the band of t_boot, so that a drift too slow for the
-    # tail band is still caught.
+    # The slope of the last readings, carried over every cycle after the supply settled, must stay within the
+    # band of t_boot, because a drift too slow for the tail band would otherwise pass.
     proc check_settled {side pairs} {
         variable least_after_supply
         variable tail
@@ -90,10 +89,7 @@ namespace eval startup {
         }
     }
 
-    # A cycle starts at its rising clk edge, which starts its track phase, and its reading is taken 1 ns before
-    # the falling edge. Of the readings after the supply settled, t_boot is the start of the first cycle from
-    # which on every reading lies within 1 % of the last, counted from the moment the supply settled. A first
-    # cycle that started while the supply was still ramping counts from the supply's end, as 0.
+    # A cycle that started while the supply was still ramping counts as starting at the supply's end.
     proc boot_s {pairs supply} {
         variable period_s
         variable before_s
