@@ -131,6 +131,16 @@ namespace eval sizing::hold {
         return $extracted
     }
 
+    # one side's charge sharing in hold: own, what its capacitor and the plates' own wiring hold; cross, its
+    # bottom plate to the other top plate; load, everything else on its bottom plate but the routing
+    proc terms {k c_hold c_devices} {
+        set a [dict get [parasitics] $k]
+        set own [expr {$c_hold + [dict get $a own] - [pad_count $sampler::params::hold]}]
+        set cross [dict get $a cross]
+        set load [expr {$cross + 2 * [dict get $a bottoms] + [dict get $a ground] + $c_devices}]
+        return [list $own $cross $load]
+    }
+
     # The differential held gain as a magnitude, the lesser of the two sides: in hold the top plates step by
     # the negated input and each bottom plate shares the charge of its own capacitor and of the cross coupling
     # with its load. C_DEVICES is what the devices put on a bottom plate, F.
@@ -138,13 +148,22 @@ namespace eval sizing::hold {
         variable route_bottom
         set least Inf
         foreach k {1 2} {
-            set a [dict get [parasitics] $k]
-            set own [expr {$c_hold + [dict get $a own] - [pad_count $sampler::params::hold]}]
-            set cross [dict get $a cross]
-            set load [expr {$cross + 2 * [dict get $a bottoms] + [dict get $a ground] + $route_bottom + $c_devices}]
-            set least [expr {min($least, ($own - $cross) / ($own + $load))}]
+            lassign [terms $k $c_hold $c_devices] own cross load
+            set least [expr {min($least, ($own - $cross) / ($own + $load + $route_bottom))}]
         }
         return $least
+    }
+
+    # the greatest wiring from each output to ground, F, in place of the routing allowance, at which the held
+    # gain falls to LEAST
+    proc budget {c_hold c_devices least} {
+        if {![string is double -strict $least] || $least <= 0 || $least >= 1} { error "hold: a held gain of '$least' is no magnitude under 1" }
+        set greatest Inf
+        foreach k {1 2} {
+            lassign [terms $k $c_hold $c_devices] own cross load
+            set greatest [expr {min($greatest, ($own - $cross) / $least - $own - $load)}]
+        }
+        return $greatest
     }
 
     # the bottom and top plate loads of the wiring, F, the worse side

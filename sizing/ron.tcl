@@ -2,15 +2,16 @@ namespace eval sizing::ron {
     # design inputs, SI units
     variable inputs {
         f_track 1e9
-        margin 1.5
+        margin 1.26
         vdd_min 1.08
         vdd_max 1.32
         swing 0.15
         fs 25e6
-        cases {{ss -40} {sf -40}}
+        cases {{ss -40} {fs -40}}
         gain_cases {{ff -40} {ff 85}}
         ratio 9.0
         gain_least 0.76
+        gain_row 0.75
         c_gate_wiring 10e-15
         drive_factor 2.0
         share_s2s3 15e-6
@@ -28,8 +29,10 @@ namespace eval sizing::ron {
     # wiring does not scale, with the extracted holding array and the routing allowance of hold.tcl.
     # gain_least keeps 0.01 over the held_gain row's 0.75 for what the hand figure leaves out, the charge that
     # the switches inject and the junctions' nonlinearity at full scale. S2's share of the resistance stops at
-    # 0.8 because S1's width and its boot capacitor grow as 1 / (1 - share). The bandwidth is sized at the
-    # nominal MIM, and the margin of 1.5 covers its high corner.
+    # 0.8 because S1's width and its boot capacitor grow as 1 / (1 - share). The bandwidth is sized at each
+    # case's own MIM corner, high at ss and nominal at fs. Its margin of 1.26 is the former 1.5 at the nominal
+    # MIM carried to the high corner (1.5 x 60.06 / 71.69 fF = 1.257, rounded up): at the nominal MIM fs would
+    # need 1.5 with no high corner to cover, and no common mode from 0.2 V up then gives a held gain of 0.76.
     # c_gate_wiring is what the bootstrap's own devices and wiring put on S1's gate: a small-signal run of
     # sizing/bootloop.tcl gives 8.2 fF for the devices, and 2 fF is allowed for wiring. ratio is C_B/C_P of the
     # bootstrap, settled in bootcap.tcl.
@@ -48,30 +51,50 @@ namespace eval sizing::ron {
 
     proc finger {switch width} { return [expr {$width / [dict get [input fingers] $switch]}] }
 
+    # S1 and S2 widths that put the track pole at f_track times the margin at one case {corner temp}, with the
+    # holding capacitor at the case's capacitor corner; returns {w1 w2 rho1 rho2 r1 r2 c_top c_bottom c_hold}
+    proc pole_widths {vcm split case} {
+        set vdd [input vdd_min]
+        set vin_max [expr {$vcm + [input swing]}]
+        set vgs1 [sizing::bootcap::vgs [input ratio] $vdd $vin_max]
+        set c_hold [c_hold [cap_corner [lindex $case 0]]]
+        set w3 [expr {[input width_least] * 1e6}]
+        set tau [expr {1.0 / (2 * acos(-1) * [input f_track] * [input margin])}]
+
+        # the resistance per um follows the finger width, so the widths are iterated
+        set w1 1.0; set w2 4.0
+        for {set i 0} {$i < 50} {incr i} {
+            set rho1 [lindex [sizing::model::worst_ron_w [list $case] n15 0 $vgs1 [finger s1 $w1]] 0]
+            set rho2 [lindex [sizing::model::worst_ron_w [list $case] n15 $vcm [expr {$vdd - $vcm}] [finger s2 $w2]] 0]
+            set cjd_top [per_um cjd 0 [finger s1 $w1]]
+            set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
+            set c_bottom [expr {[sizing::hold::bottom_wiring] + [s2_load {*}[lindex [input cases] 0] $vcm $w2]}]
+            # open-circuit time constants: C_H sees R1 + R2, the top plate R1, the bottom plate R2
+            set r_total [expr {$tau / ($c_hold + $split * $c_top + (1 - $split) * $c_bottom)}]
+            set r1 [expr {$split * $r_total}]; set r2 [expr {$r_total - $r1}]
+            set w1 [expr {$rho1 / $r1}]; set w2 [expr {$rho2 / $r2}]
+        }
+        return [list $w1 $w2 $rho1 $rho2 $r1 $r2 $c_top $c_bottom $c_hold]
+    }
+
     # one design at common mode vcm and split s = R1 / (R1 + R2); widths in um, capacitances in F
     proc design {vcm split} {
         set cases [input cases]
         set vdd [input vdd_min]
         set vin_max [expr {$vcm + [input swing]}]
-        set c_hold [c_hold nominal]
-        set vgs1 [sizing::bootcap::vgs [input ratio] $vdd $vin_max]
 
-        # S3's width does not move the track pole, so the pole is solved first; the resistance per um
-        # follows the finger width, so the widths are iterated
-        set w1 1.0; set w2 4.0; set w3 [expr {[input width_least] * 1e6}]
-        for {set i 0} {$i < 50} {incr i} {
-            lassign [sizing::model::worst_ron_w $cases n15 0 $vgs1 [finger s1 $w1]] rho1 corner1 temp1
-            lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [finger s2 $w2]] rho2 corner2 temp2
-            set cgg [per_um cgg 0 [finger s2 $w2]]
-            set cjd_top [per_um cjd 0 [finger s1 $w1]]
-            set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
-            set c_bottom [expr {[sizing::hold::bottom_wiring] + [s2_load {*}[lindex $cases 0] $vcm $w2]}]
-            # open-circuit time constants: C_H sees R1 + R2, the top plate R1, the bottom plate R2
-            set tau [expr {1.0 / (2 * acos(-1) * [input f_track] * [input margin])}]
-            set r_total [expr {$tau / ($c_hold + $split * $c_top + (1 - $split) * $c_bottom)}]
-            set r1 [expr {$split * $r_total}]; set r2 [expr {$r_total - $r1}]
-            set w1 [expr {$rho1 / $r1}]; set w2 [expr {$rho2 / $r2}]
+        # S3's width does not move the track pole, so the pole is solved first; each of S1 and S2 takes its
+        # width from the case that needs it wider
+        set w1 0.0; set w2 0.0
+        foreach case $cases {
+            lassign [pole_widths $vcm $split $case] a b rho_a rho_b r_a r_b top bottom hold
+            if {$a > $w1} { set w1 $a; set rho1 $rho_a; set r1 $r_a; set corner1 $case }
+            if {$b > $w2} { set w2 $b; set rho2 $rho_b; set r2 $r_b; set corner2 $case; set c_bottom $bottom; set c_hold $hold }
         }
+        set w3 [expr {[input width_least] * 1e6}]
+        set cjd_top [per_um cjd 0 [finger s1 $w1]]
+        set cgg [per_um cgg 0 [finger s2 $w2]]
+        set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
         set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
         set r3 [expr {[input settle_time] / [input settle_taus] / (($c_top + $c_series) / 2.0)}]
         lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [expr {[input width_least] * 1e6}]] rho3
@@ -91,7 +114,7 @@ namespace eval sizing::ron {
         if {$i_s2s3 > [input share_s2s3]} { lappend why "S2 and S3 drive [format %.1f [expr {$i_s2s3 * 1e6}]] uA over its share" }
         if {$i_boot > [input share_boot]} { lappend why "bootstrap [format %.1f [expr {$i_boot * 1e6}]] uA over its share" }
         return [dict create feasible [expr {![llength $why]}] why [join $why {, }] vcm $vcm split $split \
-            rho1 $rho1 rho2 $rho2 rho3 $rho3 corner1 "$corner1 $temp1" corner2 "$corner2 $temp2" \
+            rho1 $rho1 rho2 $rho2 rho3 $rho3 corner1 $corner1 corner2 $corner2 \
             r1 $r1 r2 $r2 r3 $r3 w1 $w1 w2 $w2 w3 $w3 c_top $c_top c_bottom $c_bottom gain $gain gain_case $gain_case \
             c_gate $c_gate i_s2s3 $i_s2s3 i_boot $i_boot \
             f3db [expr {1.0 / (2 * acos(-1) * (($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom))}]]
@@ -170,7 +193,7 @@ namespace eval sizing::ron {
             + [sizing::model::cjd $corner n15 $temp 0 $f3] * $w3}]
         set devices [s2_load $corner $temp $vcm $w2]
         set c_bottom [expr {[sizing::hold::bottom_wiring] + $devices}]
-        set c_hold [c_hold nominal]
+        set c_hold [c_hold [cap_corner $corner]]
         set tau [expr {($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom}]
         set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
         set tau3 [expr {$r3 * ($c_top + $c_series) / 2.0}]

@@ -66,3 +66,21 @@ foreach {name temp} {ff_hot 85 ff_cold -40} {
         expr {abs(-$hand - $gain) <= 0.02 ? 1 : "hand [expr {-$hand}] against the bench $gain"}
     } -result 1
 }
+
+# The sizing's output wiring budget at ff_hot, added from each output to vss in the schematic with the extracted
+# holding array: the held gain must land on the row's bound. A budget off by a factor of 2 moves the gain by
+# about 0.02.
+test heldgain-budget-ff_hot {the sfdr bench at ff_hot with the sizing's output wiring budget on each output gives a held gain within 0.005 of -0.75} -body {
+    set budget [sizing::hold::budget [sizing::hold::capacitor $sampler::params::hold low] \
+        [sizing::ron::s2_load ff 85 $sampler::params::vcm [dict get $sampler::params::s2 w]] [sizing::ron::input gain_row]]
+    set dir [file join $::scratch heldgain-budget-ff_hot]
+    set net [sampler_extracted_hold $dir]
+    set text [deck_read $net]
+    set wiring "cwirep voutp vss [format %.4e $budget]\ncwiren voutn vss [format %.4e $budget]\n.ends sampler"
+    set count [regsub -line {^\.ends sampler$} $text $wiring text]
+    if {$count != 1} { error "the netlist has $count subcircuits sampler" }
+    set fh [open $net w]; puts -nonewline $fh $text; close $fh
+    set gain [dict get [bench_run sfdr {ff low} 85 1.32 $dir $net {} {idd_ua}] held_gain]
+    puts "heldgain: ff_hot, extracted holding array and [format %.2f [expr {$budget * 1e15}]] fF on each output: held_gain [format %.4f $gain]"
+    expr {abs($gain + [sizing::ron::input gain_row]) <= 0.005 ? 1 : "held gain $gain, not within 0.005 of -[sizing::ron::input gain_row]"}
+} -result 1

@@ -121,3 +121,39 @@ test hold-extracted-shield {in the extraction of caparray_mid each bottom plate 
     set bb [sizing::hold::pair $caps b1 b2]
     list [expr {$bb < [sizing::hold::pair $caps b1 dum]}] [expr {$bb < [sizing::hold::pair $caps b2 dum]}]
 } -result {1 1}
+
+# by hand: (50 - 1) / (60 + x) = 0.75 gives x = 5.3333 fF
+test hold-budget-hand {C_H 50 fF, C_cross 1, C_bb 1, C_ground 2 and S2 5 fF leave 5.333 fF to a gain of 0.75} -body {
+    with_parasitics [list b1 t1 [pad_fF] b2 t2 [pad_fF] b1 t2 1 b2 t1 1 b1 b2 1 b1 dum 2 b2 dum 2 t1 t2 0 t1 dum 0 t2 dum 0] {
+        set x [sizing::hold::budget 50e-15 5e-15 0.75]
+    }
+    format %.4f [expr {$x * 1e15}]
+} -result 5.3333
+
+test hold-budget-lesser-side {the budget is the more loaded side's, in both orders} -body {
+    set out {}
+    foreach {g1 g2} {2 4 4 2} {
+        with_parasitics [list b1 t1 [pad_fF] b2 t2 [pad_fF] b1 t2 0 b2 t1 0 b1 b2 0 b1 dum $g1 b2 dum $g2 t1 t2 0 t1 dum 0 t2 dum 0] {
+            lappend out [format %.4f [expr {[sizing::hold::budget 50e-15 0.0 0.75] * 1e15}]]
+        }
+    }
+    set out
+} -result {12.6667 12.6667}
+
+test hold-budget-edge {the budget in place of the routing allowance gives the bound itself, and 0.01 fF more falls under it} -body {
+    with_parasitics [list b1 t1 [pad_fF] b2 t2 [pad_fF] b1 t2 1 b2 t1 1 b1 b2 1 b1 dum 2 b2 dum 2 t1 t2 0 t1 dum 0 t2 dum 0] {
+        set route $sizing::hold::route_bottom
+        set sizing::hold::route_bottom [sizing::hold::budget 50e-15 5e-15 0.75]
+        set at [sizing::hold::gain 50e-15 5e-15]
+        set sizing::hold::route_bottom [expr {$sizing::hold::route_bottom + 0.01e-15}]
+        set past [sizing::hold::gain 50e-15 5e-15]
+        set sizing::hold::route_bottom $route
+    }
+    list [format %.6f $at] [expr {$past < 0.75}]
+} -result {0.750000 1}
+
+test hold-budget-garbled {a bound that is no gain magnitude under 1 is refused} -body {
+    list [refuses {sizing::hold::budget 50e-15 5e-15 -0.75} "*no magnitude under 1*"] \
+        [refuses {sizing::hold::budget 50e-15 5e-15 1.2} "*no magnitude under 1*"] \
+        [refuses {sizing::hold::budget 50e-15 5e-15 most} "*no magnitude under 1*"]
+} -result {1 1 1}

@@ -107,15 +107,15 @@ test sizing-params-widths {each chosen switch is at least as wide as the sizing 
     expr {[llength $short] ? $short : 1}
 } -result 1
 
-test sizing-params-cases {the chosen sizes meet 1.5 GHz and 6 time constants of S3 in 5 ns at ss and sf, -40 C, 1.08 V, and the least held gain at ff, 1.32 V} -body {
+test sizing-params-cases {the chosen sizes meet 1.26 GHz at each case's own MIM corner and 6 time constants of S3 in 5 ns at ss and fs, -40 C, 1.08 V, and the least held gain at ff, 1.32 V} -body {
     set c_boot [expr {[prim::caparray::cap_fF $sampler::params::boot] * 1e-15}]
     set s1 $sampler::params::s1
     set c_gate [expr {[sizing::model::cgg ss n15 -40 [dict get $s1 w]] * [dict get $s1 w] + [sizing::ron::input c_gate_wiring]}]
     set ratio [expr {$c_boot / $c_gate}]
     set bad {}
-    foreach case {{ss -40} {sf -40}} {
+    foreach case [sizing::ron::input cases] {
         set e [sizing::ron::evaluate $sampler::params::vcm $s1 $sampler::params::s2 $sampler::params::s3 $ratio $case 1.08]
-        if {[dict get $e f3db] < 1.5e9} { lappend bad "$case f3db [dict get $e f3db]" }
+        if {[dict get $e f3db] < [sizing::ron::input f_track] * [sizing::ron::input margin]} { lappend bad "$case f3db [dict get $e f3db]" }
         if {[dict get $e settle_taus] < 6} { lappend bad "$case S3 [dict get $e settle_taus] time constants" }
     }
     foreach case [sizing::ron::input gain_cases] {
@@ -129,7 +129,7 @@ test sizing-params-boot-ratio {the chosen boot capacitor gives at least the leas
     set s1 $sampler::params::s1
     set vin [expr {$sampler::params::vcm + [sizing::ron::input swing]}]
     set d [sizing::ron::best_split $sampler::params::vcm]
-    set least [sizing::bootcap::least_ratio [dict get $s1 w] [dict get $s1 w] [dict get $d r1] 1.08 $vin {{ss -40} {sf -40}}]
+    set least [sizing::bootcap::least_ratio [dict get $s1 w] [dict get $s1 w] [dict get $d r1] 1.08 $vin [sizing::ron::input cases]]
     set c_gate [expr {[sizing::model::cgg ss n15 -40 [dict get $s1 w]] * [dict get $s1 w] + [sizing::ron::input c_gate_wiring]}]
     set ratio [expr {[prim::caparray::cap_fF $sampler::params::boot] * 1e-15 / $c_gate}]
     expr {$ratio >= $least ? 1 : "ratio $ratio under the least $least"}
@@ -147,7 +147,7 @@ test sizing-devices-fresh {the committed device data at tt equals a fresh run of
 # Second simulation of each switch's resistance, on the netlists signoff extracts for switch_mid (S2) and
 # dnwtub_mid (S1 in its tub) and on the emitted subcircuit of S3. A band of 25 % leaves out half and twice the
 # hand figure, and a resistance read with the wrong sign.
-test sizing-second-ron {each switch's resistance by a DC sweep lies within 25 % of the hand figure at ss and sf, -40 C} -body {
+test sizing-second-ron {each switch's resistance by a DC sweep lies within 25 % of the hand figure at ss and fs, -40 C} -body {
     foreach cell {switch_mid dnwtub_mid} {
         if {![file exists [file join $::root build mag $cell.mag]]} { error "build/mag/$cell.mag is not built (make views)" }
     }
@@ -162,7 +162,7 @@ test sizing-second-ron {each switch's resistance by a DC sweep lies within 25 % 
     set c_gate [expr {[sizing::model::cgg ss n15 -40 [dict get $s1 w]] * [dict get $s1 w] + [sizing::ron::input c_gate_wiring]}]
     set ratio [expr {[prim::caparray::cap_fF $sampler::params::boot] * 1e-15 / $c_gate}]
     set bad {}
-    foreach case {{ss -40} {sf -40}} {
+    foreach case [sizing::ron::input cases] {
         lassign $case corner temp
         set parts [list \
             [list s1 [file join $::root build extracted dnwtub_mid.spice] dnwtub_mid {a g b body body} $vin \
