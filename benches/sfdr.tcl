@@ -111,13 +111,18 @@ namespace eval sfdr {
     }
 
     # The fundamental's bin is the input's alias, not the largest bin, so that neither a deck with another
-    # input frequency nor a collapsed fundamental is read as an SFDR between two spurs.
+    # input frequency nor a collapsed fundamental is read as an SFDR between two spurs. A tone at fs/2 has no
+    # image at negative frequency, so its whole power stands in bin samples/2, which is halved to count it as
+    # the other bins count theirs.
     proc sfdr_db {values bin} {
         variable samples
         set powers {}
+        set i 0
         foreach coefficient [lrange [math::fourier::dft $values] 0 [expr {$samples / 2}]] {
             lassign $coefficient re im
-            lappend powers [expr {$re * $re + $im * $im}]
+            set share [expr {$i == $samples / 2 ? 0.5 : 1.0}]
+            lappend powers [expr {$share * ($re * $re + $im * $im)}]
+            incr i
         }
         set fundamental [lindex $powers $bin]
         set spur 0.0

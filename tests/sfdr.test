@@ -295,6 +295,16 @@ test sfdr-spur-over-50 {a spur 50.1 dB under the fundamental gives sfdr_db over 
     list [expr {[dict get $f sfdr_db] > 50}] [sfdr_near [dict get $f sfdr_db] 50.1 0.05]
 } -result {1 1}
 
+# A tone at fs/2 samples as a(-1)^m, whose rms is a, while the fundamental's is 0.3 / sqrt(2).
+test sfdr-spur-nyquist {a spur in bin 32, fs/2, whose rms is 55 dB under the fundamental's gives sfdr_db = 55
+    within 0.1 dB} -body {
+    set a [expr {0.3 / sqrt(2.0) * pow(10, -55 / 20.0)}]
+    set spur {}
+    for {set m 0} {$m < 64} {incr m} { lappend spur [expr {$m % 2 ? -$a : $a}] }
+    set held [sfdr_add [sfdr_tone 0.3 15] $spur]
+    sfdr_near [dict get [sfdr_figures [sfdr_write spur_nyquist early $held late $held]] sfdr_db] 55 0.1
+} -result 1
+
 test sfdr-early-worse {with the early set at 52 dB and the late at 58 dB, sfdr_db is 52} -body {
     set f [sfdr_figures [sfdr_write early_worse early [sfdr_held 52] late [sfdr_held 58 3]]]
     list [sfdr_near [dict get $f sfdr_db] 52 0.1] [sfdr_near [dict get $f sfdr_early_db] 52 0.1] \

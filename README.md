@@ -235,7 +235,7 @@ finds no vector prints `stress: error` lines in place of `vstress_v`.
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder, and the input frequency that
 the deck prints from its source to `sfdr_fin.txt` as `fin_hz`. It reads each held sample 5 ns after the falling edge
 and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT (DC left out) and prints
-the worse as `sfdr_db`. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
+the worse as `sfdr_db`. The bin at fs/2 holds the whole power of its tone, unlike the others, so its power is halved. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
 edges, bin 15 for 113/64 fs. The script fails if the frequency is missing or garbled, if its alias lies more than
 1e-4 of a bin from a bin (the tone would leak) or on DC or fs/2, and if another bin of either set holds as much
 power as the fundamental's. `held_gain` is the least-squares slope of the
