@@ -308,9 +308,15 @@ set ::noise_pi [expr {acos(-1)}]
 # input of -amplitude on each side whose sign changes every cycle, and the outputs hold the offset plus -gain
 # times the known input plus VALUES, 5 ns into each hold after -warmup cycles held at 1 V (which must not count).
 # -inputs replaces the known input of each sample after the warm-up, and -moved {K V} starts the track phase of
-# sample K at V. Columns in an order of our own, with one the script ignores.
+# sample K at V. -exact 1 writes 17 digits and centres both differences on 0 V, so that the script reads back
+# each output and known input exactly. Columns in an order of our own, with one the script ignores.
 proc noise_synthetic {name values args} {
-    set options [dict merge {-gain -0.86 -amplitude 0.01 -warmup 4 -offset 0.5 -inputs {} -moved {}} $args]
+    set options [dict merge {-gain -0.86 -amplitude 0.01 -warmup 4 -offset 0.5 -inputs {} -moved {} -exact 0} $args]
+    if {[dict get $options -exact]} {
+        lassign {%.16e 0.0 0.0} form out_mid source_mid
+    } else {
+        lassign {%.8e 0.1 0.2} form out_mid source_mid
+    }
     set warmup [dict get $options -warmup]
     set amplitude [dict get $options -amplitude]
     set inputs {}
@@ -333,8 +339,8 @@ proc noise_synthetic {name values args} {
             set level $input
             if {[llength $moved] && [lindex $moved 0] == $k - $warmup && $t < 20e-9} { set level [lindex $moved 1] }
             set out [expr {$held ? $output : 0.0}]
-            lappend lines [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e" [expr {$start + $t}] [expr {0.1 - $out / 2}] \
-                [expr {0.2 - $level / 2}] $clk 0.0 [expr {0.1 + $out / 2}] [expr {0.2 + $level / 2}]]
+            lappend lines [format " [join [lrepeat 7 $form] { }]" [expr {$start + $t}] [expr {$out_mid - $out / 2}] \
+                [expr {$source_mid - $level / 2}] $clk 0.0 [expr {$out_mid + $out / 2}] [expr {$source_mid + $level / 2}]]
         }
         incr k
     }
@@ -511,6 +517,85 @@ test noise-post-least-deviation {a residual of 12 nV passes and one of 8 nV fail
     }
     set out
 } -result {0 1}
+
+# noise.tcl's procs without its main call, in an interpreter of their own
+proc noise_script {} {
+    if {![info exists ::noise_interp]} {
+        set path [file join $::root benches noise.tcl]
+        set fh [open $path]; set text [read $fh]; close $fh
+        set at [string first "\nif \{\[catch \{noise::main\}" $text]
+        if {$at < 0} { error "no main call in benches/noise.tcl" }
+        set ::noise_interp [interp create]
+        $::noise_interp eval [list info script $path]
+        $::noise_interp eval [string range $text 0 $at]
+    }
+    return $::noise_interp
+}
+
+# the residual deviation that noise.tcl's fit computes, V, with its least deviation set to 0 in its interpreter
+proc noise_deviation {inputs outputs} {
+    set script [noise_script]
+    set kept [$script eval {set noise::least_deviation_v}]
+    $script eval {set noise::least_deviation_v 0.0}
+    set rc [catch {$script eval [list noise::fit $inputs $outputs]} fit]
+    $script eval [list set noise::least_deviation_v $kept]
+    if {$rc} { error $fit }
+    return [dict get $fit deviation]
+}
+
+# Outputs of 256 samples of a known input of 0.1 uV a side through a gain of -0.86, plus +D, +D, -D, -D, whose
+# residual deviation as noise.tcl computes it is TARGET. The first output is moved towards it, by single ulps
+# once near, until the deviation lands on TARGET; at 0.18 uV about 11 of the output's ulps make one of the
+# deviation's.
+proc noise_outputs_at {target} {
+    set inputs [noise_inputs 256 1e-7]
+    set d [expr {$target * sqrt(254.0 / 256.0)}]
+    set outputs [lmap x $inputs v [noise_pattern 256 $d] { expr {-0.86 * $x + $v} }]
+    for {set i 0} {$i < 400} {incr i} {
+        set deviation [noise_deviation $inputs $outputs]
+        if {$deviation == $target} { return $outputs }
+        set y [lindex $outputs 0]
+        set ulp [expr {pow(2, floor(log(abs($y)) / log(2)) - 52)}]
+        set step [expr {($target - $deviation) * 254.0 * $target / $d}]
+        if {abs($step) < 64 * $ulp} { set step [expr {$step < 0 ? -$ulp : $ulp}] }
+        lset outputs 0 [expr {$y + $step}]
+    }
+    error "no output moves the deviation onto $target V"
+}
+
+# fit fails only under least_deviation_v, so a deviation of the limit itself passes: the limit is the least
+# deviation taken as noise, as 128 samples, the least count, pass. The outputs are written whole (gain and
+# offset 0).
+test noise-post-least-deviation-limit {a residual deviation one ulp under least_deviation_v fails as no noise;
+    one of exactly the limit, checked with the script's own arithmetic, and one ulp over pass} -body {
+    set limit [[noise_script] eval {set noise::least_deviation_v}]
+    set ulp [expr {pow(2, floor(log($limit) / log(2)) - 52)}]
+    set out {}
+    foreach {name target} [list under [expr {$limit - $ulp}] at $limit over [expr {$limit + $ulp}]] {
+        set dir [noise_synthetic deviation_$name [noise_outputs_at $target] -gain 0.0 -offset 0.0 -amplitude 1e-7 \
+            -exact 1]
+        set script [noise_script]
+        lassign [$script eval [list noise::samples [$script eval [list noise::read_table [file join $dir noise.txt]]]]] \
+            starts inputs outputs
+        if {[noise_deviation $inputs $outputs] != $target} { error "the $name case's file does not read back at $target V" }
+        lassign [noise_post $dir] status figures message
+        lappend out [expr {$status == 0 ? 0 : [string match "*do not vary*" $message] ? 1 : $message}]
+    }
+    set out
+} -result {1 0 0}
+
+test noise-post-short-hold {a clock that rises again 0.5 ns into the hold of sample 40, before its read, fails} -body {
+    set dir [noise_synthetic short_hold [noise_gaussian 256 300e-6]]
+    set path [file join $dir noise.txt]
+    set fh [open $path]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    set row [lsearch -exact -index 0 $lines [format %.8e [expr {44 * $::noise_period + 21e-9}]]]
+    if {$row < 0} { error "no row 21 ns into cycle 44" }
+    lset lines $row [lreplace [lindex $lines $row] 3 3 1.20000000e+00]
+    set fh [open $path w]; puts $fh [join $lines \n]; close $fh
+    lassign [noise_post $dir] status figures message
+    expr {$status != 0 && [string match "*ends at * s, before its read 5e-9 s into it*" $message] ? 1 : \
+        "status $status: $message"}
+} -result 1
 
 test noise-post-known-input {a known input that does not alternate, that is zero, whose level is 2 % off in one
     sample or that moves by 2 % in one track phase fails; 0.5 % off or moving passes} -body {
