@@ -75,6 +75,21 @@ test hold-read-sums {two capacitors between one pair of nets add up} -body {
     format %.1f [expr {[dict get $caps {b1 b2}] * 1e15}]
 } -result 3.0
 
+test hold-extraction-missing {a missing extraction of caparray_mid fails naming the command that writes it} -body {
+    set dir [file join $::scratch hold-root]
+    file mkdir $dir
+    set path [file join $dir build extracted caparray_mid.spice]
+    set root $sizing::hold::root
+    set sizing::hold::root $dir
+    set sizing::hold::extracted {}
+    try {
+        refuses {sizing::hold::parasitics} "hold: $path is missing (signoff extract signoff/sampler.toml caparray_mid)"
+    } finally {
+        set sizing::hold::root $root
+        set sizing::hold::extracted {}
+    }
+} -result 1
+
 test hold-side-missing-net {an extraction without the other top plate fails} -body {
     refuses {sizing::hold::side [dict create {b1 b2} 1e-15 {b1 t1} 4e-15 {b2 dum} 1e-15] 1} "*has no net t2*"
 } -result 1
