@@ -358,20 +358,6 @@ namespace eval ringcheck {
         return [list 0 "ringcheck: $cell passed ([dict get $result devices] devices, [dict get $result tubs] tubs)"]
     }
 
-    proc scratch_folder {} {
-        close [file tempfile probe]
-        file delete $probe
-        set base [file dirname $probe]
-        for {set i 0} {$i < 100} {incr i} {
-            set dir [file join $base ringcheck-[pid]-$i]
-            if {![file exists $dir]} {
-                file mkdir $dir
-                return $dir
-            }
-        }
-        error "no scratch folder could be made in $base"
-    }
-
     proc run {given} {
         set path [file normalize $given]
         set cell [file rootname [file tail $path]]
@@ -395,7 +381,9 @@ namespace eval ringcheck {
         ::magic::flatten -nolabels $flat
         ::magic::load $flat
 
-        set dir [scratch_folder]
+        # tcllib is loaded here, inside the caught run, so that its absence fails the check
+        package require fileutil
+        set dir [fileutil::maketempdir -prefix ringcheck-]
         try {
             ::magic::save [file join $dir $flat]
             set saved [file join $dir $flat.mag]

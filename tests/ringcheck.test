@@ -145,19 +145,53 @@ test ringcheck-mag-unset {no MAG in the environment exits 2} -body {
     ringcheck_run ""
 } -result {2 {{ringcheck: cannot read the layout: MAG is not set}}}
 
-test ringcheck-crash {an error inside the check (injected into a copy of the script) exits 2, not 0} -body {
-    set fh [open [file join $::root checks ringcheck.tcl]]; set text [read $fh]; close $fh
+# a copy of the script NAME.tcl in the scratch folder with TEXT put before its main block
+proc ringcheck_copy {name text} {
+    set fh [open [file join $::root checks ringcheck.tcl]]; set script [read $fh]; close $fh
     set anchor "if {!\[info exists ::ringcheck::library\]}"
-    set at [string first $anchor $text]
+    set at [string first $anchor $script]
     if {$at < 0} { error "no main block in checks/ringcheck.tcl" }
-    set copy [file join $::scratch ringcheck_crash.tcl]
+    set copy [file join $::scratch $name.tcl]
     set fh [open $copy w]
-    puts -nonewline $fh [string range $text 0 $at-1]
-    puts $fh "proc ::ringcheck::check {rects} { error {injected fault} }"
-    puts -nonewline $fh [string range $text $at end]
+    puts -nonewline $fh [string range $script 0 $at-1]
+    puts $fh $text
+    puts -nonewline $fh [string range $script $at end]
     close $fh
+    return $copy
+}
+
+test ringcheck-crash {an error inside the check (injected into a copy of the script) exits 2, not 0} -body {
+    set copy [ringcheck_copy ringcheck_crash "proc ::ringcheck::check {rects} { error {injected fault} }"]
     ringcheck_run [ring_case ringcase_closed] $copy
 } -result {2 {{ringcheck: failed: injected fault}}}
+
+test ringcheck-no-tcllib {a Magic that cannot find tcllib's fileutil (hidden in a copy of the script) exits 2} -body {
+    set copy [ringcheck_copy ringcheck_no_tcllib "package forget fileutil\nset ::auto_path {}"]
+    ringcheck_run [ring_case ringcase_closed] $copy
+} -result {2 {{ringcheck: failed: can't find package fileutil}}}
+
+# A copy of the script prints the folder that fileutil makes for the flattened layout.
+test ringcheck-scratch-removed {the scratch folder is made in TMPDIR and is gone after the run} -body {
+    set tmp [file join $::scratch ringcheck-tmp]
+    file mkdir $tmp
+    set copy [ringcheck_copy ringcheck_scratch [join {
+        "package require fileutil"
+        "rename fileutil::maketempdir fileutil::maketempdir_kit"
+        "proc fileutil::maketempdir {args} {"
+        "    set dir \[fileutil::maketempdir_kit {*}\$args\]"
+        "    puts \"ringcheck: scratch \$dir\""
+        "    return \$dir"
+        "}"} \n]]
+    set kept [expr {[info exists ::env(TMPDIR)] ? [list $::env(TMPDIR)] : {}}]
+    set ::env(TMPDIR) $tmp
+    try {
+        lassign [ringcheck_run [ring_case ringcase_closed] $copy] status lines
+    } finally {
+        if {[llength $kept]} { set ::env(TMPDIR) [lindex $kept 0] } else { unset ::env(TMPDIR) }
+    }
+    set dir [lindex [lsearch -inline $lines "ringcheck: scratch *"] 2]
+    list $status [expr {[file dirname $dir] eq [file normalize $tmp]}] [file exists $dir] [glob -nocomplain -directory $tmp *]
+} -result {0 1 0 {}}
 
 # every primitive test cell
 foreach set [prim::sets::names] {

@@ -294,8 +294,9 @@ lie inside a closed loop of P+ tap, every pfet inside a closed loop of N+ tap, a
 tub inside a closed loop of N+ tap. A loop is closed when no path through untapped area, including a gap of one
 grid step or a join at a corner only, leads from the device to the outside of the layout. On a miss it prints
 `ringcheck: guard ring missing around DEVICE` with the device type and its lower-left corner in um, for every miss,
-and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It does not check that a ring is tied
-to a net, and any enclosing ring satisfies it, however far away.
+and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It saves the flattened layout in a
+folder that tcllib's `fileutil::maketempdir` makes, and exits 2 when Magic cannot load tcllib. It does not check
+that a ring is tied to a net, and any enclosing ring satisfies it, however far away.
 
 ## Commands
 
