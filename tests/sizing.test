@@ -54,6 +54,25 @@ test sizing-bootcap-vgs-sign {the input lowers the boosted gate-source voltage: 
     list [format %.4f [sizing::bootcap::vgs 9.0 1.08 0.0]] [format %.4f [sizing::bootcap::vgs 9.0 1.08 0.42]]
 } -result {0.9720 0.9300}
 
+# By hand from the device data at ss, -40 C: S1 of one 5 um finger (the row n15w500, vsb 0) is asked for the Ron x
+# W that the row gives at 0.2 V of overdrive, 5 um / g_020, so its gate-source voltage must reach vt + 0.2 V. The
+# boost gives vgs = r vdd - (1 - r) vin, so r = (vgs + vin) / (vdd + vin), and the ratio is r / (1 - r).
+test sizing-bootcap-least-hand {the least ratio at ss, -40 C, 1.08 V and vin 0.35 V equals the hand figure, 7.49,
+    within 2 %} -body {
+    set fh [open [file join $::root tests cases devices.txt]]; set lines [split [read $fh] \n]; close $fh
+    set header [lsearch -inline -glob $lines "# corner device *"]
+    set row [lsearch -inline -glob $lines "ss n15w500 -40 0 *"]
+    if {$header eq "" || $row eq ""} { error "no header or no row ss n15w500 -40 0 in the device data" }
+    set names [lrange $header 1 end]
+    set vt [lindex $row [lsearch -exact $names vt_v]]
+    set g [lindex $row [lsearch -exact $names g_020_s]]
+    set ron_w [expr {5.0 / $g}]
+    set vgs [expr {$vt + 0.2}]
+    set r [expr {($vgs + 0.35) / (1.08 + 0.35)}]
+    set hand [expr {$r / (1.0 - $r)}]
+    list [format %.2f $hand] [within [sizing::bootcap::least_ratio 5.0 5.0 [expr {$ron_w / 5.0}] 1.08 0.35 {{ss -40}}] $hand 0.02]
+} -result {7.49 1}
+
 # worst case
 test sizing-worst-both-orders {the worst case is the slow cold one whichever order the cases come in} -body {
     set a [lrange [sizing::model::worst_ron_w {{ss -40} {tt 27} {ff 85}} n15 0.2 0.88 1.0] 1 2]
