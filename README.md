@@ -242,7 +242,7 @@ finds no vector prints `stress: error` lines in place of `vstress_v`.
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder, and the input frequency that
 the deck prints from its source to `sfdr_fin.txt` as `fin_hz`. It reads each held sample 5 ns after the falling edge
 and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT (DC left out) and prints
-the worse as `sfdr_db`. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
+the worse as `sfdr_db`. The bin at fs/2 holds the whole power of its tone, unlike the others, so its power is halved. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
 edges, bin 15 for 113/64 fs. The script fails if the frequency is missing or garbled, if its alias lies more than
 1e-4 of a bin from a bin (the tone would leak) or on DC or fs/2, and if another bin of either set holds as much
 power as the fundamental's. `held_gain` is the least-squares slope of the
@@ -301,8 +301,9 @@ lie inside a closed loop of P+ tap, every pfet inside a closed loop of N+ tap, a
 tub inside a closed loop of N+ tap. A loop is closed when no path through untapped area, including a gap of one
 grid step or a join at a corner only, leads from the device to the outside of the layout. On a miss it prints
 `ringcheck: guard ring missing around DEVICE` with the device type and its lower-left corner in um, for every miss,
-and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It does not check that a ring is tied
-to a net, and any enclosing ring satisfies it, however far away.
+and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It saves the flattened layout in a
+folder that tcllib's `fileutil::maketempdir` makes, and exits 2 when Magic cannot load tcllib. It does not check
+that a ring is tied to a net, and any enclosing ring satisfies it, however far away.
 
 ## Commands
 
