@@ -2,7 +2,8 @@ Design review record
 ====================
 
 Each finding of the design review of the first release's plan (DR-1 to DR-10), each case of the second
-review of the plan (R2-1, R2-2) and each case of the third review, of the schematic as built (R3-1 to R3-4), is
+review of the plan (R2-1, R2-2), each case of the third review, of the schematic as built (R3-1 to R3-4), and each
+case of the fourth review (R4-1 to R4-6, with the test gaps of its mutation draw) is
 listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 state. High severity marks a case that would fail a binding row or let a
 planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
@@ -194,6 +195,131 @@ Findings of the reviews
        an input that does not alternate, moves in track or is missing.
      - fixed; vn_uv 347.6 uV referred to the input (95 % interval 319.9 to 380.8 uV), noise_gain -0.888,
        against 2kT/C = 365.3 uV at tt, 16.85 C
+
+Fourth review
+-------------
+
+The fourth review read the next release's plan (R4-1 to R4-5, for blocks not started) and found that the short
+form missed the slowest nfet corner (R4-6). A seeded mutation draw of 24 one-line changes to the project's own
+checks left six survivors (M-1 to M-6), each a missing test case, and a test file was found to pass only after
+another had run (T-1). The output wiring budget (B-1) gives the layout its held-gain allowance as a sized figure.
+The figures of this section come from the runs named in its state column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R4-1
+     - 40 native follower pairs as planned (2/0.5 um, 2 uA) give abs(mean) + 3 sigma of 39.5 mV at the output,
+       about 53 mV at the sampler input, against a draft row of 15 mV.
+     - high
+     - The offset row asks that the offset stays inside the planned trim, 60 mV at the quantizer input.
+     - The offset bench over 40 samples, when built.
+     - open (todo:next:native_follower)
+   * - R4-2
+     - The follower's gate adds 0.84 to 1.34 fF to each held output, which takes held_gain to -0.742 at ff
+       with the sampler's wiring at its allowance.
+     - high
+     - The follower's load counts against the output wiring budget (B-1), and the sizing regains margin before
+       the tile.
+     - held_gain of each sampler in the tile, after extraction, when built.
+     - open (todo:next:iq_tile)
+   * - R4-3
+     - The sink-left-on and shared-input-wire faults could not fail their rows.
+     - high
+     - A track_current row, and a tile_load fault on one sampler's top-plate wiring.
+     - signoff's faults check on the quantizer and the tile, when built.
+     - open (todo:next:held_cap_to_latch, todo:next:iq_tile)
+   * - R4-4
+     - t_decide read on the set-reset latch's outputs is 0 ns from the second compare on.
+     - high
+     - t_decide is read on the regenerative latch's own precharged outputs.
+     - A test with a latch slowed on purpose, when built.
+     - open (todo:next:held_cap_to_latch)
+   * - R4-5
+     - I and Q at 25 MHz, 180 degrees apart, sample 20 ns apart, 42 degrees of the input from in phase.
+     - medium
+     - clki and clkq at fs/2, 180 degrees apart.
+     - The tile's timing bench, when built.
+     - open (todo:next:iq_tile)
+   * - R4-6
+     - The kit's fs section gives nfet_01v8_lvt its slowest threshold (+27 mV), yet the short form ran fs only at
+       1.32 V and 85 C and the sizing sized the switches at ss and sf.
+     - medium
+     - fs_cold (1.08 V, -40 C) is in the locked short form, and the sizing sizes every switch at ss and fs,
+       -40 C. Sized at the nominal MIM with the former margin of 1.5, fs needs S2 at 5.13 um and no common mode
+       from 0.2 V leaves a held gain of 0.76 at ff. The bandwidth is now sized at each case's own MIM corner
+       (high at ss, nominal at fs) with that margin carried to the high corner, 1.26. S1, S2 and S3 keep their
+       widths (6.94, 4.46 and 0.42 um needed), and the boot capacitor grows from 4 units of 4.41 um to 4.42 um,
+       because the least ratio at fs rose from 7.67 to 7.70.
+     - doc/sizing.rst, tests sizing-params-*, the short form at eight corners.
+     - fixed on the schematic; FS_COLD_FIGURES
+   * - B-1
+     - With the holding array's extracted netlist the held gain leaves its row at about 3.7 fF of extra
+       capacitance on each output at ff_hot, and the sizing gave the layout no such figure.
+     - medium
+     - sizing/hold.tcl computes the greatest extra capacitance per output at which the held gain falls to 0.75
+       at ff, MIM low, -40 C and 85 C, and doc/sizing.rst gives it beside the routing allowance.
+     - Tests hold-budget-* (by hand, lesser side in both orders, at and just past the bound, a garbled bound)
+       and heldgain-budget-ff_hot (the sfdr bench with the budget on each output, within 0.005 of -0.75).
+     - done; 3.43 fF at 85 C and 3.52 fF at -40 C against 3.65 and 3.82 fF simulated (the sfdr bench at two
+       capacitances, interpolated in 1 / held gain, at commit cb1595e); the bench at the budget gives -0.7523 at
+       ff_hot
+   * - M-1
+     - sfdr.tcl: the spur search stopping short of bin samples / 2 went unseen. The case showed a fault: a tone at
+       fs/2 stands whole in that bin while every other bin holds half its tone's power, so a spur there read
+       3 dB too large (51.99 dB for a spur 55 dB down).
+     - low
+     - sfdr_db halves the power of bin samples / 2.
+     - sfdr-spur-nyquist (a bin-15 tone with a spur 55 dB down in bin 32 gives 55 dB within 0.1 dB).
+     - fixed
+   * - M-2
+     - noise.tcl: the least-deviation rule with <= in place of < went unseen, because no case sat at its limit.
+     - low
+     - None needed. A deviation equal to the limit passes, as the least sample count does.
+     - noise-post-least-deviation-limit (at the limit and one step of the floating-point grid either side).
+     - done
+   * - M-3
+     - noise.tcl: deleting the error for a clock that rises again before the read point went unseen.
+     - low
+     - None needed in the script, which has the error.
+     - noise-post-short-hold (fails with that message).
+     - done
+   * - M-4
+     - hold.tcl: deleting the error that names ``signoff extract`` for a missing extraction went unseen, because a
+       generic read error followed.
+     - low
+     - None needed in the script.
+     - hold-extraction-missing (the message names the command).
+     - done
+   * - M-5
+     - ringcheck.tcl: halving the 100 tries for a scratch folder, and deleting the error when all were taken, went
+       unseen.
+     - low
+     - The hand-made loop is replaced by tcllib's fileutil::maketempdir, loaded inside the caught run, because
+       tcllib is already needed and Magic loads it. Its tries are tcllib's and are not tested here.
+     - ringcheck-no-tcllib (a Magic without tcllib exits 2), ringcheck-scratch-removed.
+     - done
+   * - M-6
+     - bootcap.tcl: a least ratio far off its figure was caught only by the regenerated sizing document.
+     - low
+     - None needed in the script.
+     - sizing-bootcap-least-hand (7.49 at ss, -40 C, 1.08 V, vin 0.35 V, by hand from one row of the device
+       data, within 2 %). It does not reach the interpolation between rows.
+     - done
+   * - T-1
+     - tests/sizing.test failed four tests when run alone after ``make views``, because the extraction of
+       caparray_mid was made only by other test files.
+     - low
+     - RUNNER_FIX
+     - Each test file run alone on a fresh clone after ``make views``.
+     - RUNNER_STATE
 
 Weaknesses found while building
 -------------------------------
