@@ -149,9 +149,8 @@ proc sampler_extracted_hold {dir} {
     if {[prim::caparray::check $params] ne [prim::caparray::check $sampler::params::hold]} {
         error "sampler_extracted_hold: caparray_mid is not the holding array of sampler/params.tcl"
     }
-    exec signoff extract [file join $::root signoff sampler.toml] caparray_mid 2>@1
     set net [deck_read [file join $::root build spice sampler.spice]]
-    set ext [deck_read [file join $::root build extracted caparray_mid.spice]]
+    set ext [deck_read [extracted caparray_mid]]
     if {![regexp {(?w)^\.subckt caparray_mid ([^\n]*)\n(.*?)\n\.ends caparray_mid} $ext -> ports body]} {
         error "sampler_extracted_hold: the extraction holds no subcircuit caparray_mid"
     }

@@ -71,3 +71,66 @@ proc refuses {script pattern} {
     if {![string match $pattern $msg]} { return "refused with another message: $msg" }
     return 1
 }
+
+# Runs SCRIPT while this process holds the lock file LOCK, waiting for it at most WAITS times 0.5 s. Tcl's
+# file mkdir does not fail on a folder that exists, so the lock is a file opened with EXCL. A lock whose holder
+# has ended is not taken over, because two waiters could both take it.
+proc locked {lock waits script} {
+    file mkdir [file dirname $lock]
+    for {set wait 0} {[catch {open $lock {WRONLY CREAT EXCL}} fh options]} {incr wait} {
+        if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} { error "locked: cannot make $lock: $fh" }
+        set holder ""
+        catch {set f [open $lock]; set holder [string trim [read $f]]; close $f}
+        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
+            error "locked: $lock is held by process $holder, which has ended; remove the file"
+        }
+        if {$wait >= $waits} {
+            error "locked: $lock was not freed after $waits waits of 0.5 s (held by process '$holder')"
+        }
+        after 500
+    }
+    puts $fh [pid]
+    close $fh
+    try {
+        uplevel 1 $script
+    } finally {
+        file delete $lock
+    }
+}
+
+# signoff's extraction of each CELL, made again when it is missing or older than the cell's layout or netlist
+# in build/; returns the paths in build/extracted. The test files that run at once share build/extract.lock, so
+# that no two of them run signoff extract together. A fresh extraction, which another file may be reading, is
+# not made again.
+proc extracted {args} {
+    if {![llength $args]} { error "extracted: no cell named" }
+    set paths {}
+    foreach cell $args {
+        foreach input [list mag/$cell.mag spice/$cell.spice] {
+            if {![file exists [file join $::root build $input]]} { error "extracted: build/$input is not built (make views)" }
+        }
+        lappend paths [file join $::root build extracted $cell.spice]
+    }
+    locked [file join $::root build extract.lock] 600 {
+        set stale {}
+        foreach cell $args path $paths {
+            set newest [expr {max([file mtime [file join $::root build mag $cell.mag]],
+                [file mtime [file join $::root build spice $cell.spice]])}]
+            if {![file exists $path] || [file mtime $path] < $newest} { dict set stale $cell [list $path $newest] }
+        }
+        if {[dict size $stale]} {
+            set here [pwd]
+            cd $::root
+            set rc [catch {exec signoff extract signoff/sampler.toml {*}[dict keys $stale] 2>@1} out]
+            cd $here
+            if {$rc} { error "extracted: signoff extract [dict keys $stale] failed: [string range $out end-600 end]" }
+            dict for {cell found} $stale {
+                lassign $found path newest
+                if {![file exists $path] || [file mtime $path] < $newest} {
+                    error "extracted: signoff extract left no fresh build/extracted/$cell.spice: [string range $out end-600 end]"
+                }
+            }
+        }
+    }
+    return $paths
+}

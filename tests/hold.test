@@ -116,8 +116,7 @@ test hold-wiring-worse-side {the bottom and top wiring are the worse side's in b
 
 # the holding array as drawn
 test hold-extracted-shield {in the extraction of caparray_mid each bottom plate couples less to the other than to the shield on dum} -body {
-    exec signoff extract [file join $::root signoff sampler.toml] caparray_mid 2>@1
-    set caps [sizing::hold::read_extracted [file join $::root build extracted caparray_mid.spice]]
+    set caps [sizing::hold::read_extracted [extracted caparray_mid]]
     set bb [sizing::hold::pair $caps b1 b2]
     list [expr {$bb < [sizing::hold::pair $caps b1 dum]}] [expr {$bb < [sizing::hold::pair $caps b2 dum]}]
 } -result {1 1}
