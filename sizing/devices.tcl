@@ -22,7 +22,7 @@ namespace eval sizing::devices {
         # ngspice leaves a BSIM4 check file in its working folder
         set here [pwd]
         cd $dir
-        set failed [catch {exec ngspice -b $wrapper 2> $errors} out]
+        set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $wrapper 2> $errors} out]
         cd $here
         if {$failed} {
             if {![string match "*row *" $out]} { error "ngspice failed at $corner: [string range $out end-400 end]" }

@@ -271,7 +271,7 @@ test caparray-mid-60fF-by-ngspice {caparray_mid: each capacitor is 60 fF within 
     puts $fh "let c1 = abs(imag(i(v1))) / (2 * 3.141592653589793 * 1e6)\nlet c2 = abs(imag(i(v2))) / (2 * 3.141592653589793 * 1e6)"
     puts $fh "echo \"c1_ff = \$&c1\"\necho \"c2_ff = \$&c2\"\n.endc\n.end"
     close $fh
-    catch {exec ngspice -b $deck 2>@1} out
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1} out
     if {![regexp {c1_ff = (\S+)} $out -> c1] || ![regexp {c2_ff = (\S+)} $out -> c2] \
         || ![string is double -strict $c1] || ![string is double -strict $c2]} { error "no capacitance from ngspice: [string range $out end-400 end]" }
     set c1 [expr {$c1 * 1e15}]; set c2 [expr {$c2 * 1e15}]

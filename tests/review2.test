@@ -3,7 +3,7 @@ proc run_case {deck {subst {}}} {
     set text [string map $subst $text]
     set f [file join $::scratch [file rootname $deck]-[llength $subst].sp]
     set fh [open $f w]; puts -nonewline $fh $text; close $fh
-    set rc [catch {exec ngspice -b $f 2>@1} out]
+    set rc [catch {exec env OMP_NUM_THREADS=1 ngspice -b $f 2>@1} out]
     set vals {}
     foreach line [split $out \n] {
         if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> k v] && [string is double -strict $v]} { dict set vals $k $v }
