@@ -308,11 +308,23 @@ to a net, and any enclosing ring satisfies it, however far away.
 | `make devices` | runs the device-data deck at the five corners and writes `tests/cases/devices.txt` |
 | `make` | `make views`, then `signoff run signoff/sampler.toml` |
 | `make test` | `make views`, the project's tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` |
+| `tclsh tests/run.tcl tests/NAME.test` | runs one test file (several may be named, and any argument that does not end in `.test` is a pattern of test names, as in `tclsh tests/run.tcl 'sizing-*' tests/sizing.test`) |
+
+`tests/run.tcl` runs as many test files at once as `nproc` gives, or as `TEST_JOBS` sets (`TEST_JOBS=2`), each
+in a separate tclsh process with a scratch folder under `$TMPDIR`, which `KEEP_TEST_DIR` keeps. The output of a
+file is printed as one block when the file ends, followed by a line with its counts and its time in seconds. Each
+file passes when run alone after `make views`. A test that reads signoff's extraction of a cell calls
+`extracted CELL` (`tests/helpers.tcl`), which runs `signoff extract` when `build/extracted/CELL.spice` is missing
+or older than the cell's layout or netlist. The files share the lock file `build/extract.lock` for that, so that
+no two of them extract at the same time. A lock left by a process that has ended fails the test that finds it,
+and the file must then be removed by hand. On the 8-core machine the tests alone took 88 s with `TEST_JOBS=4`,
+and 184 s with `TEST_JOBS=2` under `taskset -c 0,1`, on a clean clone of commit a093f30 after `make views`.
 
 A failing test whose name stands in `tests/misses.txt` is printed as a listed miss and does not fail the run.
-Any other failure, a test file that does not load, or a run with no test makes `tests/run.tcl` exit non-zero.
-Nothing in `build/` is committed. `.ci/run` checks the tools, installs tcllib from Debian when it is absent, runs
-`make test` with an empty HOME and prints `signoff/pending` whole.
+A listed name that did not fail is noted only in a run of every file without a pattern. Any other failure, a test
+file that does not load or whose process ends without its result line, or a run with no test makes
+`tests/run.tcl` exit non-zero. Nothing in `build/` is committed. `.ci/run` checks the tools, installs tcllib
+from Debian when it is absent, runs `make test` with an empty HOME and prints `signoff/pending` whole.
 
 ## Tools
 
