@@ -6,9 +6,9 @@ set ::root [file dirname $::test_dir]
 set ::start_dir [pwd]
 cd $::root
 
-# child: runs FILES in this process, prints them and then its result line
+# child: runs the files given in this process, then prints its result line
 if {[lindex $argv 0] eq "-child"} {
-    lassign $argv - ::scratch match
+    lassign $argv flag ::scratch match
     fconfigure stdout -buffering line
     configure -verbose {error} -testdir $::test_dir
     if {$match ne ""} { configure -match $match }
@@ -38,7 +38,8 @@ if {[lindex $argv 0] eq "-child"} {
             if {$name ni $::globals_before && $name ne "globals_before"} { unset -nocomplain ::$name }
         }
     }
-    puts [string trim "run.tcl result: $::tcltest::numTests(Passed) $::tcltest::numTests(Failed) $::failed_names"]
+    # on a line of its own, after whatever a test printed without a newline
+    puts "\n[string trim "run.tcl result: $::tcltest::numTests(Passed) $::tcltest::numTests(Failed) $::failed_names"]"
     exit 0
 }
 
@@ -134,7 +135,8 @@ proc child_read {fh file} {
     }
     incr ::passed $passed
     incr ::failed $failed
-    foreach line $lines { if {$line ne ""} { puts $line } }
+    set block [string trimright [join $lines \n]]
+    if {$block ne ""} { puts $block }
     puts "$name: $passed passed, $failed failed, [format %.1f $seconds] s"
     flush stdout
 

@@ -241,3 +241,10 @@ test runner-lock-apart {two processes that take one lock at once hold it one aft
     set pairs [lmap {a b} $lines { expr {[lindex $a 0] eq "in" && $b eq "out [lindex $a 1]"} }]
     list $ends [llength $lines] $pairs [expr {[lsort [lmap {a b} $lines { lindex $a 1 }]] eq $pids}] [file exists $lock]
 } -result {{0 0} 4 {1 1} 1 0}
+
+test runner-no-newline {a file whose last output has no newline still gives its result} -body {
+    lassign [runner_copy [file join $::scratch runner-newline] \
+        {one {test one-good {} -body {expr 1} -result 1
+              puts -nonewline "half a line"}} ""] rc last out
+    list $rc $last [string match "*half a line\ntests/one.test: 1 passed, 0 failed, *" $out]
+} -result {0 {1 passed, 0 failed} 1}
