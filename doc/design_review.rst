@@ -259,7 +259,9 @@ The figures of this section come from the runs named in its state column.
        widths (6.94, 4.46 and 0.42 um needed), and the boot capacitor grows from 4 units of 4.41 um to 4.42 um,
        because the least ratio at fs rose from 7.67 to 7.70.
      - doc/sizing.rst, tests sizing-params-*, the short form at eight corners.
-     - fixed on the schematic; FS_COLD_FIGURES
+     - fixed on the schematic; at fs_cold track_bw 1.78 GHz, sfdr 77.7 dB, held_gain -0.899, idd 7.5 uA, skew
+       370 ps, vstress_v at most 1.42 V (``signoff run`` short form at cb1595e). The boot capacitor at 4.41 um
+       units gave 75.4 dB there (``signoff sim`` at fs_cold), so fs_cold is the corner where the ratio binds
    * - B-1
      - With the holding array's extracted netlist the held gain leaves its row at about 3.7 fF of extra
        capacitance on each output at ff_hot, and the sizing gave the layout no such figure.
@@ -317,9 +319,12 @@ The figures of this section come from the runs named in its state column.
      - tests/sizing.test failed four tests when run alone after ``make views``, because the extraction of
        caparray_mid was made only by other test files.
      - low
-     - RUNNER_FIX
+     - The shared test helper ``extracted`` makes the extractions a test needs when they are missing or older
+       than the cell's layout or netlist, under a lock file in build/, because test files now run in parallel
+       and ``signoff extract`` rewrites build/extracted.
      - Each test file run alone on a fresh clone after ``make views``.
-     - RUNNER_STATE
+     - fixed; every test file passed alone on a fresh clone at a093f30 after ``make views`` (tests/run.tcl
+       with the file's name)
 
 Weaknesses found while building
 -------------------------------
@@ -570,3 +575,19 @@ Weaknesses found while building
        tests still load a process section with typical resistors and capacitors.
      - Tests heldgain-extracted-array-*.
      - open for the other tests
+   * - W-28
+     - The droop figure moves by about 10 % with the solver's tolerance and with no trend: 0.0099, 0.0089 and
+       0.0105 mV at reltol 1e-4, 1e-5 and 1e-6 (sf, 85 C, 1.08 V), and vntol 1e-9 does not settle it. Test
+       droop-reltol asks for 10 %, and fails at the boot capacitor of 4.42 um units (ratio 0.899).
+     - low
+     - None yet. The figure is good to about 1.5 uV of its 10 uV, against the row's 1 mV.
+     - droop-reltol, a listed miss in tests/misses.txt.
+     - open
+   * - W-29
+     - Parallel test files shared build/extracted and could run ``signoff extract`` together. A run killed during
+       an extraction leaves the lock file build/extract.lock, which must then be removed by hand, and an
+       extraction made in the same second as a rebuilt layout counts as fresh.
+     - low
+     - The lock fails at once, naming the file, when its holder has ended, rather than taking it over.
+     - runner-* tests of the helper and the lock.
+     - open
