@@ -12,14 +12,14 @@ Two commands run the project from its root:
 | command | what it does | time here |
 |---|---|---|
 | `make` | the main job: builds every netlist and layout (`make views`), then runs `signoff run signoff/sampler.toml`, whose last line is the verdict | 7 minutes with `-j 8` |
-| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` | 15 minutes with `-j 8` |
+| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck` and `make` | 8 minutes with `-j 8` |
 
 Both need Magic 8.3, netgen, ngspice, openvaf, tclsh 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT` and
 `signoff` on the PATH (see Tools). signoff uses the cores that `SIGNOFF_FLAGS` gives it (for example
 `make SIGNOFF_FLAGS="-j 8"`). Only a last line `SIGNOFF PASS` is signed off, and `signoff/pending` lists what is
 still unmet. The times were taken on an 8-core machine: `make` on a clean clone of commit 1f504a0, and
-`make test` within `.ci/run` (which passes `-j` with the machine's core count) on a clean clone of commit e83b8df.
-On 2 cores, `signoff run signoff/sampler.toml -j 2` alone took 9.4 minutes on the same clone of e83b8df.
+`make test` within `.ci/run` (which passes `-j` with the machine's core count) on a clean clone of commit 00557a9,
+where the tests took about 65 s of its 456 s.
 
 ## Primitives
 
@@ -159,15 +159,15 @@ operating-point deck `tests/cases/devices.sp` at the five process corners. Each 
 -40 C and 1.08 V, because the kit's fs section gives nfet_01v8_lvt its slowest threshold. The track bandwidth is
 sized for 1.26 GHz, a margin of 1.26 on the specification, into the holding capacitor at each case's own MIM corner
 (high at ss, nominal at fs). This is the former margin of 1.5 at the nominal MIM carried to the high corner. With
-1.5 at the nominal MIM, fs would need a wider S2 and no common mode would leave a held gain of 0.76. The held gain is sized at ff, -40 C and 85 C, where the kit's low MIM corner makes each
-holding capacitor 49.8 fF while the wiring does not scale. The MIM model's parameters at each corner are read from
-the kit's library under `$PDK_ROOT`, and the holding array's wiring from `signoff extract` of caparray_mid.
-`sizing/hold.tcl` adds a routing allowance of 2.5 fF on each output for about 30 um of metal2 to S2 and the cell
-edge. The extra junction that Magic's extraction gives S2's b-side dummy (about 2 fF, because its drain and source
-are one net) is not counted, because the layout does not draw it. The metal4 pad that Magic counts through the
-capm is taken off the extracted wiring between the plates, because the MIM model already holds it. The held gain
-must reach 0.76, 0.01 over the project's held_gain row, and S2 takes the greatest share of the track resistance,
-up to 0.8, that meets it.
+1.5 at the nominal MIM, fs would need a wider S2 and no common mode would leave a held gain of 0.76. The held gain
+is sized at ff, -40 C and 85 C, where the kit's low MIM corner makes each holding capacitor 49.8 fF while the wiring
+does not scale. The MIM model's parameters at each corner are read from the kit's library under `$PDK_ROOT`, and the
+holding array's wiring from `signoff extract` of caparray_mid. `sizing/hold.tcl` adds a routing allowance of 2.5 fF
+on each output for about 30 um of metal2 to S2 and the cell edge. The extra junction that Magic's extraction gives
+S2's b-side dummy (about 2 fF, because its drain and source are one net) is not counted, because the layout does not
+draw it. The metal4 pad that Magic counts through the capm is taken off the extracted wiring between the plates,
+because the MIM model already holds it. The held gain must reach 0.76, 0.01 over the project's held_gain row, and S2
+takes the greatest share of the track resistance, up to 0.8, that meets it.
 
 The output wiring budget is the greatest capacitance from each output to ground that the layout may add to the
 holding array and S2 before the held gain falls to 0.75 at ff. `doc/sizing.rst` gives it at -40 C and 85 C (about
@@ -242,15 +242,15 @@ finds no vector prints `stress: error` lines in place of `vstress_v`.
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder, and the input frequency that
 the deck prints from its source to `sfdr_fin.txt` as `fin_hz`. It reads each held sample 5 ns after the falling edge
 and 1 ns before the next rising edge, takes the SFDR of each set of 64 from a 64-point DFT (DC left out) and prints
-the worse as `sfdr_db`. The bin at fs/2 holds the whole power of its tone, unlike the others, so its power is halved. The fundamental's bin is the alias of the input frequency at the rate of the measured falling
-edges, bin 15 for 113/64 fs. The script fails if the frequency is missing or garbled, if its alias lies more than
-1e-4 of a bin from a bin (the tone would leak) or on DC or fs/2, and if another bin of either set holds as much
-power as the fundamental's. `held_gain` is the least-squares slope of the
-5 ns samples against the input difference at the falling edge. `skew_ps` is the least, over the 64 edges and both
-sides, of the time at which S1 turns off minus the time at which S2 turns off. A switch is off once its gate minus
-the lower of its drain and source falls below its threshold at its body bias, read from `tests/cases/devices.txt`
-at the run's process and temperature. The project's own row `held_gain` in `signoff/sampler.toml` bounds the held
-gain to -1.00 to -0.75.
+the worse as `sfdr_db`. The bin at fs/2 holds the whole power of its tone, unlike the others, so its power is
+halved. The fundamental's bin is the alias of the input frequency at the rate of the measured falling edges, bin 15
+for 113/64 fs. The script fails if the frequency is missing or garbled, if its alias lies more than 1e-4 of a bin
+from a bin (the tone would leak) or on DC or fs/2, and if another bin of either set holds as much power as the
+fundamental's. `held_gain` is the least-squares slope of the 5 ns samples against the input difference at the
+falling edge. `skew_ps` is the least, over the 64 edges and both sides, of the time at which S1 turns off minus the
+time at which S2 turns off. A switch is off once its gate minus the lower of its drain and source falls below its
+threshold at its body bias, read from `tests/cases/devices.txt` at the run's process and temperature. The project's
+own row `held_gain` in `signoff/sampler.toml` bounds the held gain to -1.00 to -0.75.
 
 `startup.tcl` reads S1's gate-source voltage on both sides (`v(xdut.xbootp.g) - v(vinp)` and the n side's) 1 ns
 before each falling clock edge, at the end of a track phase, together with the time at which vdd reaches its final
