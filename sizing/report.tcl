@@ -226,8 +226,7 @@ namespace eval sizing::report {
         append out "The loop boosts more than the formula, because its precharge pfet, whose gate is still low at the start\n"
         append out "of track, adds charge from vdd to the boosted node. The formula is conservative for S1's resistance but\n"
         append out "not a bound on stress, so the stress of the drawn bootstrap is taken from its benches. The tests\n"
-        append out "bootloop-vgs-ss, bootloop-vgs-tt, bootloop-vgs-ss-wrong-sign and bootloop-vin-slope-ss fail on this\n"
-        append out "and are listed misses.\n\n"
+        append out "bootloop-vgs-ss, bootloop-vgs-tt and bootloop-vgs-ss-wrong-sign fail on this and are listed misses.\n\n"
 
         append out "kT/C\n----\n\n"
         set b [sizing::ktc::budget 60e-15 290]
