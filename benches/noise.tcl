@@ -14,7 +14,7 @@ namespace eval noise {
     variable level_tolerance 0.01
     # largest standard error of the gain, as a share of the gain
     variable gain_error_limit 0.1
-    # a residual under this prints as 0.00 uV
+    # least residual taken as noise, one step of the printed figures (0.01 uV)
     variable least_deviation_v 1e-8
 
     proc read_table {path} {
