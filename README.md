@@ -19,7 +19,8 @@ Both need Magic 8.3, netgen, ngspice, openvaf, tclsh 8.6 with tcllib, the sky130
 `make SIGNOFF_FLAGS="-j 8"`). Only a last line `SIGNOFF PASS` is signed off, and `signoff/pending` lists what is
 still unmet. The times were taken on an 8-core machine: `make` on a clean clone of commit 1f504a0, and
 `make test` within `.ci/run` (which passes `-j` with the machine's core count) on a clean clone of commit 00557a9,
-where the tests took about 65 s of its 456 s.
+where the tests took about 65 s of its 456 s. Under `taskset -c 0,1 .ci/run` (2 cores) on a clean clone of commit
+3ac2754, `make test` took 788 s and the whole run 13.1 minutes.
 
 ## Primitives
 
