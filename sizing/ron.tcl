@@ -52,20 +52,21 @@ namespace eval sizing::ron {
     proc finger {switch width} { return [expr {$width / [dict get [input fingers] $switch]}] }
 
     # S1 and S2 widths that put the track pole at f_track times the margin at one case {corner temp}, with the
-    # holding capacitor at the case's capacitor corner; returns {w1 w2 rho1 rho2 r1 r2 c_top c_bottom c_hold}
+    # holding capacitor at the case's capacitor corner; returns {w1 w2 rho1 rho2 r1 r2 c_bottom c_hold}
     proc pole_widths {vcm split case} {
+        lassign $case corner temp
         set vdd [input vdd_min]
         set vin_max [expr {$vcm + [input swing]}]
         set vgs1 [sizing::bootcap::vgs [input ratio] $vdd $vin_max]
-        set c_hold [c_hold [cap_corner [lindex $case 0]]]
+        set c_hold [c_hold [cap_corner $corner]]
         set w3 [expr {[input width_least] * 1e6}]
         set tau [expr {1.0 / (2 * acos(-1) * [input f_track] * [input margin])}]
 
         # the resistance per um follows the finger width, so the widths are iterated
         set w1 1.0; set w2 4.0
         for {set i 0} {$i < 50} {incr i} {
-            set rho1 [lindex [sizing::model::worst_ron_w [list $case] n15 0 $vgs1 [finger s1 $w1]] 0]
-            set rho2 [lindex [sizing::model::worst_ron_w [list $case] n15 $vcm [expr {$vdd - $vcm}] [finger s2 $w2]] 0]
+            set rho1 [sizing::model::ron_w $corner n15 $temp 0 $vgs1 [finger s1 $w1]]
+            set rho2 [sizing::model::ron_w $corner n15 $temp $vcm [expr {$vdd - $vcm}] [finger s2 $w2]]
             set cjd_top [per_um cjd 0 [finger s1 $w1]]
             set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
             set c_bottom [expr {[sizing::hold::bottom_wiring] + [s2_load {*}[lindex [input cases] 0] $vcm $w2]}]
@@ -74,7 +75,7 @@ namespace eval sizing::ron {
             set r1 [expr {$split * $r_total}]; set r2 [expr {$r_total - $r1}]
             set w1 [expr {$rho1 / $r1}]; set w2 [expr {$rho2 / $r2}]
         }
-        return [list $w1 $w2 $rho1 $rho2 $r1 $r2 $c_top $c_bottom $c_hold]
+        return [list $w1 $w2 $rho1 $rho2 $r1 $r2 $c_bottom $c_hold]
     }
 
     # one design at common mode vcm and split s = R1 / (R1 + R2); widths in um, capacitances in F
@@ -87,7 +88,7 @@ namespace eval sizing::ron {
         # width from the case that needs it wider
         set w1 0.0; set w2 0.0
         foreach case $cases {
-            lassign [pole_widths $vcm $split $case] a b rho_a rho_b r_a r_b top bottom hold
+            lassign [pole_widths $vcm $split $case] a b rho_a rho_b r_a r_b bottom hold
             if {$a > $w1} { set w1 $a; set rho1 $rho_a; set r1 $r_a; set corner1 $case }
             if {$b > $w2} { set w2 $b; set rho2 $rho_b; set r2 $r_b; set corner2 $case; set c_bottom $bottom; set c_hold $hold }
         }
