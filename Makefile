@@ -10,7 +10,7 @@ ifeq ($(strip $(CELLS)),)
 $(error prims/sets.tcl gave no test cell: the primitive library does not load in tclsh)
 endif
 PRIMS := $(wildcard prims/*.tcl)
-BLOCKS := sampler bootswitch
+BLOCKS := sampler bootswitch phases
 
 .PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff

@@ -5,10 +5,10 @@ proc sampler_text {name} {
     return $text
 }
 
-# a copy of sampler/ and prims/ in DIR, with MAP applied to the copy of sampler.spice
-proc sampler_edited {dir map} {
+# a copy of sampler/ and prims/ in DIR, with MAP applied to the copy of sampler/NAME.spice
+proc sampler_edited {dir map {name sampler}} {
     sampler_copy $dir
-    set path [file join $dir sampler sampler.spice]
+    set path [file join $dir sampler $name.spice]
     set fh [open $path]; set text [read $fh]; close $fh
     set changed [string map $map $text]
     if {$changed eq $text} { error "sampler_edited: the map changed nothing" }
@@ -26,9 +26,14 @@ test sampler-bootswitch-ports "the bootstrapped switch's ports" -body {
     set ports
 } -result {in out hold vdd vss}
 
-# Every element line of the two schematics is an instance of a primitive's subcircuit or of the other schematic,
-# so no source, controlled source, switch or behavioural element is inside the block.
-foreach name {sampler bootswitch} {
+test sampler-phases-ports "the clock-phase generator's ports" -body {
+    regexp -line {^\.subckt phases (.*)$} [sampler_text phases] -> ports
+    set ports
+} -result {clk early earlyb hold reset vdd vss}
+
+# Every element line of the schematics is an instance of a primitive's subcircuit or of another schematic, so no
+# source, controlled source, switch or behavioural element is inside the block.
+foreach name {sampler bootswitch phases} {
     test sampler-$name-instances-only "$name holds instances of primitive cells and schematics only" -body {
         set cells [dict keys [sampler::params::cells]]
         set bad {}
@@ -36,7 +41,7 @@ foreach name {sampler bootswitch} {
             if {$line eq "" || [string index $line 0] in {* .}} continue
             if {![regexp -nocase {^x} $line]} { lappend bad $line; continue }
             set called [lindex $line end]
-            if {$called ni $cells && $called ni {bootswitch}} { lappend bad $line }
+            if {$called ni $cells && $called ni {bootswitch phases}} { lappend bad $line }
         }
         set bad
     } -result {}
@@ -53,13 +58,13 @@ test sampler-netlist-missing "the netlist writer refuses a cell with no schemati
     list $rc [string match "*no schematic*" $out]
 } -result {1 1}
 
-test sampler-netlist-cells "the sampler's netlist defines each primitive cell it calls, and bootswitch, once" -body {
+test sampler-netlist-cells "the sampler's netlist defines each primitive cell it calls, bootswitch and phases, once" -body {
     set text [exec tclsh [file join $::root sampler netlist.tcl] sampler]
     set names [regexp -all -inline -line {^\.subckt (\S+)} $text]
     set defined {}
     foreach {line name} $names { lappend defined $name }
-    list [llength $defined] [llength [lsort -unique $defined]] [lindex $defined end-1] [lindex $defined end]
-} -result {18 18 bootswitch sampler}
+    list [llength $defined] [llength [lsort -unique $defined]] {*}[lrange $defined end-2 end]
+} -result {19 19 bootswitch phases sampler}
 
 test sampler-boot-cap-fifth "the boot_cap_fifth patch cuts the boot capacitor to a fifth by the model" -body {
     set dir [sampler_copy [file join $::scratch boot-fifth] boot_cap_fifth.patch]
@@ -68,16 +73,15 @@ test sampler-boot-cap-fifth "the boot_cap_fifth patch cuts the boot capacitor to
     format %.3f [expr {$fifth / [prim::caparray::cap_fF $sampler::params::boot]}]
 } -result 0.200
 
-# The phases swapped on purpose: S1's loop takes the inverted clock, one stage after clk, and S2 the boot phase,
-# so S1 opens before S2 and the skew must come out negative. The unchanged schematic gives a positive one.
+# The phases swapped on purpose: the hold phase is driven from clk, one stage after it, while S2's early phase
+# keeps its four stages, so S1 opens before S2 and the skew must come out negative. The unchanged schematic gives
+# a positive one.
 test sampler-skew-order "skew_ps is positive as drawn and negative with S1's and S2's phases swapped, at tt" -body {
     set dir [file join $::scratch skew-as-drawn]
     set drawn [bench_run sfdr tt 27 1.2 $dir [file join $::root build spice sampler.spice] {} {idd_ua}]
     set copy [sampler_edited [file join $::scratch skew-swapped] {
-        "xbootp vinp tp hold " "xbootp vinp tp clkb "
-        "xbootn vinn tn hold " "xbootn vinn tn clkb "
-        "xearlyp vdd early track1 " "xearlyp vdd early hold "
-        "xearlyn early vss track1 " "xearlyn early vss hold "}]
+        "xholdp vdd hold track2 " "xholdp vdd hold clk "
+        "xholdn hold vss track2 " "xholdn hold vss clk "} phases]
     set swapped [bench_run sfdr tt 27 1.2 [file join $copy run] [sampler_netlist $copy] {} {idd_ua}]
     list [expr {[dict get $drawn skew_ps] > 0}] [expr {[dict get $swapped skew_ps] < 0}]
 } -result {1 1}
