@@ -11,15 +11,21 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch phases
+LAYOUTS := bootswitch phases
 
 .PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff
 
-views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
+views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(LAYOUTS:%=build/mag/%.mag)
 
 build/mag/%.mag: $(PRIMS)
 	@mkdir -p build/mag build/log
 	CELL=$* OUT=build/mag $(MAGIC) prims/build.tcl </dev/null >build/log/$*.build.log 2>&1 || { cat build/log/$*.build.log; exit 1; }
+	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
+
+$(LAYOUTS:%=build/mag/%.mag): build/mag/%.mag: sampler/layout.tcl sampler/params.tcl sampler/%.spice $(PRIMS)
+	@mkdir -p build/mag build/log
+	CELL=$* OUT=build/mag $(MAGIC) sampler/layout.tcl </dev/null >build/log/$*.layout.log 2>&1 || { cat build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
 
 build/spice/%.spice: $(PRIMS)

@@ -1,0 +1,646 @@
+set sampler_dir [file dirname [file normalize [info script]]]
+source [file join $sampler_dir .. prims load.tcl]
+source [file join $sampler_dir .. prims paint.tcl]
+source [file join $sampler_dir params.tcl]
+
+namespace eval layout {
+    namespace path ::prim
+    variable here $::sampler_dir
+    variable cells {bootswitch phases}
+
+    # routing widths and pitches, um
+    variable w2 0.26
+    variable w3 0.4
+    variable w4 0.4
+    variable pitch3 0.7
+    variable pitch4 0.7
+    # a metal3 or metal4 pad keeps met3.6 and met4.4a areas
+    variable pad_long 0.62
+
+    # cell -> pins as port -> {layer x0 y0 x1 y1}, and bbox, in the cell's own um
+    variable drawn [dict create]
+    # instance -> {cell x y orient}
+    variable placed [dict create]
+    variable recording ""
+
+    proc record {name layer x0 y0 x1 y1} {
+        variable recording
+        if {$recording eq ""} return
+        variable drawn
+        dict set drawn $recording pins $name [list $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {snap $v}]]
+    }
+
+    # subcircuit lines of sampler/CELL.spice as instance -> {nets cell}, and the ports
+    proc schematic {cell} {
+        variable here
+        set path [file join $here $cell.spice]
+        set fh [open $path]; set text [read $fh]; close $fh
+        if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} { error "layout: $path defines no subcircuit $cell" }
+        set instances [dict create]
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^x} $line]} continue
+            set words [regexp -all -inline {\S+} $line]
+            dict set instances [lindex $words 0] [list [lrange $words 1 end-1] [lindex $words end]]
+        }
+        return [dict create ports $ports instances $instances]
+    }
+
+    # Draws primitive cell NAME from sampler/params.tcl and saves it beside the top cell.
+    proc primitive {name} {
+        variable drawn
+        variable recording
+        variable out
+        if {[dict exists $drawn $name]} return
+        set cells [sampler::params::cells]
+        if {![dict exists $cells $name]} { error "layout: $name is no primitive cell of sampler/params.tcl" }
+        lassign [dict get $cells $name] prim params
+        fresh $name
+        set recording $name
+        prim::${prim}::draw $params
+        set recording ""
+        ::magic::select top cell
+        dict set drawn $name bbox [lmap v [::magic::box values] {snap $v}]
+        ::magic::save [file join $out $name]
+    }
+
+    # A ring cell is drawn in the top cell's coordinates round BOX and placed without a shift.
+    proc ring {name kind box net params} {
+        variable drawn
+        variable recording
+        variable out
+        variable top
+        fresh $name
+        set recording $name
+        set outline [prim::${kind}::around {*}$box $params]
+        lassign $outline x0 y0 x1 y1
+        prim::pin body 1 m1 $x0 $y0 $x1 [expr {$y0 + [dict get $params ring_width]}]
+        set recording ""
+        ::magic::select top cell
+        dict set drawn $name bbox [lmap v [::magic::box values] {snap $v}]
+        dict set drawn $name outline $outline
+        ::magic::save [file join $out $name]
+        ::magic::load $top
+        place $name $name 0 0
+        return $outline
+    }
+
+    proc transform {orient x y px py} {
+        switch -- $orient {
+            n { return [list [expr {$x + $px}] [expr {$y + $py}]] }
+            v { return [list [expr {$x + $px}] [expr {$y - $py}]] }
+            h { return [list [expr {$x - $px}] [expr {$y + $py}]] }
+            default { error "layout: unknown orientation '$orient'" }
+        }
+    }
+
+    proc moved {orient x y rect} {
+        lassign $rect x0 y0 x1 y1
+        lassign [transform $orient $x $y $x0 $y0] a b
+        lassign [transform $orient $x $y $x1 $y1] c d
+        return [list [snap [expr {min($a, $c)}]] [snap [expr {min($b, $d)}]] [snap [expr {max($a, $c)}]] [snap [expr {max($b, $d)}]]]
+    }
+
+    # places CELL as INSTANCE with the cell's origin at X Y; orient n, v (flipped top to bottom) or h
+    proc place {instance cell x y {orient n}} {
+        variable placed
+        if {[dict exists $placed $instance]} { error "layout: instance $instance placed twice" }
+        set how [dict get {n {} v v h h} $orient]
+        ::magic::getcell $cell {*}$how child 0 0 parent [fmt $x] [fmt $y]
+        ::magic::identify $instance
+        dict set placed $instance [list $cell $x $y $orient]
+    }
+
+    # a port of a placed instance as {layer x0 y0 x1 y1} in the top cell
+    proc pin {instance port} {
+        variable placed
+        variable drawn
+        if {![dict exists $placed $instance]} { error "layout: no instance $instance" }
+        lassign [dict get $placed $instance] cell x y orient
+        if {![dict exists $drawn $cell pins $port]} { error "layout: $cell has no port $port" }
+        set rect [dict get $drawn $cell pins $port]
+        return [list [lindex $rect 0] {*}[moved $orient $x $y [lrange $rect 1 end]]]
+    }
+
+    proc bbox {instance} {
+        variable placed
+        variable drawn
+        lassign [dict get $placed $instance] cell x y orient
+        return [moved $orient $x $y [dict get $drawn $cell bbox]]
+    }
+
+    proc union {boxes} {
+        lassign [lindex $boxes 0] x0 y0 x1 y1
+        foreach b $boxes {
+            lassign $b a c e f
+            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $c)}]
+            set x1 [expr {max($x1, $e)}]; set y1 [expr {max($y1, $f)}]
+        }
+        return [list $x0 $y0 $x1 $y1]
+    }
+
+    proc centre {rect} {
+        lassign $rect layer x0 y0 x1 y1
+        return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    }
+
+    # wires and vias
+
+    proc box {layer x y w h} {
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
+
+    proc via {type x y} {
+        set h [expr {[v $type] / 2.0}]
+        rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+
+    # vertical metal3 from y0 to y1 at x, its ends covering a via
+    proc column {x y0 y1} {
+        variable w3
+        variable pad_long
+        set lo [expr {min($y0, $y1)}]; set hi [expr {max($y0, $y1)}]
+        if {$hi - $lo < $pad_long - $w3} {
+            set mid [expr {($lo + $hi) / 2.0}]
+            set lo [expr {$mid - ($pad_long - $w3) / 2.0}]; set hi [expr {$mid + ($pad_long - $w3) / 2.0}]
+        }
+        rect m3 [expr {$x - $w3 / 2.0}] [expr {$lo - $w3 / 2.0}] [expr {$x + $w3 / 2.0}] [expr {$hi + $w3 / 2.0}]
+    }
+
+    # horizontal metal4 from x0 to x1 at y
+    proc trunk {y x0 x1} {
+        variable w4
+        variable pad_long
+        set lo [expr {min($x0, $x1)}]; set hi [expr {max($x0, $x1)}]
+        if {$hi - $lo < $pad_long - $w4} { set hi [expr {$lo + $pad_long - $w4}] }
+        rect m4 [expr {$lo - $w4 / 2.0}] [expr {$y - $w4 / 2.0}] [expr {$hi + $w4 / 2.0}] [expr {$y + $w4 / 2.0}]
+    }
+
+    # metal2 pad and via2 up to a metal3 column
+    proc up2 {x y} {
+        box m2 $x $y 0.4 0.4
+        via via2 $x $y
+    }
+
+    proc up3 {x y} { via via3 $x $y }
+
+    # metal1 pad and via1 up to metal2
+    proc up1 {x y} {
+        box m1 $x $y 0.32 0.32
+        box m2 $x $y 0.4 0.4
+        via via1 $x $y
+    }
+
+    # A metal2 pin is led sideways at its own height to a via2 at column x; returns the via's y.
+    proc escape {instance port x} {
+        variable w2
+        set rect [pin $instance $port]
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer ne "m2"} { error "layout: $instance $port is on $layer, not m2" }
+        set y [expr {($y0 + $y1) / 2.0}]
+        rect m2 [expr {min($x0, $x)}] $y0 [expr {max($x1, $x)}] $y1
+        up2 $x $y
+        return $y
+    }
+
+    # pin led to column x and up or down on metal3 to a via3 at y
+    proc riser {instance port x y} {
+        set yp [escape $instance $port $x]
+        column $x $yp $y
+        up3 $x $y
+        return $x
+    }
+
+    # The body strip of each device in a row, joined on metal1 to the ring's two sides.
+    proc bodies {instances outline} {
+        set strip [pin [lindex $instances 0] body]
+        lassign $strip layer x0 y0 x1 y1
+        foreach instance $instances {
+            lassign [pin $instance body] layer a b c d
+            if {abs($b - $y0) > 1e-6 || abs($d - $y1) > 1e-6} { error "layout: $instance's body strip is not in line" }
+        }
+        lassign $outline rx0 ry0 rx1 ry1
+        rect m1 $rx0 $y0 $rx1 $y1
+    }
+
+    # An nfet whose b is its body net: a metal1 bridge from the b riser down to the body strip.
+    proc tie_b {instance} {
+        variable placed
+        lassign [pin $instance b] layer x0 y0 x1 y1
+        lassign [pin $instance body] layer bx0 by0 bx1 by1
+        set g [prim::switch::geometry]
+        set hw [expr {[r via.1a] / 2.0 + [r via.4a]}]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        rect m1 [expr {$xc - $hw}] $by1 [expr {min($xc + $hw, $bx1)}] [expr {$y0 + 0.1}]
+    }
+
+    # A pfet whose a is the ring's net: metal2 from the a pin left to x and up to a via1 on the ring's top side.
+    proc tie_a {instance x outline band} {
+        variable w2
+        lassign [pin $instance a] layer x0 y0 x1 y1
+        lassign $outline rx0 ry0 rx1 ry1
+        set yv [expr {$ry1 - $band / 2.0}]
+        rect m2 [expr {$x - $w2 / 2.0}] $y0 $x1 $y1
+        rect m2 [expr {$x - $w2 / 2.0}] $y0 [expr {$x + $w2 / 2.0}] $yv
+        up1 $x $yv
+    }
+
+    # a label on a shape, a port when index is given
+    proc label {name layer x0 y0 x1 y1 {index ""}} {
+        ::magic::box values [fmt $x0] [fmt $y0] [fmt $x1] [fmt $y1]
+        ::magic::label $name c $layer
+        if {$index ne ""} { ::magic::port make $index }
+    }
+
+    # Tracks for the trunks of a channel: spans is net -> {x0 x1}; nets whose spans keep a pitch apart share a track.
+    proc tracks {spans} {
+        variable w4
+        variable pitch4
+        set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0] [lindex $span 1]}]]
+        set ends {}
+        set out [dict create]
+        foreach entry $order {
+            lassign $entry net x0 x1
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + $pitch4 + $w4 > $x0 - 1e-9} { incr k }
+            if {$k == [llength $ends]} { lappend ends $x1 } else { lset ends $k $x1 }
+            dict set out $net $k
+        }
+        return $out
+    }
+
+    # bootstrapped switch
+
+    proc bootswitch {} {
+        variable pitch3
+        set sch [schematic bootswitch]
+        set nets [nets $sch]
+        set c [prim::guardring::clearance]
+        set band 0.5
+        set e [r difftap.10]
+        foreach name {sampler_s1 sampler_boot sampler_precharge sampler_pass sampler_pulldown sampler_discharge \
+                      sampler_follow} { primitive $name }
+        load_top
+
+        # boot capacitor, its lanes at the height of the boosted node's wire
+        set y_lane 6.0
+        set lane [lrange [dict get $::layout::drawn sampler_boot pins t1] 1 end]
+        set y_cap [expr {$y_lane - ([lindex $lane 1] + [lindex $lane 3]) / 2.0}]
+        place xboot sampler_boot 0 $y_cap
+        lassign [bbox xboot] capx0 capy0 capx1 capy1
+        set x_cb [expr {$capx1 + [r capm.11] + 0.2}]
+
+        # precharge and pass pfets in one n-well on ct
+        set xp [expr {$x_cb + 0.2 + 1.0 + $e + $band + $c + 0.18}]
+        place xprecharge sampler_precharge $xp 0
+        set x_ct [expr {[lindex [pin xprecharge b] 3] + 0.55 + $pitch3}]
+        set xq [expr {$x_ct + 0.565}]
+        place xpass sampler_pass $xq 0
+        set nring [ring bootswitch_nring nring [union [list [bbox xprecharge] [bbox xpass]]] ct \
+            [dict create ring_width $band]]
+        bodies {xprecharge xpass} $nring
+
+        # loop nfets
+        set xa [expr {[lindex $nring 2] + $e + 1.0 + $band + $c + 0.015}]
+        set xa [expr {max($xa, $xq + 0.945 + 0.55 + 2 * $pitch3 + 0.565)}]
+        place xpulldown sampler_pulldown $xa 0
+        set xb [expr {$xa + 0.745 + 0.55 + 2 * $pitch3 + 0.565}]
+        place xdischarge sampler_discharge $xb 0
+        set xc [expr {$xb + 0.745 + 0.55 + $pitch3 + 0.565}]
+        place xfollow sampler_follow $xc 0
+        set pring [ring bootswitch_pring pring [union [list [bbox xpulldown] [bbox xdischarge] [bbox xfollow]]] vss \
+            [dict create ring_width $band]]
+        bodies {xpulldown xdischarge xfollow} $pring
+        tie_b xpulldown
+        tie_b xdischarge
+
+        # input switch in its tub
+        set xs [expr {$xc + 0.745 + 0.55 + $pitch3 + 0.2 + 0.3 + 0.2 + 1.405}]
+        set xs [expr {max($xs, [lindex $pring 2] + 0.5 + 2.12)}]
+        place xs1 sampler_s1 $xs 0
+        lassign [bbox xs1] sx0 sy0 sx1 sy1
+        set x_right [expr {$sx1 + 0.5}]
+
+        # risers to the channel above the row
+        set hooks {}
+        lappend hooks [list [net $nets xprecharge a] [hook xprecharge a [expr {$xp - 0.565}]]]
+        lappend hooks [list [net $nets xprecharge g] [hook xprecharge g [expr {[lindex [pin xprecharge g] 3] + 0.55}]]]
+        lappend hooks [list [net $nets xpass g] [hook xpass g [expr {[lindex [pin xpass g] 3] + 0.55}]]]
+        lappend hooks [list [net $nets xpass b] [hook xpass b [expr {[lindex [pin xpass g] 3] + 0.55 + $pitch3}]]]
+        foreach inst {xpulldown xdischarge xfollow} {
+            set xg [expr {[lindex [pin $inst g] 3] + 0.55}]
+            lappend hooks [list [net $nets $inst a] [hook $inst a [expr {[lindex [pin $inst a] 1] - 0.55}]]]
+            lappend hooks [list [net $nets $inst g] [hook $inst g $xg]]
+        }
+        lappend hooks [list [net $nets xpulldown b] [hook xpulldown b \
+            [expr {[lindex [pin xpulldown g] 3] + 0.55 + $pitch3}]]]
+        lappend hooks [list [net $nets xfollow b] [hook xfollow b [expr {[lindex [pin xfollow g] 3] + 0.55 + $pitch3}]]]
+        lappend hooks [list [net $nets xs1 g] [hook xs1 g [expr {[lindex [pin xs1 g] 3] + 0.55}]]]
+
+        # S1's drain and p-well, the input
+        set well [pin xs1 pwell]
+        set x_in [expr {([lindex $well 1] + [lindex $well 3]) / 2.0}]
+        set y_in [escape xs1 d $x_in]
+        up1 $x_in $y_in
+        lappend hooks [list [net $nets xs1 d] [list $x_in $y_in]]
+
+        # tub ring to vdd
+        set tubring [pin xs1 ring]
+        set x_ring [expr {([lindex $tubring 1] + [lindex $tubring 3]) / 2.0}]
+        set y_ring [expr {[lindex $tubring 4] - 0.4}]
+        up1 $x_ring $y_ring
+        up2 $x_ring $y_ring
+        lappend hooks [list [net $nets xs1 ring] [list $x_ring $y_ring]]
+
+        # boosted node: the capacitor's top lane on metal4 over the pfets, and the n-well ring on it
+        set ct [net $nets xprecharge b]
+        hook xprecharge b $x_ct
+        hook xpass a $x_ct
+        column $x_ct [lindex [centre [pin xprecharge b]] 1] $y_lane
+        up3 $x_ct $y_lane
+        set x_well [expr {[lindex $nring 0] + $band / 2.0}]
+        up1 $x_well $y_lane
+        up2 $x_well $y_lane
+        column $x_well $y_lane $y_lane
+        up3 $x_well $y_lane
+        set top_lane [pin xboot t1]
+        rect m4 [lindex $top_lane 3] [lindex $top_lane 2] [expr {$x_ct + 0.2}] [lindex $top_lane 4]
+        label $ct m4 [expr {$x_ct - 0.2}] [lindex $top_lane 2] [expr {$x_ct + 0.2}] [lindex $top_lane 4]
+
+        # bottom plate: its lane on metal2 to a riser beside the array
+        set bottom_lane [pin xboot b1]
+        rect m2 [lindex $bottom_lane 3] [lindex $bottom_lane 2] [expr {$x_cb + 0.2}] [lindex $bottom_lane 4]
+        up2 $x_cb $y_lane
+        lappend hooks [list [net $nets xboot b1] [list $x_cb $y_lane]]
+
+        # dummies to the loop's ring, on metal3 under the row
+        set dum [pin xboot dum]
+        set y_dum [expr {([lindex $dum 2] + [lindex $dum 4]) / 2.0}]
+        set x_tie [expr {[lindex $pring 0] + $band / 2.0}]
+        set y_tie [expr {[lindex $pring 1] + $band / 2.0}]
+        rect m3 [expr {[lindex $dum 3] - 1.0}] [expr {$y_dum - 0.2}] [expr {$x_tie + 0.2}] [expr {$y_dum + 0.2}]
+        column $x_tie $y_dum $y_tie
+        up1 $x_tie $y_tie
+        up2 $x_tie $y_tie
+
+        # channel
+        set top_pin [expr {max([lindex [bbox xprecharge] 3], [lindex $nring 3] + $e)}]
+        set spans [spans $hooks]
+        foreach port {hold vdd vss} { dict lappend spans $port $x_right }
+        set tracks [tracks [dict map {n xs} $spans {list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]]
+        set y0 [expr {$top_pin + 0.6}]
+        set ytrack [dict map {n k} $tracks {expr {$y0 + $k * 0.7}}]
+        foreach entry $hooks {
+            lassign $entry n at
+            lassign $at x y
+            column $x $y [dict get $ytrack $n]
+            up3 $x [dict get $ytrack $n]
+        }
+        dict for {n xs} $spans {
+            trunk [dict get $ytrack $n] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+        foreach n {g cb} {
+            set y [dict get $ytrack $n]
+            set x [lindex [dict get $spans $n] 0]
+            label $n m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+
+        # ports
+        set y_top [expr {max($capy1, [tcl::mathfunc::max {*}[dict values $ytrack]] + 0.2)}]
+        set y_in_trunk [dict get $ytrack [net $nets xs1 d]]
+        column $x_in $y_in_trunk $y_top
+        set index 0
+        foreach port [dict get $sch ports] {
+            incr index
+            switch -- $port {
+                in { label in m3 [expr {$x_in - 0.2}] [expr {$y_top - 0.4}] [expr {$x_in + 0.2}] $y_top $index }
+                out {
+                    set s [pin xs1 s]
+                    rect m2 [lindex $s 1] [lindex $s 2] [expr {$x_right + 0.2}] [lindex $s 4]
+                    label out m2 [expr {$x_right - 0.2}] [lindex $s 2] [expr {$x_right + 0.2}] [lindex $s 4] $index
+                }
+                default {
+                    set y [dict get $ytrack $port]
+                    label $port m4 [expr {$x_right - 0.2}] [expr {$y - 0.2}] [expr {$x_right + 0.2}] [expr {$y + 0.2}] $index
+                }
+            }
+        }
+    }
+
+    # clock phases
+
+    proc phases {} {
+        set sch [schematic phases]
+        set nets [nets $sch]
+        set c [prim::guardring::clearance]
+        set band 0.5
+        set e [r difftap.10]
+        # gates from the clock input along the delay line, a gate's pfets over its nfets
+        set gates {
+            {xclkp xclkn}
+            {xtrackpa xtrackpb xtrackna xtracknb}
+            {xtrack1p xtrack1n}
+            {xearlyp xearlyn}
+            {xearlybp xearlybn}
+            {xtrack2p xtrack2n}
+            {xholdp xholdn}
+            {xtrack3p xtrack3n}
+            {xtrack4p xtrack4n}
+            {xtrack5p xtrack5n}
+            {xresetpa xresetpb xresetna xresetnb}
+            {xreset1p xreset1n}
+            {xresetdp xresetdn}
+        }
+        set listed [concat {*}$gates]
+        foreach inst [dict keys [dict get $sch instances]] {
+            if {$inst ni $listed} { error "layout: phases has no place for $inst" }
+        }
+        foreach inst $listed {
+            if {![dict exists $sch instances $inst]} { error "layout: phases places $inst, which its schematic lacks" }
+            primitive [cell $sch $inst]
+        }
+        load_top
+
+        # slots: a pfet over an nfet, two of each side by side in a nor
+        set plan {}
+        set x 0.0
+        foreach gate $gates {
+            set n [expr {[llength $gate] / 2}]
+            for {set k 0} {$k < $n} {incr k} {
+                lappend plan [list [lindex $gate $k] [lindex $gate [expr {$n + $k}]] [expr {$x + $k * 2.76}] $k $n]
+            }
+            set x [expr {$x + ($n == 1 ? 3.5 : 6.25)}]
+        }
+
+        # nfet row, sources on its ring
+        foreach entry $plan {
+            lassign $entry p nf xo
+            place $nf [cell $sch $nf] $xo 0
+        }
+        set nfets [lmap entry $plan {lindex $entry 1}]
+        set pring [ring phases_pring pring [union [lmap i $nfets {bbox $i}]] vss [dict create ring_width $band]]
+        bodies $nfets $pring
+        foreach inst $nfets {
+            if {[net $nets $inst b] ne "vss"} { error "layout: $inst's b is not on vss" }
+            tie_b $inst
+        }
+
+        # channel: nfet drains come up into it, inputs pass through it, pfet drains come down into it
+        set xleft [expr {min([lindex $pring 0], -0.18 - $c - $band - $e)}]
+        set xright [expr {max([lindex $pring 2], [lindex $plan end 2] + 2.195 + 0.5)}]
+        set spans [dict create]
+        foreach entry $plan {
+            lassign $entry p nf xo k n
+            dict lappend spans [net $nets $nf a] [expr {$xo - 0.565}]
+            dict lappend spans [net $nets $nf g] [expr {$xo + 1.495}]
+            if {$n == 1 || $k == 1} { dict lappend spans [net $nets $p b] [expr {$xo + 2.195}] }
+        }
+        dict lappend spans clk $xleft
+        foreach port {early earlyb hold reset} { dict lappend spans $port $xright }
+        set spans [dict map {n xs} $spans {list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]
+        set tracks [tracks $spans]
+        set y0 [expr {[lindex $pring 3] + 0.6}]
+        set ytrack [dict map {n k} $tracks {expr {$y0 + $k * 0.7}}]
+        set ytop [expr {[tcl::mathfunc::max {*}[dict values $ytrack]] + 0.2 + 0.5}]
+
+        # pfet row in its ring
+        set yp [expr {$ytop + $e + $band + $c + 1.515}]
+        foreach entry $plan {
+            lassign $entry p nf xo
+            place $p [cell $sch $p] $xo $yp
+        }
+        set pfets [lmap entry $plan {lindex $entry 0}]
+        set nring [ring phases_nring nring [union [lmap i $pfets {bbox $i}]] vdd [dict create ring_width $band]]
+        bodies $pfets $nring
+
+        foreach entry $plan next [lrange $plan 1 end] {
+            lassign $entry p nf xo k n
+            if {[net $nets $p a] eq "vdd"} { tie_a $p [expr {$xo - 0.565}] $nring $band }
+            set x [expr {$xo - 0.565}]
+            set yt [dict get $ytrack [net $nets $nf a]]
+            column $x [escape $nf a $x] $yt
+            up3 $x $yt
+            if {[net $nets $p g] ne [net $nets $nf g]} { error "layout: $p and $nf take different inputs" }
+            set x [expr {$xo + 1.495}]
+            column $x [escape $nf g $x] [escape $p g $x]
+            up3 $x [dict get $ytrack [net $nets $nf g]]
+            set x [expr {$xo + 2.195}]
+            if {$n == 1 || $k == 1} {
+                set yt [dict get $ytrack [net $nets $p b]]
+                column $x [escape $p b $x] $yt
+                up3 $x $yt
+            } else {
+                # series node of the nor's pfets
+                set pb [lindex $next 0]
+                if {[net $nets $p b] ne [net $nets $pb a]} { error "layout: $p and $pb do not share a node" }
+                column $x [escape $p b $x] [escape $pb a $x]
+            }
+        }
+        dict for {n span} $spans {
+            set y [dict get $ytrack $n]
+            trunk $y {*}$span
+            if {$n ni [dict get $sch ports]} {
+                set x [lindex $span 0]
+                label $n m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+
+        # ports
+        set index 0
+        foreach port [dict get $sch ports] {
+            incr index
+            switch -- $port {
+                vdd {
+                    lassign $nring x0 y0 x1 y1
+                    rect m1 $x0 [expr {$y1 - $band}] $x1 [expr {$y1 + $e}]
+                    label vdd m1 $x0 [expr {$y1 - $band}] $x1 [expr {$y1 + $e}] $index
+                }
+                vss {
+                    lassign $pring x0 y0 x1 y1
+                    label vss m1 $x0 $y0 $x1 [expr {$y0 + $band}] $index
+                }
+                clk {
+                    set y [dict get $ytrack clk]
+                    label clk m4 [expr {$xleft - 0.2}] [expr {$y - 0.2}] [expr {$xleft + 0.2}] [expr {$y + 0.2}] $index
+                }
+                default {
+                    set y [dict get $ytrack $port]
+                    label $port m4 [expr {$xright - 0.2}] [expr {$y - 0.2}] [expr {$xright + 0.2}] [expr {$y + 0.2}] $index
+                }
+            }
+        }
+    }
+
+    # instance -> port -> net, the ports of each primitive in its own order
+    proc nets {sch} {
+        set out [dict create]
+        dict for {inst entry} [dict get $sch instances] {
+            lassign $entry nets cell
+            set cells [sampler::params::cells]
+            if {![dict exists $cells $cell]} continue
+            lassign [dict get $cells $cell] prim params
+            set ports [prim::${prim}::ports {*}[expr {$prim eq "switch" ? {} : [list $params]}]]
+            if {[llength $ports] != [llength $nets]} { error "layout: $inst has [llength $nets] nets for ports $ports" }
+            foreach port $ports n $nets { dict set out $inst $port $n }
+        }
+        return $out
+    }
+
+    proc net {nets inst port} { return [dict get $nets $inst $port] }
+
+    proc cell {sch inst} { return [lindex [dict get $sch instances $inst] 1] }
+
+    proc hook {inst port x} { return [list $x [escape $inst $port $x]] }
+
+    proc spans {hooks} {
+        set out [dict create]
+        foreach entry $hooks {
+            lassign $entry n at
+            dict lappend out $n [lindex $at 0]
+        }
+        return $out
+    }
+
+    proc load_top {} {
+        variable top
+        fresh $top
+    }
+
+    # a new empty cell, whatever a former run left in the output folder
+    proc fresh {name} {
+        variable out
+        file delete [file join $out $name.mag]
+        if {$name in [::magic::cellname list allcells]} { error "layout: cell $name is drawn twice" }
+        ::magic::load $name -silent
+    }
+
+    proc build {cell} {
+        variable cells
+        variable out
+        variable top
+        if {$cell ni $cells} { error "layout: unknown cell '$cell' (known: $cells)" }
+        set top $cell
+        ::magic::drc off
+        ::magic::snap internal
+        ::magic::units microns
+        ::magic::addpath $out
+        $cell
+        ::magic::load $cell
+        ::magic::select top cell
+        ::magic::save [file join $out $cell]
+    }
+}
+
+if {[catch {
+    set layout::out $env(OUT)
+    file mkdir $layout::out
+    rename ::prim::pin ::prim::pin_label
+    proc ::prim::pin {name index layer x0 y0 x1 y1} {
+        ::layout::record $name $layer $x0 $y0 $x1 $y1
+        ::prim::pin_label $name $index $layer $x0 $y0 $x1 $y1
+    }
+    layout::build $env(CELL)
+} err]} {
+    puts stderr "layout.tcl: $err\n$::errorInfo"
+    exit 1
+}
+exit 0
