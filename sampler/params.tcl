@@ -18,7 +18,7 @@ namespace eval sampler::params {
     variable hold {caps 2 units 4 w 2.59 l 2.59}
 
     # boot capacitor, one in each bootstrapped switch
-    variable boot {caps 1 units 4 w 4.42 l 4.42}
+    variable boot {caps 1 units 4 w 7.3 l 7.3}
 
     # bootstrap loop, its precharge and discharge scaled with the boot capacitor and its pull-down with S1's gate
     variable precharge {flavour pfet w 11.5 l 1.0 nf 1 dummies {a 0 b 0}}

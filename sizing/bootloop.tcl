@@ -101,6 +101,48 @@ namespace eval sizing::bootloop {
 
     proc figures {} { return {vgs_v boot_v track_drift_v hold_drift_v vstress_v precharge_charge_c} }
 
+    # The same bench round a whole bootswitch subcircuit read from NETLIST (the schematic's or an extraction),
+    # its inner nets probed through the instance.
+    proc netlist_deck {corner temp vdd vin netlist} {
+        variable period_s; variable edge_s; variable load_f; variable cycles
+        if {![file readable $netlist]} { error "bootloop: cannot read $netlist" }
+        set fh [open $netlist]; set text [read $fh]; close $fh
+        if {![regexp -line -nocase {^\.subckt bootswitch in out hold vdd vss\s*$} $text]} {
+            error "bootloop: $netlist defines no bootswitch with the ports in out hold vdd vss"
+        }
+        set out "* bootstrap loop of the input switch S1 from [file tail $netlist], $corner $temp C $vdd V, vin $vin V\n"
+        append out "[lib_line $corner]\n.temp $temp\n"
+        append out ".param vdd=$vdd vin=$vin period=$period_s edge=$edge_s\n"
+        append out ".include [file normalize $netlist]\n"
+        append out "xbs in out clkb vdd 0 bootswitch\n"
+        append out "cload out 0 $load_f\n"
+        append out "vsupply vdd 0 {vdd}\nvinput in 0 {vin}\n"
+        append out "vclkb clkb 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})\n"
+        append out ".tran 10p [nano [expr {($cycles + 0.5) * $period_s}]]\n\n"
+        set track_end [expr {$cycles * $period_s}]
+        append out ".control\nset num_threads = 1\nrun\n"
+        append out "let vgs = v(xbs.g) - v(in)\n"
+        append out "meas tran vgs_end find vgs at=[nano [expr {$track_end - 1e-9}]]\n"
+        append out "echo \"vgs_v = \$&vgs_end\"\n"
+        append out ".endc\n.end\n"
+        return $out
+    }
+
+    # vgs at the end of track from NETLIST at VIN and VIN - STEP, and the C_P that the slope of vgs against vin
+    # gives, -(1 - r) in the hand formula, with C_B at the kit's model
+    proc netlist_run {corner temp vdd vin netlist dir {step 0.3}} {
+        set name [file rootname [file tail $netlist]]
+        set upper [sizing::spice::simulate [netlist_deck $corner $temp $vdd $vin $netlist] $dir \
+            loop_${name}_${corner}_${temp}_$vin {vgs_v}]
+        set lower_vin [format %.6g [expr {$vin - $step}]]
+        set lower [sizing::spice::simulate [netlist_deck $corner $temp $vdd $lower_vin $netlist] $dir \
+            loop_${name}_${corner}_${temp}_$lower_vin {vgs_v}]
+        set slope [expr {([dict get $upper vgs_v] - [dict get $lower vgs_v]) / $step}]
+        if {$slope >= 0 || $slope <= -1} { error "bootloop: vgs moves [format %.4f $slope] V per V of vin, outside (-1, 0)" }
+        set c_boot [expr {[prim::caparray::cap_fF $::sampler::params::boot] * 1e-15}]
+        return [dict create vgs_v [dict get $upper vgs_v] slope $slope c_slope_f [expr {$c_boot * -$slope / (1.0 + $slope)}]]
+    }
+
     proc run {corner temp vdd vin dir} {
         set name bootloop_${corner}_${temp}_${vdd}_$vin
         return [sizing::spice::simulate [deck $corner $temp $vdd $vin] $dir $name [figures]]

@@ -12,7 +12,7 @@ namespace eval sizing::ron {
         ratio 9.0
         gain_least 0.76
         gain_row 0.75
-        c_gate_wiring 10e-15
+        c_gate_wiring 45e-15
         drive_factor 2.0
         share_s2s3 15e-6
         share_boot 25e-6
