@@ -214,6 +214,22 @@ namespace eval ringcheck {
         return [dict values $groups]
     }
 
+    # grid on every edge of the rectangles, one cell of margin all round
+    proc grid {rects} {
+        lassign [bbox $rects] bx0 by0 bx1 by1
+        set xs [list [expr {$bx0 - 1}] [expr {$bx1 + 1}]]
+        set ys [list [expr {$by0 - 1}] [expr {$by1 + 1}]]
+        foreach r $rects {
+            lassign $r layer x0 y0 x1 y1
+            lappend xs $x0 $x1; lappend ys $y0 $y1
+        }
+        set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
+        set xi {}; set yi {}
+        set i 0; foreach x $xs { dict set xi $x $i; incr i }
+        set j 0; foreach y $ys { dict set yi $y $j; incr j }
+        return [dict create nx [expr {[llength $xs] - 1}] ny [expr {[llength $ys] - 1}] xs $xs ys $ys xi $xi yi $yi]
+    }
+
     proc cells {grid rects} {
         set ny [dict get $grid ny]
         set xi [dict get $grid xi]; set yi [dict get $grid yi]
@@ -235,13 +251,13 @@ namespace eval ringcheck {
         return $m
     }
 
-    # Cells reached from beyond the bounding box through cells free of tap. The flood steps diagonally too,
-    # so two tap shapes that meet only at a corner leave the ring open.
-    proc outside {grid blocked} {
+    # Sets to value every cell reached from start through cells neither blocked nor marked, and returns them.
+    # The flood steps diagonally too, so two tap shapes that meet only at a corner leave a ring open.
+    proc fill {grid blocked marks_name start value} {
+        upvar 1 $marks_name marks
         set nx [dict get $grid nx]; set ny [dict get $grid ny]
-        set seen [lrepeat [expr {$nx * $ny}] 0]
-        lset seen 0 1
-        set queue [list 0]
+        lset marks $start $value
+        set queue [list $start]
         set head 0
         while {$head < [llength $queue]} {
             set k [lindex $queue $head]
@@ -251,11 +267,18 @@ namespace eval ringcheck {
                 set a [expr {$i + $di}]; set b [expr {$j + $dj}]
                 if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
                 set next [expr {$a * $ny + $b}]
-                if {[lindex $seen $next] || [lindex $blocked $next]} continue
-                lset seen $next 1
+                if {[lindex $marks $next] || [lindex $blocked $next]} continue
+                lset marks $next $value
                 lappend queue $next
             }
         }
+        return $queue
+    }
+
+    # cells reached from beyond the bounding box through cells free of the blocking paint
+    proc outside {grid blocked} {
+        set seen [lrepeat [expr {[dict get $grid nx] * [dict get $grid ny]}] 0]
+        fill $grid $blocked seen 0 1
         return $seen
     }
 
@@ -267,6 +290,64 @@ namespace eval ringcheck {
     proc all {marks indices} {
         foreach k $indices { if {![lindex $marks $k]} { return 0 } }
         return 1
+    }
+
+    proc overlap {a b} {
+        lassign $a ax0 ay0 ax1 ay1
+        lassign $b bx0 by0 bx1 by1
+        return [expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}]
+    }
+
+    # Openings of one tap shape, flooded from outside with this shape alone blocking, and their areas in square
+    # file units. Each opening is a ring of its own, so a ring with a bar across it is two rings. Every group of
+    # rectangles that the shape encloses is given with the openings it lies in.
+    proc openings {shape groups} {
+        set rects $shape
+        foreach group $groups { lappend rects {*}$group }
+        set grid [grid $rects]
+        set xs [dict get $grid xs]; set ys [dict get $grid ys]
+        set ny [dict get $grid ny]
+        set blocked [mask $grid $shape]
+
+        # outside -1, openings 1, 2, ...
+        set marks [lrepeat [expr {[dict get $grid nx] * $ny}] 0]
+        fill $grid $blocked marks 0 -1
+        set areas {}
+        set label 0
+        for {set k 0} {$k < [llength $marks]} {incr k} {
+            if {[lindex $marks $k] || [lindex $blocked $k]} continue
+            incr label
+            set area 0
+            foreach cell [fill $grid $blocked marks $k $label] {
+                set i [expr {$cell / $ny}]; set j [expr {$cell % $ny}]
+                incr area [expr {([lindex $xs $i+1] - [lindex $xs $i]) * ([lindex $ys $j+1] - [lindex $ys $j])}]
+            }
+            dict set areas $label $area
+        }
+
+        set inside {}
+        set index 0
+        foreach group $groups {
+            set labels {}
+            foreach k [cells $grid $group] {
+                set mark [lindex $marks $k]
+                if {$mark < 0} { set labels out; break }
+                if {$mark > 0 && $mark ni $labels} { lappend labels $mark }
+            }
+            if {$labels ne "out"} { dict set inside $index [lsort -integer $labels] }
+            incr index
+        }
+        return [dict create areas $areas inside $inside]
+    }
+
+    # group wholly over the union of cover
+    proc covered {group cover} {
+        set box [bbox $group]
+        set near {}
+        foreach r $cover { if {[overlap $box [lrange $r 1 4]]} { lappend near $r } }
+        if {![llength $near]} { return 0 }
+        set grid [grid [concat $group $near]]
+        return [all [mask $grid $near] [cells $grid $group]]
     }
 
     # rects: {layer x0 y0 x1 y1} in file units; misses come sorted by x, then y, then name
@@ -293,47 +374,87 @@ namespace eval ringcheck {
         set tubs [components [dict get $shapes dnwell]]
         set result [dict create devices [llength $devices] tubs [llength $tubs] misses {}]
         if {![llength $devices] && ![llength $tubs]} { return $result }
+        set taps [dict create ptap [components [dict get $shapes ptap]] ntap [components [dict get $shapes ntap]]]
 
-        # grid on every edge that matters, one cell of margin all round
-        set used {}
-        foreach kind {nfet pfet ptap ntap dnwell} { lappend used {*}[dict get $shapes $kind] }
-        if {[llength $tubs]} { lappend used {*}[dict get $shapes nwell] }
-        lassign [bbox $used] bx0 by0 bx1 by1
-        set xs [list [expr {$bx0 - 1}] [expr {$bx1 + 1}]]
-        set ys [list [expr {$by0 - 1}] [expr {$by1 + 1}]]
-        foreach r $used {
-            lassign $r type x0 y0 x1 y1
-            lappend xs $x0 $x1; lappend ys $y0 $y1
+        # rings round each device: {area tap shape openings}
+        set boxes [lmap device $devices { bbox [lindex $device 2] }]
+        set around [dict create]
+        set within [dict create]
+        set number 0
+        dict for {tap list} $taps {
+            foreach shape $list {
+                incr number
+                # fewer than four rectangles close no loop
+                if {[llength $shape] < 4} continue
+                lassign [bbox $shape] sx0 sy0 sx1 sy1
+                set near {}
+                set index 0
+                foreach box $boxes {
+                    lassign $box x0 y0 x1 y1
+                    if {$x0 >= $sx0 && $y0 >= $sy0 && $x1 <= $sx1 && $y1 <= $sy1} { lappend near $index }
+                    incr index
+                }
+                if {![llength $near]} continue
+                set found [openings $shape [lmap index $near { lindex $devices $index 2 }]]
+                set areas [dict get $found areas]
+                dict for {position labels} [dict get $found inside] {
+                    set index [lindex $near $position]
+                    set area 0
+                    foreach label $labels {
+                        incr area [dict get $areas $label]
+                        dict lappend within $number,$label $index
+                    }
+                    dict lappend around $index [list $area $tap $number $labels]
+                }
+            }
         }
-        set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
-        set xi {}; set yi {}
-        set i 0; foreach x $xs { dict set xi $x $i; incr i }
-        set j 0; foreach y $ys { dict set yi $y $j; incr j }
-        set grid [dict create nx [expr {[llength $xs] - 1}] ny [expr {[llength $ys] - 1}] xi $xi yi $yi]
 
-        set open [dict create]
-        foreach ring {ptap ntap} { dict set open $ring [outside $grid [mask $grid [dict get $shapes $ring]]] }
-        set deep [mask $grid [dict get $shapes dnwell]]
-        set well [mask $grid [expr {[llength $tubs] ? [dict get $shapes nwell] : {}}]]
-
+        # The innermost ring is the one of least area. Rings that both enclose a device are nested unless P+ and
+        # N+ paint overlap, which Magic cannot save, and rings of equal least area must then all be right.
         set misses {}
+        set index 0
         foreach device $devices {
             lassign $device kind type group
-            set inside [cells $grid $group]
+            set rings [expr {[dict exists $around $index] ? [dict get $around $index] : {}}]
+            incr index
             # an nfet in the isolated p-well is ringed by its tub's n-well ring
-            if {$kind eq "nfet" && [all $deep $inside]} continue
-            set ring [expr {$kind eq "nfet" ? "ptap" : "ntap"}]
-            if {[any [dict get $open $ring] $inside]} {
+            if {$kind eq "nfet" && [covered $group [dict get $shapes dnwell]]} continue
+            lassign [dict get {nfet {ptap pfet} pfet {ntap nfet}} $kind] want other
+            set ok [llength $rings]
+            if {$ok} {
+                set least [lindex [lsort -integer -index 0 $rings] 0 0]
+                foreach ring $rings {
+                    lassign $ring area tap number labels
+                    if {$area != $least} continue
+                    if {$tap ne $want} { set ok 0 }
+                    foreach label $labels {
+                        foreach held [dict get $within $number,$label] {
+                            if {[lindex $devices $held 0] eq $other} { set ok 0 }
+                        }
+                    }
+                }
+            }
+            if {!$ok} {
                 lassign [bbox $group] x0 y0
                 lappend misses [list $x0 $y0 "$kind $type"]
             }
         }
+
+        # every tub inside a closed N+ loop round its p-well; only tap shapes over the tub can close one
         foreach tub $tubs {
-            set pwell {}
-            foreach k [cells $grid $tub] { if {![lindex $well $k]} { lappend pwell $k } }
-            if {[any [dict get $open ntap] $pwell]} {
-                lassign [bbox $tub] x0 y0
-                lappend misses [list $x0 $y0 tub]
+            set box [bbox $tub]
+            set wells {}
+            foreach r [dict get $shapes nwell] { if {[overlap $box [lrange $r 1 4]]} { lappend wells $r } }
+            set loops {}
+            foreach shape [dict get $taps ntap] { if {[overlap $box [bbox $shape]]} { lappend loops {*}$shape } }
+            set grid [grid [concat $tub $wells $loops]]
+            set open [outside $grid [mask $grid $loops]]
+            set well [mask $grid $wells]
+            foreach k [cells $grid $tub] {
+                if {![lindex $well $k] && [lindex $open $k]} {
+                    lappend misses [list {*}[lrange $box 0 1] tub]
+                    break
+                }
             }
         }
         set misses [lsort -dictionary -index 2 $misses]
