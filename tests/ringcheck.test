@@ -85,6 +85,32 @@ test ringcheck-pfet-in-nring {a pfet inside a closed N+ ring in an n-well passes
     ringcheck_run [ring_case ringcase_pfet_nring]
 } -result {0 {{ringcheck: ringcase_pfet_nring passed (1 devices, 0 tubs)}}}
 
+# innermost ring (design review record W-8)
+test ringcheck-inner-kept {an nfet in its P+ ring and a pfet in its N+ ring, both inside an outer P+ ring, pass} -body {
+    ringcheck_run [ring_case ringcase_inner_kept]
+} -result {0 {{ringcheck: ringcase_inner_kept passed (2 devices, 0 tubs)}}}
+
+test ringcheck-inner-deleted {the same with the nfet's P+ ring deleted: the outer ring holds the pfet, a miss naming the nfet} -body {
+    ringcheck_run [ring_case ringcase_inner_deleted]
+} -result [list 1 [list [ring_miss "nfet nmoslvt" 2.500 2.300 ringcase_inner_deleted]]]
+
+test ringcheck-pring-in-nring {an nfet in its P+ ring inside an outer N+ ring passes} -body {
+    ringcheck_run [ring_case ringcase_pring_in_nring]
+} -result {0 {{ringcheck: ringcase_pring_in_nring passed (1 devices, 0 tubs)}}}
+
+test ringcheck-nring-in-pring {an nfet in an N+ ring inside an outer P+ ring is a miss: the innermost ring is N+} -body {
+    ringcheck_run [ring_case ringcase_nring_in_pring]
+} -result [list 1 [list [ring_miss "nfet nmoslvt" 2.900 2.800 ringcase_nring_in_pring]]]
+
+test ringcheck-nested-prings {an nfet inside two nested P+ rings passes} -body {
+    ringcheck_run [ring_case ringcase_nested_prings]
+} -result {0 {{ringcheck: ringcase_nested_prings passed (1 devices, 0 tubs)}}}
+
+test ringcheck-mixed {a P+ ring holding an nfet and an unringed pfet: both are named, the nfet for the pfet in its ring} -body {
+    ringcheck_run [ring_case ringcase_mixed]
+} -result [list 1 [list [ring_miss "nfet nmoslvt" 1.500 1.800 ringcase_mixed] \
+    [ring_miss "pfet pmoslvt" 5.200 1.800 ringcase_mixed]]]
+
 test ringcheck-tub-open {a tub without its n-well ring is reported, not the nfet inside it} -body {
     ringcheck_run [ring_case ringcase_tub_open]
 } -result [list 1 [list [ring_miss tub 0.000 0.000 ringcase_tub_open]]]
@@ -204,11 +230,14 @@ foreach set [prim::sets::names] {
 }
 
 # geometry in tclsh, file units
-proc pring_rects {x0 y0 x1 y1 w} {
-    return [list [list psubdiff $x0 $y0 $x1 [expr {$y0 + $w}]] [list psubdiff $x0 [expr {$y1 - $w}] $x1 $y1] \
-        [list psubdiff $x0 [expr {$y0 + $w}] [expr {$x0 + $w}] [expr {$y1 - $w}]] \
-        [list psubdiff [expr {$x1 - $w}] [expr {$y0 + $w}] $x1 [expr {$y1 - $w}]]]
+proc ring_rects {layer x0 y0 x1 y1 w} {
+    return [list [list $layer $x0 $y0 $x1 [expr {$y0 + $w}]] [list $layer $x0 [expr {$y1 - $w}] $x1 $y1] \
+        [list $layer $x0 [expr {$y0 + $w}] [expr {$x0 + $w}] [expr {$y1 - $w}]] \
+        [list $layer [expr {$x1 - $w}] [expr {$y0 + $w}] $x1 [expr {$y1 - $w}]]]
 }
+
+proc pring_rects {x0 y0 x1 y1 w} { ring_rects psubdiff $x0 $y0 $x1 $y1 $w }
+proc nring_rects {x0 y0 x1 y1 w} { ring_rects nsubdiff $x0 $y0 $x1 $y1 $w }
 
 test ringcheck-geometry-crossing {a device reaching out across a closed ring is a miss} -body {
     dict get [ringcheck::check [concat [pring_rects 0 0 100 100 10] {{nmoslvt 40 40 70 124}}]] misses
@@ -258,6 +287,109 @@ test ringcheck-geometry-nfet-half-in-tub {an nfet only partly over the tub needs
     set rects {{dnwell 0 0 100 100} {nwell -10 -10 110 110} {nmoslvt 95 40 105 60}}
     dict get [ringcheck::check $rects] misses
 } -result {{95 40 {nfet nmoslvt}}}
+
+test ringcheck-geometry-grid {the grid lies on every edge with one unit of margin} -body {
+    set grid [ringcheck::grid {{psubdiff 0 0 10 10} {nmos 5 5 20 20}}]
+    list [dict get $grid xs] [dict get $grid ys] [dict get $grid nx] [dict get $grid ny]
+} -result {{-1 0 5 10 20 21} {-1 0 5 10 20 21} 5 5}
+
+test ringcheck-geometry-openings-frame {a frame has one opening; a group inside it lies in it, one outside is left out} -body {
+    ringcheck::openings [pring_rects 0 0 100 100 10] {{{nmos 40 40 60 60}} {{nmos 200 0 210 10}}}
+} -result {areas {1 6400} inside {0 1}}
+
+test ringcheck-geometry-openings-bar {a frame with a bar across it has two openings, each holding its own group} -body {
+    ringcheck::openings [concat [pring_rects 0 0 100 100 10] {{psubdiff 45 10 55 90}}] \
+        {{{nmos 20 40 30 60}} {{pmos 70 40 80 60}}}
+} -result {areas {1 2800 2 2800} inside {0 1 1 2}}
+
+test ringcheck-geometry-openings-strip {a straight strip of five tap rectangles has no opening} -body {
+    set strip {{psubdiff 0 0 20 6} {psubdiffcont 20 0 40 6} {psubdiff 40 0 60 6} {psubdiffcont 60 0 80 6} {psubdiff 80 0 100 6}}
+    ringcheck::openings $strip {{{nmos 40 10 60 30}}}
+} -result {areas {} inside {}}
+
+test ringcheck-geometry-openings-gap {a frame with a gap of one unit has no opening} -body {
+    set ring [lrange [pring_rects 0 0 100 100 10] 0 2]
+    lappend ring {psubdiff 90 10 100 50} {psubdiff 90 51 100 90}
+    ringcheck::openings $ring {{{nmos 40 40 60 60}}}
+} -result {areas {} inside {}}
+
+test ringcheck-geometry-openings-on-tap {a group lying wholly on the tap is enclosed but in no opening} -body {
+    ringcheck::openings [pring_rects 0 0 100 100 10] {{{nmos 0 40 10 60}}}
+} -result {areas {1 6400} inside {0 {}}}
+
+test ringcheck-geometry-covered {a device over two abutting tub rectangles is covered, over one of them it is not} -body {
+    list [ringcheck::covered {{nmos 10 10 20 20}} {{dnwell 0 0 15 30} {dnwell 15 0 30 30}}] \
+        [ringcheck::covered {{nmos 10 10 20 20}} {{dnwell 0 0 15 30}}] \
+        [ringcheck::covered {{nmos 10 10 20 20}} {}]
+} -result {1 0 0}
+
+set inner_p [concat [nring_rects 0 0 100 100 10] [pring_rects 20 20 80 80 10] {{nmos 40 40 60 60}}]
+set inner_n [concat [pring_rects 0 0 100 100 10] [nring_rects 20 20 80 80 10] {{nmos 40 40 60 60}}]
+foreach {order map} {given concat reversed lreverse} {
+    test ringcheck-geometry-innermost-pring-$order "an nfet in a P+ ring inside an N+ ring passes (rectangles $order)" -body {
+        dict get [ringcheck::check [$map $inner_p]] misses
+    } -result {}
+
+    test ringcheck-geometry-innermost-nring-$order "an nfet in an N+ ring inside a P+ ring is a miss (rectangles $order)" -body {
+        dict get [ringcheck::check [$map $inner_n]] misses
+    } -result {{40 40 {nfet nmos}}}
+}
+
+test ringcheck-geometry-nested-prings {an nfet inside two nested P+ rings passes} -body {
+    dict get [ringcheck::check [concat [pring_rects 0 0 100 100 10] [pring_rects 20 20 80 80 10] \
+        {{nmos 40 40 60 60}}]] misses
+} -result {}
+
+# an outer ring round an nfet and a pfet, the pfet in its N+ ring
+set block [concat [pring_rects 0 0 300 100 10] [nring_rects 150 20 250 80 10] {{nmos 40 40 60 60} {pmos 190 40 210 60}}]
+test ringcheck-geometry-inner-deleted {the nfet's own P+ ring missing: a miss on the nfet only} -body {
+    dict get [ringcheck::check $block] misses
+} -result {{40 40 {nfet nmos}}}
+
+test ringcheck-geometry-inner-kept {the nfet in its own P+ ring inside the outer one: passes} -body {
+    dict get [ringcheck::check [concat $block [pring_rects 20 20 100 80 10]]] misses
+} -result {}
+
+test ringcheck-geometry-pfet-inner-deleted {an outer N+ ring round a pfet and an nfet in its P+ ring: a miss on the pfet} -body {
+    set rects [concat [nring_rects 0 0 300 100 10] [pring_rects 150 20 250 80 10] {{pmos 40 40 60 60} {nmos 190 40 210 60}}]
+    dict get [ringcheck::check $rects] misses
+} -result {{40 40 {pfet pmos}}}
+
+set mixed [concat [pring_rects 0 0 200 100 10] {{pmos 40 40 60 60} {nmos 140 40 160 60}}]
+test ringcheck-geometry-mixed {a P+ ring round an nfet and an unringed pfet: both are misses} -body {
+    dict get [ringcheck::check $mixed] misses
+} -result {{40 40 {pfet pmos}} {140 40 {nfet nmos}}}
+
+test ringcheck-geometry-mixed-reversed {the same with the rectangles in reverse order} -body {
+    dict get [ringcheck::check [lreverse $mixed]] misses
+} -result {{40 40 {pfet pmos}} {140 40 {nfet nmos}}}
+
+set ladder [concat [pring_rects 0 0 300 100 10] [nring_rects 160 20 280 80 10] {{nmos 40 40 60 60} {pmos 210 40 230 60}}]
+test ringcheck-geometry-ladder {a P+ ring with a bar across it: the nfet in one opening, the ringed pfet in the other, passes} -body {
+    dict get [ringcheck::check [concat $ladder {{psubdiff 140 10 150 90}}]] misses
+} -result {}
+
+test ringcheck-geometry-ladder-open {the same without the bar: a miss on the nfet} -body {
+    dict get [ringcheck::check $ladder] misses
+} -result {{40 40 {nfet nmos}}}
+
+test ringcheck-geometry-body-strip {an nfet over its own body strip, in no ring, is a miss} -body {
+    dict get [ringcheck::check {{psubdiff 0 0 100 10} {psubdiffcont 10 2 90 8} {nmos 40 20 60 40}}] misses
+} -result {{40 20 {nfet nmos}}}
+
+test ringcheck-geometry-tub-nfet-counts {an nfet in a tub counts as a device of the other kind in a pfet's N+ ring} -body {
+    set tub [concat {{dnwell 100 20 180 80}} [nring_rects 100 20 180 80 10] {{nmos 130 40 150 60}}]
+    set rects [concat [nring_rects 0 0 200 100 5] $tub {{pmos 40 40 60 60}}]
+    list [dict get [ringcheck::check $tub] misses] [dict get [ringcheck::check $rects] misses]
+} -result {{} {{40 40 {pfet pmos}}}}
+
+# Overlapping P+ and N+ paint, which Magic cannot save, lets two rings enclose one nfet without nesting.
+foreach {right area misses} {160 7200 {} 150 6400 {{70 40 {nfet nmos}}}} {
+    test ringcheck-geometry-crossing-rings-$area "crossing rings of 6400 and $area square units: the smaller opening decides, equal ones are a miss" -body {
+        set rects [concat [pring_rects 0 0 100 100 10] [nring_rects 50 0 $right 100 10] {{nmos 70 40 80 60}}]
+        list [dict get [ringcheck::check $rects] misses] [dict get [ringcheck::check [lreverse $rects]] misses]
+    } -result [list $misses $misses]
+}
 
 test ringcheck-geometry-empty-rect {a reversed rectangle on a layer the check reads is refused} -body {
     refuses {ringcheck::check {{psubdiff 10 0 0 10}}} "*empty or reversed rectangle on psubdiff*"

@@ -120,6 +120,58 @@ if {[catch {
     fet pfetlvt pdiff 1.4 1.2
     finish ringcase_pfet_nring
 
+    # a closed tap loop 0.3 um wide with a contact along its bottom side
+    proc loop {tap contact x0 y0 x1 y1} {
+        ring $tap $x0 $y0 $x1 $y1 0.3
+        rect $contact [expr {$x0 + 0.5}] [expr {$y0 + 0.065}] [expr {$x1 - 0.5}] [expr {$y0 + 0.235}]
+    }
+
+    # one outer P+ ring round an nfet in its own P+ ring and a pfet in its own N+ ring and n-well
+    proc block {inner} {
+        loop psubdiff psubdiffcont 0 0 10 5
+        if {$inner} { loop psubdiff psubdiffcont 1 1 4.5 4 }
+        fet nfetlvt ndiff 2.5 2.3
+        rect nwell 5.2 0.6 9.6 4.4
+        loop nsubdiff nsubdiffcont 5.5 1 9.3 4
+        fet pfetlvt pdiff 7.2 2.3
+    }
+
+    start ringcase_inner_kept
+    block 1
+    finish ringcase_inner_kept
+
+    start ringcase_inner_deleted
+    block 0
+    finish ringcase_inner_deleted
+
+    start ringcase_pring_in_nring
+    rect nwell -0.5 -0.5 6.5 6.5
+    loop nsubdiff nsubdiffcont 0 0 6 6
+    loop psubdiff psubdiffcont 1.5 1.5 4.5 4.5
+    fet nfetlvt ndiff 2.9 2.8
+    finish ringcase_pring_in_nring
+
+    start ringcase_nring_in_pring
+    loop psubdiff psubdiffcont 0 0 6 6
+    rect nwell 1 1 5 5
+    loop nsubdiff nsubdiffcont 1.5 1.5 4.5 4.5
+    fet nfetlvt ndiff 2.9 2.8
+    finish ringcase_nring_in_pring
+
+    start ringcase_nested_prings
+    loop psubdiff psubdiffcont 0 0 6 6
+    loop psubdiff psubdiffcont 1.5 1.5 4.5 4.5
+    fet nfetlvt ndiff 2.9 2.8
+    finish ringcase_nested_prings
+
+    # a pfet in its n-well but in no N+ ring of its own, beside the nfet
+    start ringcase_mixed
+    loop psubdiff psubdiffcont 0 0 8 4
+    fet nfetlvt ndiff 1.5 1.8
+    rect nwell 4 1 7 3
+    fet pfetlvt pdiff 5.2 1.8
+    finish ringcase_mixed
+
     # tub of 8 x 8 um, its n-well ring 1.4 um wide over the edge, an nfet in the isolated p-well
     proc tub {} {
         rect dnwell 0 0 8 8
