@@ -11,6 +11,7 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch phases
+RINGCHECK_CELLS := $(CELLS) bootswitch phases
 
 .PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff
@@ -34,9 +35,9 @@ signoff:
 	signoff run signoff/sampler.toml $(SIGNOFF_FLAGS)
 
 # Magic ends with status 0 when a script does not parse, so a pass also needs its line.
-ringcheck: $(CELLS:%=build/mag/%.mag)
+ringcheck: $(RINGCHECK_CELLS:%=build/mag/%.mag)
 	@mkdir -p build/log
-	@for cell in $(CELLS); do \
+	@for cell in $(RINGCHECK_CELLS); do \
 		log=build/log/$$cell.ringcheck.log; \
 		MAG=build/mag/$$cell.mag $(MAGIC) checks/ringcheck.tcl </dev/null >$$log 2>&1; status=$$?; \
 		grep '^ringcheck:' $$log || cat $$log; \
