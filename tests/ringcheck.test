@@ -85,7 +85,7 @@ test ringcheck-pfet-in-nring {a pfet inside a closed N+ ring in an n-well passes
     ringcheck_run [ring_case ringcase_pfet_nring]
 } -result {0 {{ringcheck: ringcase_pfet_nring passed (1 devices, 0 tubs)}}}
 
-# innermost ring (design review record W-8)
+# innermost ring
 test ringcheck-inner-kept {an nfet in its P+ ring and a pfet in its N+ ring, both inside an outer P+ ring, pass} -body {
     ringcheck_run [ring_case ringcase_inner_kept]
 } -result {0 {{ringcheck: ringcase_inner_kept passed (2 devices, 0 tubs)}}}
