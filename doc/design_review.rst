@@ -397,10 +397,11 @@ Weaknesses found while building
      - ringcheck passes a device that lies inside any closed ring, however far away. A ring round a whole
        block hides a deleted inner ring, so guard_ring_deleted could pass unseen.
      - high
-     - None in the check yet. The sampler layout must hold no outer ring round the clock-phase nfets, or the
-       rule must ask for the nearest ring.
-     - The guard_ring_deleted fault, once the sampler layout exists.
-     - open (todo:fault:guard_ring_deleted)
+     - The check asks for the innermost ring. Round each nfet outside a tub it must be a P+ ring, round each
+       pfet an N+ ring, and it must hold no device of the other kind.
+     - Tests ringcheck-inner-deleted, ringcheck-nring-in-pring, ringcheck-mixed and the nested, ladder and
+       crossing cases among ringcheck-geometry-*. The guard_ring_deleted fault, once the sampler layout exists.
+     - check fixed, fault open (todo:fault:guard_ring_deleted)
    * - W-9
      - pair draws its body tap and its s bus on one side only. In the extraction of pair_mid the wiring of d1
        is about 3.01 fF against 2.79 fF for d2, and each drain bus runs beside the other device's gate line

@@ -297,14 +297,20 @@ modelled. The reset noise of S3 and the noise of the bootstrap loops during hold
 ## Guard-ring rule
 
 Extraction cannot see a missing guard ring, because the other taps still tie the substrate and the wells.
-`checks/ringcheck.tcl` (Magic Tcl) reads a flattened layout and requires every nfet outside a deep n-well tub to
-lie inside a closed loop of P+ tap, every pfet inside a closed loop of N+ tap, and the isolated p-well of every
-tub inside a closed loop of N+ tap. A loop is closed when no path through untapped area, including a gap of one
-grid step or a join at a corner only, leads from the device to the outside of the layout. On a miss it prints
+`checks/ringcheck.tcl` (Magic Tcl) reads a flattened layout and requires the innermost closed loop of tap round
+every nfet outside a deep n-well tub to be P+ tap and the innermost round every pfet to be N+ tap. That loop must
+hold no device of the other kind, and an nfet in a tub counts as such a device. An nfet wholly over a tub is exempt
+from the rule for itself, and the isolated p-well of every tub must lie inside a closed loop of N+ tap. A loop is
+one opening of one connected shape of tap, so a ring with a bar across it forms two loops. It is closed when no path
+through area free of that shape, including a gap of one grid step or a join at a corner only, leads from the device
+to the outside of the layout. The innermost loop is the one of least area. A ring round a whole block therefore
+cannot stand in for a deleted inner ring, because an nfet left in an outer P+ ring that also holds a pfet is a miss
+on the nfet. Two loops that both enclose a device are nested unless P+ and N+ paint overlap, which Magic cannot save
+because both lie on its active plane, and loops of equal least area must then all be right. On a miss it prints
 `ringcheck: guard ring missing around DEVICE` with the device type and its lower-left corner in um, for every miss,
-and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It saves the flattened layout in a
-folder that tcllib's `fileutil::maketempdir` makes, and exits 2 when Magic cannot load tcllib. It does not check
-that a ring is tied to a net, and any enclosing ring satisfies it, however far away.
+and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It saves the flattened layout in a folder
+that tcllib's `fileutil::maketempdir` makes, and exits 2 when Magic cannot load tcllib. It does not check that a
+ring is tied to a net, and the p-well of a tub is satisfied by any enclosing N+ loop, however far away.
 
 ## Commands
 
@@ -312,7 +318,7 @@ that a ring is tied to a net, and any enclosing ring satisfies it, however far a
 |---|---|
 | `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set, and the netlists of `sampler` and `bootswitch` |
 | `make stress` | writes the stress probes into every deck of `benches/` from the sampler's netlist |
-| `make ringcheck` | runs `checks/ringcheck.tcl` on every built cell |
+| `make ringcheck` | runs `checks/ringcheck.tcl` on every primitive test cell and on the bootswitch and phases layouts (`make ringcheck RINGCHECK_CELLS=pring_mid` runs it on the cells named) |
 | `make sizing` | extracts switch_mid and dnwtub_mid, runs the hand sizing and its second simulations, and writes `doc/sizing.rst` |
 | `make devices` | runs the device-data deck at the five corners and writes `tests/cases/devices.txt` |
 | `make` | `make views`, then `signoff run signoff/sampler.toml` |
