@@ -12,6 +12,7 @@ endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch phases
 LAYOUTS := bootswitch phases
+RINGCHECK_CELLS := $(CELLS) $(LAYOUTS)
 
 .PHONY: all views test signoff ringcheck sizing devices stress clean
 all: views signoff
@@ -40,9 +41,9 @@ signoff:
 	signoff run signoff/sampler.toml $(SIGNOFF_FLAGS)
 
 # Magic ends with status 0 when a script does not parse, so a pass also needs its line.
-ringcheck: $(CELLS:%=build/mag/%.mag)
+ringcheck: $(RINGCHECK_CELLS:%=build/mag/%.mag)
 	@mkdir -p build/log
-	@for cell in $(CELLS); do \
+	@for cell in $(RINGCHECK_CELLS); do \
 		log=build/log/$$cell.ringcheck.log; \
 		MAG=build/mag/$$cell.mag $(MAGIC) checks/ringcheck.tcl </dev/null >$$log 2>&1; status=$$?; \
 		grep '^ringcheck:' $$log || cat $$log; \
