@@ -12,7 +12,7 @@ endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch phases
 
-.PHONY: all views test signoff ringcheck sizing devices stress clean
+.PHONY: all views test signoff ringcheck primcheck sizing devices stress clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
@@ -45,6 +45,19 @@ ringcheck: $(CELLS:%=build/mag/%.mag)
 		fi; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Every block is checked before the worst status is returned.
+primcheck:
+	@mkdir -p build/log
+	@worst=0; for cell in $(BLOCKS); do \
+		log=build/log/$$cell.primcheck.log; \
+		MAG=build/mag/$$cell.mag $(MAGIC) checks/primcheck.tcl </dev/null >$$log 2>&1; status=$$?; \
+		grep '^primcheck:' $$log || cat $$log; \
+		if [ $$status -eq 0 ] && ! grep -q "^primcheck: $$cell passed (" $$log; then \
+			echo "primcheck: $$cell gave no verdict"; status=2; \
+		fi; \
+		[ $$status -le $$worst ] || worst=$$status; \
+	done; exit $$worst
 
 sizing: views
 	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid
