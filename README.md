@@ -306,6 +306,24 @@ and exits 1. It exits 2 on a missing, empty, garbled or unreadable layout. It sa
 folder that tcllib's `fileutil::maketempdir` makes, and exits 2 when Magic cannot load tcllib. It does not check
 that a ring is tied to a net, and any enclosing ring satisfies it, however far away.
 
+## Primitive rule
+
+A block is drawn from primitive instances, wires and labels only. `checks/primcheck.tcl` (Magic Tcl, run with
+`MAG=path/to/cell.mag` like the ring check) reads the saved layout of the block and its subcells. The top cell may
+hold paint on poly, li, metal1 to metal5, their contacts and vias, fill and marks that draw no mask. Any other
+type of the kit is a device layer: diffusion and tap of every kind with their contacts, transistors and
+varactors (poly across diffusion is saved as a transistor), resistors, diodes, MIM layers and their contacts, and
+every well including n-well and deep n-well. The check prints one line for each connected shape of a device layer
+in the top cell, `primcheck: device layer LAYER painted in the top cell of CELL at (x, y) um`, where the point is
+the lower-left corner of the shape's bounding box and the lines are sorted by x, then y, then layer. A top cell
+without a subcell gives `primcheck: CELL has no subcell and is not built from primitives`. A subcell is taken as a
+primitive when its own top holds device paint. A subcell without any is taken as a block and judged the same way
+in turn, and one that holds neither devices nor subcells gives `primcheck: subcell CHILD of CELL is not a primitive
+(no device and no subcell)`. Any of these exits 1. A pass prints `primcheck: CELL passed (N subcells)`, counting
+the uses in the top cell, and exits 0. A missing, empty or garbled file, a missing or garbled subcell, a layer that
+the kit does not have, or MAG unset exits 2 with `primcheck: cannot read ...`. The check does not look inside a
+primitive, so a device painted in a subcell of its own making, or a kit cell placed as a subcell, passes it.
+
 ## Commands
 
 | command | what it does |
@@ -313,6 +331,7 @@ that a ring is tied to a net, and any enclosing ring satisfies it, however far a
 | `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set, and the netlists of `sampler` and `bootswitch` |
 | `make stress` | writes the stress probes into every deck of `benches/` from the sampler's netlist |
 | `make ringcheck` | runs `checks/ringcheck.tcl` on every built cell |
+| `make primcheck` | runs `checks/primcheck.tcl` on `sampler`, `bootswitch` and `phases` in `build/mag/` and exits with the worst status |
 | `make sizing` | extracts switch_mid and dnwtub_mid, runs the hand sizing and its second simulations, and writes `doc/sizing.rst` |
 | `make devices` | runs the device-data deck at the five corners and writes `tests/cases/devices.txt` |
 | `make` | `make views`, then `signoff run signoff/sampler.toml` |
@@ -347,7 +366,7 @@ KLayout deck), LVS (netgen), extraction and the specification. Only a last line 
 | folder | contents |
 |---|---|
 | `prims/` | the primitives, their shared code (`mosrow.tcl`, `guardring.tcl`), `rules.tcl`, `sets.tcl`, and the build scripts `build.tcl` and `netlist.tcl` |
-| `checks/` | `ringcheck.tcl` |
+| `checks/` | `ringcheck.tcl`, `primcheck.tcl` |
 | `sizing/` | the hand sizing (`ron.tcl`, `bootcap.tcl`, `ktc.tcl`), the device model, the second simulations and `report.tcl` |
 | `sampler/` | `params.tcl` (the chosen sizes), the schematics `sampler.spice` and `bootswitch.spice`, and `netlist.tcl` |
 | `signoff/` | `sampler.toml`, the two locked limits files (copied unchanged) and `pending` |
