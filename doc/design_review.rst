@@ -423,7 +423,10 @@ Weaknesses found while building
        hand, so a change to the island must be followed in both.
      - low
      - None yet.
-     - The tests that compare the restated extent with the drawn box, for the least devices only.
+     - Tests ring-clearance-SET and dnwtub-clearance-CELL compare the restated extent with the drawn device for
+       the least, middle and greatest set of pring, nring and dnwtub and for the sampler's S1 tub (sampler_s1).
+       In a probe on uncommitted copies, raising the top of device_box by 0.005 um failed the six ring tests and
+       widening the width of extent by 0.01 um failed the four tub tests.
      - open
    * - W-12
      - The gate capacitance cgg that BSIM4 reports at an operating point leaves out the overlap and fringe:

@@ -316,18 +316,67 @@ foreach set {dnwtub_min dnwtub_mid dnwtub_max} {
     } -result [list {d g s pwell ring} {d g s pwell ring}]
 }
 
-test dnwtub-min-clearance {dnwtub_min: the diffusion keeps difftap.3 from the P+ tap in x, the m1 met1.2 in y, no more} -body {
-    set mag [file join $::scratch mag dnwtub_min.mag]
-    if {![file exists $mag]} { set mag [magic_build dnwtub_min [file join $::scratch mag]] }
-    lassign [lindex [loops $mag {psubdiff psubdiffcont}] 0] x0 y0 x1 y1
-    set dx {}; set my {}
-    foreach r [mag_rects $mag {ndiff ndiffc nmoslvt}] { lappend dx [lindex $r 0] [lindex $r 2] }
-    foreach r [mag_rects $mag {metal1 viali via1}] {
-        if {[lindex $r 0] > $x0 && [lindex $r 2] < $x1} { lappend my [lindex $r 1] [lindex $r 3] }
-    }
-    lmap v [list [expr {[tcl::mathfunc::min {*}$dx] - $x0}] [expr {$x1 - [tcl::mathfunc::max {*}$dx]}] \
-        [expr {[tcl::mathfunc::min {*}$my] - $y0}] [expr {$y1 - [tcl::mathfunc::max {*}$my]}]] { format %.3f [expr {$v * 0.005}] }
-} -result {0.270 0.270 0.140 0.140}
+# draws a tub of the given parameters into NAME.mag, as build.tcl draws a set
+proc tub_build {name params dir} {
+    file mkdir $dir
+    set script [file join $dir build-$name.tcl]
+    set fh [open $script w]
+    puts $fh "source [list [file join $::root prims load.tcl]]\nsource [list [file join $::root prims paint.tcl]]"
+    puts $fh "drc off\nsnap internal\ncellname rename (UNNAMED) [list $name]\nprim::dnwtub::draw [list $params]"
+    puts $fh "save [list [file join $dir $name]]\nquit -noprompt"
+    close $fh
+    set rc [catch {exec magic -dnull -noconsole -rcfile [magicrc] $script < /dev/null 2>@1} out]
+    set mag [file join $dir $name.mag]
+    if {$rc || ![file exists $mag]} { error "magic build of $name failed: [string range $out end-600 end]" }
+    return $mag
+}
+
+source [file join $::root sampler params.tcl]
+set tub_cells {}
+foreach set {dnwtub_min dnwtub_mid dnwtub_max} { lappend tub_cells $set [lindex [prim::sets::get $set] 1] }
+lappend tub_cells sampler_s1 [lindex [dict get [sampler::params::cells] sampler_s1] 1]
+
+# Margins left, right, bottom, top from the P+ loop's opening: the diffusion's in x, the m1 risers' in y. At the
+# least opening they are difftap.3 and met1.2; otherwise the opening less the extent, centred to the grid.
+foreach {cell margins} {
+    dnwtub_min {0.270 0.270 0.140 0.140}
+    dnwtub_mid {0.270 0.270 0.140 0.140}
+    dnwtub_max {14.565 14.565 13.225 13.225}
+    sampler_s1 {0.270 0.270 0.140 0.140}
+} {
+    test dnwtub-clearance-$cell "$cell: the drawn diffusion width and m1 reach are the extent that check counts,\
+        with margins $margins um" -body {
+        set p [dict get $::tub_cells $cell]
+        set mag [file join $::scratch mag $cell.mag]
+        if {![file exists $mag]} {
+            if {$cell eq "sampler_s1"} {
+                set mag [tub_build $cell $p [file join $::scratch mag]]
+            } else {
+                set mag [magic_build $cell [file join $::scratch mag]]
+            }
+        }
+        lassign [prim::dnwtub::extent [dict get $p device]] width reach
+        lassign [lindex [loops $mag {psubdiff psubdiffcont}] 0] x0 y0 x1 y1
+        set dx {}; set dy {}; set my {}
+        foreach r [mag_rects $mag {ndiff ndiffc nmoslvt}] {
+            lappend dx [lindex $r 0] [lindex $r 2]
+            lappend dy [lindex $r 1] [lindex $r 3]
+        }
+        foreach r [mag_rects $mag {metal1 viali via1}] {
+            if {[lindex $r 0] > $x0 && [lindex $r 2] < $x1} { lappend my [lindex $r 1] [lindex $r 3] }
+        }
+        lassign [list [tcl::mathfunc::min {*}$dx] [tcl::mathfunc::max {*}$dx]] left right
+        lassign [list [tcl::mathfunc::min {*}$dy] [tcl::mathfunc::max {*}$dy]] bottom top
+        lassign [list [tcl::mathfunc::min {*}$my] [tcl::mathfunc::max {*}$my]] low high
+        set drawn [lmap v [list [expr {$right - $left}] [expr {$bottom - $low}] [expr {$high - $top}]] {
+            format %.3f [expr {$v * 0.005}]
+        }]
+        list [expr {$drawn eq [lmap v [list $width $reach $reach] { format %.3f $v }]}] \
+            [lmap v [list [expr {$left - $x0}] [expr {$x1 - $right}] [expr {$low - $y0}] [expr {$y1 - $high}]] {
+                format %.3f [expr {$v * 0.005}]
+            }]
+    } -result [list 1 $margins]
+}
 
 test dnwtub-mag-rects-garbled {reading rectangles from a .mag with a cut-off rect line fails} -body {
     set f [file join $::scratch garbled-tub.mag]

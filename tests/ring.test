@@ -328,8 +328,16 @@ foreach set {pring_min pring_mid pring_max nring_min nring_mid nring_max} {
     } -result {tap 1 li 1 m1 1}
 }
 
-foreach set {pring_min nring_min} {
-    test ring-clearance-$set "$set: the device drawn is the box check counts, and clears the tap by 0.28 um each side" -body {
+# margins left, bottom, right, top: the opening less the counted box, split with any odd grid step right or top
+foreach {set margins} {
+    pring_min {0.280 0.280 0.280 0.280}
+    pring_mid {9.615 4.620 9.620 4.620}
+    pring_max {13.440 16.620 13.445 16.620}
+    nring_min {0.280 0.280 0.280 0.280}
+    nring_mid {7.515 3.120 7.520 3.120}
+    nring_max {13.190 14.620 13.195 14.620}
+} {
+    test ring-clearance-$set "$set: the device drawn is the box check counts, centred in the opening ($margins um)" -body {
         lassign [prim::sets::get $set] ring p
         set rects [mag_rects [ring_mag $set]]
         set g [prim::r grid]
@@ -351,7 +359,7 @@ foreach set {pring_min nring_min} {
         list $same [lmap m [list [expr {$dx0 - $ox0}] [expr {$dy0 - $oy0}] [expr {$ox1 - $dx1}] [expr {$oy1 - $dy1}]] {
             format %.3f [expr {$m * $g}]
         }]
-    } -result {1 {0.280 0.280 0.280 0.280}}
+    } -result [list 1 $margins]
 }
 
 # a ring opened by one grid on one layer
