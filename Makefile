@@ -14,7 +14,7 @@ BLOCKS := sampler bootswitch phases
 LAYOUTS := bootswitch phases
 RINGCHECK_CELLS := $(CELLS) $(LAYOUTS)
 
-.PHONY: all views test signoff ringcheck sizing devices stress clean
+.PHONY: all views test signoff ringcheck primcheck sizing devices stress clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(LAYOUTS:%=build/mag/%.mag)
@@ -53,6 +53,19 @@ ringcheck: $(RINGCHECK_CELLS:%=build/mag/%.mag)
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
+# Every block is checked before the worst status is returned.
+primcheck: $(LAYOUTS:%=build/mag/%.mag)
+	@mkdir -p build/log
+	@worst=0; for cell in $(LAYOUTS); do \
+		log=build/log/$$cell.primcheck.log; \
+		MAG=build/mag/$$cell.mag $(MAGIC) checks/primcheck.tcl </dev/null >$$log 2>&1; status=$$?; \
+		grep '^primcheck:' $$log || cat $$log; \
+		if [ $$status -eq 0 ] && ! grep -q "^primcheck: $$cell passed (" $$log; then \
+			echo "primcheck: $$cell gave no verdict"; status=2; \
+		fi; \
+		[ $$status -le $$worst ] || worst=$$status; \
+	done; exit $$worst
+
 sizing: views
 	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid
 	tclsh sizing/report.tcl >doc/sizing.rst.tmp && mv doc/sizing.rst.tmp doc/sizing.rst
@@ -66,6 +79,7 @@ stress: build/spice/sampler.spice
 test: views
 	tclsh tests/run.tcl
 	$(MAKE) ringcheck
+	$(MAKE) primcheck
 	$(MAKE) all
 
 clean:
