@@ -292,7 +292,7 @@ namespace eval layout {
         # precharge and pass pfets in one n-well on ct
         set xp [expr {$x_cb + 0.2 + 1.0 + $e + $band + $c + 0.18}]
         place xprecharge sampler_precharge $xp 0
-        set x_ct [expr {[lindex [pin xprecharge b] 3] + 0.55 + $pitch3}]
+        set x_ct [expr {[right xprecharge] + $pitch3}]
         set xq [expr {$x_ct + 0.565}]
         place xpass sampler_pass $xq 0
         set nring [ring bootswitch_nring nring [union [list [bbox xprecharge] [bbox xpass]]] ct \
@@ -323,7 +323,7 @@ namespace eval layout {
         # risers to the channel above the row
         set hooks {}
         lappend hooks [list [net $nets xprecharge a] [hook xprecharge a [expr {$xp - 0.565}]]]
-        lappend hooks [list [net $nets xprecharge g] [hook xprecharge g [expr {[lindex [pin xprecharge g] 3] + 0.55}]]]
+        lappend hooks [list [net $nets xprecharge g] [hook xprecharge g [right xprecharge]]]
         lappend hooks [list [net $nets xpass g] [hook xpass g [expr {[lindex [pin xpass g] 3] + 0.55}]]]
         lappend hooks [list [net $nets xpass b] [hook xpass b [expr {[lindex [pin xpass g] 3] + 0.55 + $pitch3}]]]
         foreach inst {xpulldown xdischarge xfollow} {
@@ -588,6 +588,11 @@ namespace eval layout {
     proc net {nets inst port} { return [dict get $nets $inst $port] }
 
     proc cell {sch inst} { return [lindex [dict get $sch instances $inst] 1] }
+
+    # the first riser slot right of every metal2 port line of a switch
+    proc right {inst} {
+        return [expr {max([lindex [pin $inst a] 3], [lindex [pin $inst g] 3], [lindex [pin $inst b] 3]) + 0.55}]
+    }
 
     proc hook {inst port x} { return [list $x [escape $inst $port $x]] }
 

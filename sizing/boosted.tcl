@@ -58,6 +58,15 @@ namespace eval sizing::boosted {
         return $out
     }
 
+    # every net's capacitance to all others, F
+    proc totals {caps} {
+        set out [dict create]
+        dict for {pair c} $caps {
+            foreach net $pair { dict set out $net [expr {([dict exists $out $net] ? [dict get $out $net] : 0.0) + $c}] }
+        }
+        return $out
+    }
+
     # nwell area of a saved .mag cell, um^2; the rectangles must not overlap
     proc nwell_area {text} {
         if {![regexp -line {^magscale (\d+) (\d+)$} $text -> a b]} { error "boosted: the layout has no magscale line" }

@@ -205,7 +205,7 @@ namespace eval sizing::report {
         append out "The greatest terminal pair of the bootstrap is the boosted node against ground, r (vdd + vin).\n"
         append out "The ratio is the least that meets S1's resistance at 1.08 V, rounded up to whole MIM units for area and supply current.\n\n"
         append out [table {quantity value} [list \
-            [list "C_P (S1 gate and wiring estimate)" "[fmt %.2f [expr {$c_gate * 1e15}]] fF"] \
+            [list "C_P (S1 gate, loop devices and extracted wiring)" "[fmt %.2f [expr {$c_gate * 1e15}]] fF"] \
             [list "least ratio C_B / C_P meeting Ron at 1.08 V" [fmt %.2f $least]] \
             [list "greatest ratio keeping 1.95 V at 1.32 V and full scale" [fmt %.2f $greatest]] \
             [list "C_B chosen (kit model)" "[fmt %.2f [expr {$c_boot * 1e15}]] fF, [dict get $sampler::params::boot units] units of [dict get $sampler::params::boot w] um"] \

@@ -134,9 +134,9 @@ proc bootloop_hand_slope {{scale 1.0}} {
     return [expr {-(1.0 - [sizing::bootcap::ratio_to_r [expr {$scale * [bootloop_ratio ss -40]}]])}]
 }
 
-# 0.03 V/V is at most a third of the distance from the hand slope -(1 - r) to the slope with C_B halved, the
+# 0.025 V/V is at most a third of the distance from the hand slope -(1 - r) to the slope with C_B halved, the
 # nearer of the two wrong ones (the other being +(1 - r)); bootloop-slope-tolerance-separates holds that.
-set ::bootloop_slope_tolerance 0.03
+set ::bootloop_slope_tolerance 0.025
 
 test bootloop-slope-tolerance-separates {the slope tolerance is at most a third of the distance from the hand
     slope to the nearer wrong one} -body {
@@ -145,9 +145,13 @@ test bootloop-slope-tolerance-separates {the slope tolerance is at most a third 
     expr {$::bootloop_slope_tolerance <= $nearer / 3.0 ? 1 : "the nearer wrong slope is [format %.4f $nearer] away"}
 } -result 1
 
-test bootloop-vin-slope-ss {vgs against vin in the loop at ss -40 C 1.08 V moves as -(1 - r) of the hand
+# The hand formula's C_P holds the drawn wiring (c_gate_wiring), so its slope is compared with the loop of the
+# extracted bootswitch; the loop built from the primitives has no wiring.
+test bootloop-vin-slope-ss {vgs against vin in the extracted loop at ss -40 C 1.08 V moves as -(1 - r) of the hand
     formula} -body {
-    set slope [dict get [bootloop_gate] slope]
+    set loop [sizing::bootloop::netlist_run ss -40 1.08 $::bootloop_vin [lindex [extracted bootswitch] 0] \
+        $::bootloop_dir]
+    set slope [dict get $loop slope]
     expr {abs($slope - [bootloop_hand_slope]) <= $::bootloop_slope_tolerance ? 1 \
         : "slope [format %.4f $slope] against [format %.4f [bootloop_hand_slope]]"}
 } -result 1
