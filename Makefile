@@ -67,7 +67,7 @@ primcheck: $(LAYOUTS:%=build/mag/%.mag)
 	done; exit $$worst
 
 sizing: views
-	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid
+	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid bootswitch
 	tclsh sizing/report.tcl >doc/sizing.rst.tmp && mv doc/sizing.rst.tmp doc/sizing.rst
 
 devices:

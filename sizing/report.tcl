@@ -87,7 +87,15 @@ namespace eval sizing::report {
             lassign $case corner temp
             dict set loop $case [sizing::bootloop::run $corner $temp $vdd $vin_max $dir]
         }
-        return [dict create design $design needed $needed refused $refused strict $strict budget $budget chosen $chosen sweeps $sweeps loop $loop \
+        set drawn {}
+        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2} {
+            lassign $case corner temp
+            foreach {key netlist} [list schematic [file join $root build spice bootswitch.spice] \
+                                       extracted [file join $root build extracted bootswitch.spice]] {
+                dict set drawn $case $key [sizing::bootloop::netlist_run $corner $temp $vdd $vin_max $netlist $dir]
+            }
+        }
+        return [dict create drawn $drawn design $design needed $needed refused $refused strict $strict budget $budget chosen $chosen sweeps $sweeps loop $loop \
             vcm $vcm c_boot $c_boot c_gate $c_gate ratio $ratio least $least \
             greatest $greatest bound $bound vin_max $vin_max]
     }
@@ -227,6 +235,22 @@ namespace eval sizing::report {
         append out "of track, adds charge from vdd to the boosted node. The formula is conservative for S1's resistance but\n"
         append out "not a bound on stress, so the stress of the drawn bootstrap is taken from its benches. The tests\n"
         append out "bootloop-vgs-ss, bootloop-vgs-tt and bootloop-vgs-ss-wrong-sign fail on this and are listed misses.\n\n"
+
+        set rows {}
+        foreach {case vdd} {{ss -40} 1.08 {tt 27} 1.2} {
+            set hand [sizing::bootcap::vgs $ratio $vdd $vin_max]
+            set row [list "[lindex $case 0] [lindex $case 1] C $vdd V" [fmt %.3f $hand]]
+            foreach key {schematic extracted} {
+                set sim [dict get $drawn $case $key]
+                lappend row [fmt %.3f [dict get $sim vgs_v]] [fmt %.1f [expr {[dict get $sim c_slope_f] * 1e15}]]
+            }
+            lappend rows $row
+        }
+        append out "The same bench round the whole bootswitch, from its schematic (build/spice/bootswitch.spice) and from\n"
+        append out "``signoff extract`` of its layout (build/extracted/bootswitch.spice). C_P is read from the slope of vgs\n"
+        append out "against vin between full scale and 0.3 V below, which the formula gives as -(1 - r). The sizing's C_P\n"
+        append out "holds the extracted wiring, so the extracted loop is the one that it describes.\n\n"
+        append out [table {case "hand vgs (V)" "schematic vgs (V)" "schematic C_P (fF)" "extracted vgs (V)" "extracted C_P (fF)"} $rows]
 
         append out "kT/C\n----\n\n"
         set b [sizing::ktc::budget 60e-15 290]
