@@ -400,8 +400,9 @@ Weaknesses found while building
      - The check asks for the innermost ring. Round each nfet outside a tub it must be a P+ ring, round each
        pfet an N+ ring, and it must hold no device of the other kind.
      - Tests ringcheck-inner-deleted, ringcheck-nring-in-pring, ringcheck-mixed and the nested, ladder and
-       crossing cases among ringcheck-geometry-*. The guard_ring_deleted fault, once the sampler layout exists.
-     - check fixed, fault open (todo:fault:guard_ring_deleted)
+       crossing cases among ringcheck-geometry-*. The guard_ring_deleted fault deletes the P+ ring round the
+       nfets of phases, and ``make ringcheck`` names the 15 nfets.
+     - fixed
    * - W-9
      - pair draws its body tap and its s bus on one side only. In the extraction of pair_mid the wiring of d1
        is about 3.01 fF against 2.79 fF for d2, and each drain bus runs beside the other device's gate line
@@ -423,7 +424,8 @@ Weaknesses found while building
      - The ring and tub generators restate the extent of their test transistor from the switch's island by
        hand, so a change to the island must be followed in both.
      - low
-     - None yet.
+     - None in the generators. The layout script places each primitive by the bounding box and the port lines
+       that the drawn cell reports, not by a restated extent.
      - Tests ring-clearance-SET and dnwtub-clearance-CELL compare the restated extent with the drawn device for
        the least, middle and greatest set of pring, nring and dnwtub and for the sampler's S1 tub (sampler_s1).
        In a probe on uncommitted copies, raising the top of device_box by 0.005 um failed the six ring tests and
@@ -595,3 +597,41 @@ Weaknesses found while building
      - The lock fails at once, naming the file, when its holder has ended, rather than taking it over.
      - runner-* tests of the helper and the lock.
      - open
+   * - W-30
+     - The first layout of bootswitch (commit 218d862) extracted to C_P = 50.9 fF at ss -40 C by the slope of
+       vgs against vin, against the sizing's estimate of 21.6 fF: 14 fF of n-well on ct and about 20 fF of
+       wiring to vss, vdd and hold. With C_B = 167.08 fF the ratio was 3.3 against the least 7.70, and S1's
+       vgs fell from 0.985 V to 0.896 V.
+     - high
+     - The sizing takes the extracted wiring (c_gate_wiring 52 fF) and C_B is 4 units of 7.8 um (505.62 fF).
+       The extracted C_P is then 62.8 fF, a ratio of 8.06.
+     - Tests boosted-sizing-covers, boosted-slope-second-simulation, boosted-vgs-extracted and bootloop-vin-slope-ss
+       on the extracted loop; doc/layout.rst.
+     - fixed
+   * - W-31
+     - With C_B at 444 fF and the former precharge (11.5 / 1.0 um) and discharge (1.5 um), C_B moved 5.7 mV
+       over the last 14 ns of hold at ss -40 C, so it did not settle in hold.
+     - medium
+     - Precharge 28 / 1.0 um in 4 fingers and discharge 4.5 um: 0.82 mV with C_B at 505.62 fF. The larger
+       precharge adds about 7 fF to C_P, which the sizing counts.
+     - Test bootloop-settled-ss.
+     - fixed
+   * - W-32
+     - The switches without dummies leave their gn line unconnected in bootswitch and phases: 35 floating stubs
+       of metal2 of about 0.07 fF each. LVS ignores them, and no bench sees them.
+     - low
+     - None yet. A layout that ties each stub to vss, as the schematic does, would remove them.
+     - signoff extract of bootswitch and phases (nets net_*_m2).
+     - open
+   * - W-33
+     - With C_B at 505.62 fF and the precharge at 28 / 1.0 um, the short form on the schematic (``.ci/run`` on a
+       clean clone of commit 6fd8b53) gives SFDR 82.7 dB at tt and 73.9 dB at fs_cold, against 88.1 dB and
+       77.7 dB before, and skew at tt rises from 277 to 376 ps. With C_B cut to a fifth (boot_cap_fifth) fs_cold
+       still gives 74.0 dB, so the boost no longer limits SFDR there. The precharge's gate, 28 um^2 on g, is
+       the likely load that slows S1's turn-off through the 1.0 um pull-down. Every row is still met.
+     - medium
+     - None yet. A shorter precharge (the same W / L at L = 0.5 um, a quarter of the gate area) or a wider
+       pull-down, weighed against C_P, in the next issue with the sampler's extraction.
+     - The sfdr bench at the short-form corners; doc/layout.rst.
+     - open
+

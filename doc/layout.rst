@@ -51,7 +51,7 @@ wiring to fixed nets as follows.
      - 8.9
    * - hold
      - 4.3
-   * - the switches' unconnected gn stubs
+   * - the switches' unconnected gn stubs (4 of the 5 touch g or ct)
      - 0.1
    * - total to fixed nets
      - 38.6
