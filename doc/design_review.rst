@@ -625,7 +625,7 @@ Weaknesses found while building
      - open
    * - W-33
      - With C_B at 505.62 fF and the precharge at 28 / 1.0 um, the short form on the schematic (``.ci/run`` on a
-       clean clone of commit 6fd8b53) gives SFDR 82.7 dB at tt and 73.9 dB at fs_cold, against 88.1 dB and
+       clean clone of commit e3d881a) gives SFDR 82.7 dB at tt and 73.9 dB at fs_cold, against 88.1 dB and
        77.7 dB before, and skew at tt rises from 277 to 376 ps. With C_B cut to a fifth (boot_cap_fifth) fs_cold
        still gives 74.0 dB, so the boost no longer limits SFDR there. The precharge's gate, 28 um^2 on g, is
        the likely load that slows S1's turn-off through the 1.0 um pull-down. Every row is still met.
