@@ -18,11 +18,11 @@ namespace eval sampler::params {
     variable hold {caps 2 units 4 w 2.59 l 2.59}
 
     # boot capacitor, one in each bootstrapped switch
-    variable boot {caps 1 units 4 w 7.8 l 7.8}
+    variable boot {caps 1 units 4 w 7.0 l 7.0}
 
     # bootstrap loop, its precharge and discharge scaled with the boot capacitor so that C_B settles within 1 mV
     # over the last 14 ns of hold at ss -40 C, and its pull-down with S1's gate
-    variable precharge {flavour pfet w 28.0 l 1.0 nf 4 dummies {a 0 b 0}}
+    variable precharge {flavour pfet w 14.0 l 0.5 nf 2 dummies {a 0 b 0}}
     variable pass {flavour pfet w 2.0 l 0.35 nf 1 dummies {a 0 b 0}}
     variable pulldown {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
     variable discharge {flavour nfet w 4.5 l 0.15 nf 1 dummies {a 0 b 0}}

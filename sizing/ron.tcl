@@ -12,7 +12,7 @@ namespace eval sizing::ron {
         ratio 9.0
         gain_least 0.76
         gain_row 0.75
-        c_gate_wiring 52e-15
+        c_gate_wiring 40e-15
         drive_factor 2.0
         share_s2s3 15e-6
         share_boot 25e-6
@@ -34,8 +34,8 @@ namespace eval sizing::ron {
     # MIM carried to the high corner (1.5 x 60.06 / 71.69 fF = 1.257, rounded up): at the nominal MIM fs would
     # need 1.5 with no high corner to cover, and no common mode from 0.2 V up then gives a held gain of 0.76.
     # c_gate_wiring is what the bootstrap's own devices and wiring put on the boosted node besides S1's gate. The
-    # extracted bootswitch gives C_P = 62.8 fF at ss -40 C from the slope of vgs against vin, 51.1 fF over S1's
-    # gate by the device data, of which 38.6 fF is wiring to fixed nets with the n-well on ct (sizing/boosted.tcl,
+    # extracted bootswitch gives C_P = 50.9 fF at ss -40 C from the slope of vgs against vin, 39.3 fF over S1's
+    # gate by the device data, of which 31.3 fF is wiring to fixed nets with the n-well on ct (sizing/boosted.tcl,
     # tests/layout.test). ratio is C_B/C_P of the bootstrap, settled in bootcap.tcl.
 
     proc input {name} {

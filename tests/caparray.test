@@ -197,13 +197,13 @@ proc drc_count {mag} {
 
 # the boot capacitor as sized, and as the boot_cap_fifth fault cuts it
 set cases {
-    caparray_boot       {caps 1 units 4 w 7.8 l 7.8}
-    caparray_boot_fifth {caps 1 units 2 w 4.88 l 4.88}
+    caparray_boot       {caps 1 units 4 w 7.0 l 7.0}
+    caparray_boot_fifth {caps 1 units 2 w 4.37 l 4.37}
 }
 
-test caparray-boot-fF {caparray_boot is 505.62 fF by the model, caparray_boot_fifth 101.20 fF} -body {
+test caparray-boot-fF {caparray_boot is 408.98 fF by the model, caparray_boot_fifth 81.72 fF} -body {
     lmap name {caparray_boot caparray_boot_fifth} { format %.2f [prim::caparray::cap_fF [dict get $cases $name]] }
-} -result {505.62 101.20}
+} -result {408.98 81.72}
 
 dict for {name p} $cases {
     test caparray-case-drc-$name "$name: Magic's full rules find no error in the built cell" -body {
