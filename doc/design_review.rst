@@ -603,17 +603,19 @@ Weaknesses found while building
        wiring to vss, vdd and hold. With C_B = 167.08 fF the ratio was 3.3 against the least 7.70, and S1's
        vgs fell from 0.985 V to 0.896 V.
      - high
-     - The sizing takes the extracted wiring (c_gate_wiring 52 fF) and C_B is 4 units of 7.8 um (505.62 fF).
-       The extracted C_P is then 62.8 fF, a ratio of 8.06.
+     - The sizing takes the extracted wiring (c_gate_wiring 40 fF) and C_B is the least whole size for the
+       ratio, 4 units of 7.0 um (408.98 fF). The extracted C_P is then 50.9 fF, a ratio of 8.04.
      - Tests boosted-sizing-covers, boosted-slope-second-simulation, boosted-vgs-extracted and bootloop-vin-slope-ss
        on the extracted loop; doc/layout.rst.
      - fixed
    * - W-31
      - With C_B at 444 fF and the former precharge (11.5 / 1.0 um) and discharge (1.5 um), C_B moved 5.7 mV
-       over the last 14 ns of hold at ss -40 C, so it did not settle in hold.
+       over the last 14 ns of hold at ss -40 C, so it did not settle in hold. A precharge of 28 / 1.0 um settled
+       it but put 28 um^2 of gate on g, raised the extracted C_P to 62.8 fF and the supply current at tt from
+       7.7 to 13.4 uA.
      - medium
-     - Precharge 28 / 1.0 um in 4 fingers and discharge 4.5 um: 0.82 mV with C_B at 505.62 fF. The larger
-       precharge adds about 7 fF to C_P, which the sizing counts.
+     - Precharge 14 / 0.5 um in 2 fingers, the same W / L with a quarter of the gate, and discharge 4.5 um:
+       0.016 mV with C_B at 408.98 fF.
      - Test bootloop-settled-ss.
      - fixed
    * - W-32
@@ -624,14 +626,17 @@ Weaknesses found while building
      - signoff extract of bootswitch and phases (nets net_*_m2).
      - open
    * - W-33
-     - With C_B at 505.62 fF and the precharge at 28 / 1.0 um, the short form on the schematic (``.ci/run`` on a
-       clean clone of commit e3d881a) gives SFDR 82.7 dB at tt and 73.9 dB at fs_cold, against 88.1 dB and
-       77.7 dB before, and skew at tt rises from 277 to 376 ps. With C_B cut to a fifth (boot_cap_fifth) fs_cold
-       still gives 74.0 dB, so the boost no longer limits SFDR there. The precharge's gate, 28 um^2 on g, is
-       the likely load that slows S1's turn-off through the 1.0 um pull-down. Every row is still met.
+     - SFDR on the schematic moves by several dB with the bootstrap's sizes, and at fs_cold its late read (1 ns
+       before track) sets it. From ``signoff sim signoff/sampler.toml sfdr --corner C --schematic`` (tt / fs_cold,
+       dB): C_B 167 fF with precharge 11.5 / 1.0 and discharge 1.5 (commit 4d17f7e), 88.1 / 77.7; on copies of
+       commit 734cb32, 505 fF with 28 / 1.0 and 4.5, 82.7 / 73.9; 505 fF with 14 / 0.5 and 4.5, 85.7 / 76.0; 505 fF with
+       14 / 0.5 and 1.5, 91.1 / 73.3; 505 fF with 11.5 / 1.0 and 1.5, 91.0 / 71.6; 409 fF with 14 / 0.5 and 4.5,
+       the sizes kept, 82.1 / 69.8 (early read 73.1). C_B cut to a fifth still gave 74.0 at fs_cold. The boost
+       therefore does not limit SFDR there, and no mechanism was found. Every value meets the 50 dB row and the
+       60 dB stretch row.
      - medium
-     - None yet. A shorter precharge (the same W / L at L = 0.5 um, a quarter of the gate area) or a wider
-       pull-down, weighed against C_P, in the next issue with the sampler's extraction.
-     - The sfdr bench at the short-form corners; doc/layout.rst.
+     - None yet. The hold-phase path from the input to the floating bottom plates (S1's off capacitance and its
+       p-well junction at the input, through the top plate held by the weak S3) is the next thing to measure,
+       with the sampler's extraction.
+     - The sfdr bench at the short-form corners.
      - open
-
