@@ -3,8 +3,8 @@ Design review record
 
 Each finding of the design review of the first release's plan (DR-1 to DR-10), each case of the second
 review of the plan (R2-1, R2-2), each case of the third review, of the schematic as built (R3-1 to R3-4), and each
-case of the fourth review (R4-1 to R4-6, with the test gaps of its mutation draw) is
-listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
+case of the fourth review (R4-1 to R4-6, with the test gaps of its mutation draw) and each case of the
+review of the bootswitch and phases layouts (L-1 to L-7) is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 state. High severity marks a case that would fail a binding row or let a
 planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
 signoff/pending, which is named in the state column. The figures of the schematic in the state column come from
@@ -325,6 +325,92 @@ The figures of this section come from the runs named in its state column.
      - Each test file run alone on a fresh clone after ``make views``.
      - fixed; every test file passed alone on a fresh clone at a093f30 after ``make views`` (tests/run.tcl
        with the file's name)
+
+Review of the bootswitch and phases layouts
+-------------------------------------------
+
+One reviewer who had no part in the change read the requirements, the plan (sections 3, 5, 7 and 9), the third
+review and the change at commit 734cb32: phases split out of the sampler's schematic, bootswitch and phases drawn
+by sampler/layout.tcl, and the boot capacitor resized on the extraction (then 444 fF). The reviewer ran
+``signoff sim ... --schematic`` on a copy, and the same run decks with the subcircuits bootswitch and phases
+replaced by their ``signoff extract`` netlists. The lead re-ran L-1 on the kept sizes before and after its fix.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - L-1
+     - With the drawn bootswitch and phases in the sampler's schematic, SFDR at ss_cold fell to 38.6 dB at the
+       read 5 ns into hold (79.6 dB on the schematic), and at fs_cold from 71.2 to 56.5 dB. Each phase net
+       carries 7 to 17 fF of wiring against about 1.5 fF of gate load, so the reset phase reached S3 4.25 ns
+       after the clock edge instead of 1.80 ns, and the top plates had not settled at the read.
+     - high
+     - The clock-phase gates are three times their first widths. On the kept sizes the same splice gives 76.7
+       dB at ss_cold and 71.4 dB at fs_cold, against 38.0 and 56.3 dB before the change.
+     - The splice of signoff's sfdr run deck (doc/layout.rst). The sampler's own extraction, in the next
+       issue, judges it.
+     - fixed on the splice; open until the sampler is extracted (todo:sampler:layout)
+   * - L-2
+     - The boot_cap_fifth patch still named 4.42 um units after the resize, so it no longer applied, and its
+       pending row gave figures of the former capacitor.
+     - high
+     - The patch cuts the kept capacitor to a fifth (408.98 to 81.72 fF), and the pending row gives the
+       fault's figures from the run that judged it.
+     - test sampler-boot-cap-fifth; signoff's faults check in ``.ci/run``.
+     - fixed
+   * - L-3
+     - The C_P read-back left coupling to in out of C_P, taking in as a net that follows the input. Added to a
+       schematic loop, 20 fF from g to in lowers vgs exactly as 20 fF to vss does (0.9997 V, slope C_P 39.48
+       fF), because the charge on it changes by vgs + vin either way.
+     - medium
+     - sizing/boosted.tcl classes each far net by what it does from hold to track: in, vss, vdd and hold are
+       fixed, out and cb rise with the input, and ct to cb adds to C_B.
+     - test boosted-wiring-split; boosted-slope-second-simulation (30.2 fF by the slope against 33.0 fF read
+       back).
+     - fixed
+   * - L-4
+     - sizing/boosted.tcl and the whole-netlist loop bench had no caller and no test, and the sizing comment
+       still gave 8.2 fF of devices and 2 fF of wiring.
+     - medium
+     - sizing/report.tcl runs the loop on both netlists and doc/sizing.rst prints it; the comment gives the
+       extracted figures.
+     - tests boosted-* in tests/layout.test; sizing-doc-current.
+     - fixed
+   * - L-5
+     - make test failed at the review's commit on bootloop-settled-ss (5.67 mV), bootloop-vin-slope-ss and
+       sizing-doc-current, none of them listed.
+     - medium
+     - Precharge and discharge resized (W-31), the slope and vgs tests run on the extracted loop, doc/sizing.rst
+       regenerated, and tests/misses.txt gives the present gaps of bootloop-vgs-ss and -tt.
+     - ``.ci/run`` on a clean clone.
+     - fixed
+   * - L-6
+     - README, params.tcl, signoff/pending and tests/caparray.test still described the former capacitor and the
+       former state of the layout and of guard_ring_deleted.
+     - low
+     - Each is updated, and guard_ring_deleted is a fault entry now.
+     - reading; signoff's faults check.
+     - fixed
+   * - L-7
+     - Every switch without dummies leaves its gn line floating (W-32).
+     - low
+     - As W-32.
+     - As W-32.
+     - open
+
+The reviewer also found sound: the stress pairs of the six decks unchanged by the split apart from the
+``xdut.xphases.`` prefix; DRC, LVS, ringcheck and primcheck of both cells; ports at the cell edges and no li or
+device paint in either top cell; g and ct away from the output (0.18 fF); supply current, stress, start-up time,
+the precharge's settling, track bandwidth and droop with both drawn cells spliced in, all within their rows. Not
+checked: the full form, the pedestal Monte Carlo and the noise bench with the drawn cells, sfdr at tt, ss_hot and
+sf_cold with them, and CI time.
 
 Weaknesses found while building
 -------------------------------

@@ -4,7 +4,7 @@ Layout of the bootstrapped switch and the clock phases
 ``bootswitch`` and ``phases`` are drawn by ``sampler/layout.tcl`` from primitive instances, ring instances, wires,
 vias and labels (README, section Layout). Both pass signoff's drc (Magic's full rules and the kit's KLayout deck),
 lvs and pex with parasitics "rc", ``make ringcheck`` and ``make primcheck``. The figures on this page come from
-runs on commit 423cfc0:
+runs on commit 423cfc0 for bootswitch and on the commit that widened the phase gates for phases:
 ``signoff run signoff/sampler.toml --only drc,lvs,pex -j 4 -v`` for sizes, device counts and wiring,
 ``signoff extract signoff/sampler.toml bootswitch phases`` read by ``sizing/boosted.tcl`` for the capacitances, and
 ``sizing::bootloop::netlist_run`` (sizing/bootloop.tcl) for S1's gate-source voltage. ``doc/sizing.rst`` gives the
@@ -27,10 +27,10 @@ Cells
      - 23 (6 transistors and a second finger of the precharge, 4 MIM units and 12 dummy units)
      - 99.5 fF, 198 resistors
    * - phases
-     - 51.74 x 17.59
-     - 916
+     - 51.74 x 25.59
+     - 1330
      - 30 transistors
-     - 150.7 fF, 1464 resistors
+     - 218.4 fF, 1300 resistors
 
 Boosted node
 ------------
@@ -43,7 +43,7 @@ wiring to fixed nets as follows.
 .. list-table::
    :header-rows: 1
 
-   * - other net
+   * - far end
      - capacitance from g and ct (fF)
    * - vss (the n-well on ct, 78.4 um^2 at 120 aF/um^2, is 9.4 fF of it)
      - 20.3
@@ -51,16 +51,23 @@ wiring to fixed nets as follows.
      - 6.6
    * - hold
      - 4.3
+   * - in
+     - 1.8
    * - the switches' unconnected gn stubs (4 of the 5 touch g or ct)
      - 0.1
-   * - total to fixed nets
-     - 31.3
-   * - in, out and cb (following the input, not counted)
-     - 22.2
+   * - total to nets that keep their level or move by a constant from hold to track
+     - 33.0
+   * - out, and cb from g (these rise with the input, and the slope does not see them)
+     - 0.8
+   * - ct to cb (adds to C_B)
+     - 19.6
+
+A net that keeps its level, such as vss, or moves by a constant, such as hold and in, takes charge from the
+boost as ground would: the charge on its coupling changes by vgs + vin either way.
 
 The slope of S1's vgs against vin between full scale (0.35 V) and 0.05 V gives the C_P of the hand formula,
 with C_B at the kit's model. The schematic holds the devices' own capacitance, the extraction adds the wiring:
-the difference at ss -40 C is 30.2 fF against the 31.3 fF read back, which test boosted-slope-second-simulation
+the difference at ss -40 C is 30.2 fF against the 33.0 fF read back, which test boosted-slope-second-simulation
 holds within 15 %.
 
 .. list-table::
@@ -98,7 +105,13 @@ which the sizing does not ask for: the least ratio holds at the case where S1's 
 Phase nets
 ----------
 
-Each figure is the net's whole extracted capacitance to every other net of ``phases``.
+Each figure is the net's whole extracted capacitance to every other net of ``phases``, which the gate that drives
+it must charge besides the gates it drives. The gates are three times their first widths (README, Sampler sizes):
+with the first widths, a copy of signoff's sfdr run deck at ss_cold (``signoff sim signoff/sampler.toml sfdr
+--corner ss_cold --schematic``, commit ce85a1a) with the subcircuits bootswitch and phases replaced by their
+``signoff extract`` netlists gave 38.0 dB at the read 5 ns into hold, because the reset phase reached S3 4.25 ns
+after the clock edge (design review L-1). With the present widths the same splice gives 76.7 dB (early read 80.7,
+late read 76.7). The sampler's own extraction is the next issue's.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +119,21 @@ Each figure is the net's whole extracted capacitance to every other net of ``pha
    * - net
      - wiring (fF)
    * - clk (port)
-     - 14.0
+     - 16.1
    * - early (port)
-     - 15.9
+     - 18.8
    * - earlyb (port)
-     - 11.4
+     - 13.4
    * - hold (port)
-     - 13.1
+     - 15.7
    * - reset (port)
-     - 10.0
+     - 12.9
    * - clkb, track, tracka
-     - 7.1, 8.7, 2.8
+     - 9.8, 11.5, 6.2
    * - track1 to track5
-     - 11.2, 6.9, 7.1, 6.7, 8.2
+     - 13.9, 9.0, 8.7, 8.4, 10.5
    * - reseta, reset1, resetd
-     - 2.8, 7.0, 16.7
+     - 6.2, 8.7, 19.0
 
 The switches without dummies leave their ``gn`` line unconnected in both cells, so each is a floating stub of
 metal2 of about 0.07 fF. LVS ignores them.

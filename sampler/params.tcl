@@ -28,13 +28,14 @@ namespace eval sampler::params {
     variable discharge {flavour nfet w 4.5 l 0.15 nf 1 dummies {a 0 b 0}}
     variable follow {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
 
-    # clock phase gates
-    variable inv_n {flavour nfet w 0.5 l 0.15 nf 1 dummies {a 0 b 0}}
-    variable inv_p {flavour pfet w 1.5 l 0.35 nf 1 dummies {a 0 b 0}}
-    variable nor_n {flavour nfet w 0.5 l 0.15 nf 1 dummies {a 0 b 0}}
-    variable nor_p {flavour pfet w 3.0 l 0.35 nf 1 dummies {a 0 b 0}}
-    variable drive_n {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
-    variable drive_p {flavour pfet w 3.0 l 0.35 nf 1 dummies {a 0 b 0}}
+    # clock phase gates, wide enough that with 7 to 17 fF of drawn wiring on each phase net the reset phase
+    # still reaches S3 with time to settle the top plates before the outputs are read
+    variable inv_n {flavour nfet w 1.5 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable inv_p {flavour pfet w 4.5 l 0.35 nf 1 dummies {a 0 b 0}}
+    variable nor_n {flavour nfet w 1.5 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable nor_p {flavour pfet w 9.0 l 0.35 nf 1 dummies {a 0 b 0}}
+    variable drive_n {flavour nfet w 3.0 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable drive_p {flavour pfet w 9.0 l 0.35 nf 1 dummies {a 0 b 0}}
 
     # subcircuit name, primitive and parameters of every primitive instance in the schematics
     proc cells {} {

@@ -1,7 +1,9 @@
 namespace eval sizing::boosted {
-    # the boosted node's nets, and the nets that follow the input while S1 tracks
+    # the boosted node's nets; out and cb rise with the input from hold to track, so the slope of vgs against
+    # vin does not see their coupling, and ct to cb is the boot capacitor's own
     variable node {g ct}
-    variable following {in out cb}
+    variable following {out cb}
+    variable plates {ct cb}
 
     # n-well to substrate, F per um^2: the kit's Magic extraction takes defaultareacap nwell 120 aF/um^2
     variable nwell_f_um2 120e-18
@@ -35,12 +37,14 @@ namespace eval sizing::boosted {
         return $out
     }
 
-    # The boosted node's wiring, F: to the nets that follow the input (these move with it in track and load
-    # nothing), to every other net (these are C_P's wiring), and by net.
+    # The boosted node's wiring, F, by what the net at its far end does from hold to track: fixed for a net that
+    # keeps its level or moves by a constant (vss, vdd, hold, in), which loads the boost like ground; following
+    # for out and cb; boost for ct to cb, which adds to C_B; and by net. Coupling inside the node is left out.
     proc wiring {caps} {
         variable node
         variable following
-        set out [dict create fixed 0.0 following 0.0 by [dict create]]
+        variable plates
+        set out [dict create fixed 0.0 following 0.0 boost 0.0 by [dict create]]
         set seen {}
         dict for {pair c} $caps {
             set inside [lmap net $pair {expr {$net in $node}}]
@@ -49,7 +53,13 @@ namespace eval sizing::boosted {
             set other [lindex $pair [expr {[lindex $inside 0] ? 1 : 0}]]
             foreach net $pair { if {$net in $node} { lappend seen $net } }
             dict set out by $other [expr {([dict exists $out by $other] ? [dict get $out by $other] : 0.0) + $c}]
-            set kind [expr {$other in $following ? "following" : "fixed"}]
+            if {$pair eq [lsort $plates]} {
+                set kind boost
+            } elseif {$other in $following} {
+                set kind following
+            } else {
+                set kind fixed
+            }
             dict set out $kind [expr {[dict get $out $kind] + $c}]
         }
         foreach net $node {

@@ -48,20 +48,30 @@ test bootloop-tolerance-separates {the tolerance is at most a third of the dista
     expr {$::bootloop_tolerance_v <= $nearer / 3.0 ? 1 : "the nearer wrong figure is [format %.4f $nearer] V away"}
 } -result 1
 
-test bootloop-vgs-ss {simulated vgs at ss -40 C 1.08 V against the hand figure with the estimated C_P} -body {
-    bootloop_within [dict get [bootloop_figures ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08]
+# The hand C_P holds the drawn wiring, so the hand figure is compared with the loop of the extracted bootswitch.
+proc bootloop_drawn {corner temp vdd} {
+    set key [list $corner $temp $vdd]
+    if {![info exists ::bootloop_drawn($key)]} {
+        set ::bootloop_drawn($key) [sizing::bootloop::netlist_run $corner $temp $vdd $::bootloop_vin \
+            [lindex [extracted bootswitch] 0] $::bootloop_dir]
+    }
+    return $::bootloop_drawn($key)
+}
+
+test bootloop-vgs-ss {vgs of the extracted loop at ss -40 C 1.08 V against the hand figure with the sizing's C_P} -body {
+    bootloop_within [dict get [bootloop_drawn ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08]
 } -result 1
 
-test bootloop-vgs-ss-half-ratio {the hand figure with C_B halved lies outside the tolerance of the simulation} -body {
-    bootloop_outside [dict get [bootloop_figures ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08 0.5]
+test bootloop-vgs-ss-half-ratio {the hand figure with C_B halved lies outside the tolerance of the extracted loop} -body {
+    bootloop_outside [dict get [bootloop_drawn ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08 0.5]
 } -result 1
 
-test bootloop-vgs-ss-wrong-sign {the hand figure with +(1 - r) vin lies outside the tolerance of the simulation} -body {
-    bootloop_outside [dict get [bootloop_figures ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08 1.0 1]
+test bootloop-vgs-ss-wrong-sign {the hand figure with +(1 - r) vin lies outside the tolerance of the extracted loop} -body {
+    bootloop_outside [dict get [bootloop_drawn ss -40 1.08] vgs_v] [bootloop_hand ss -40 1.08 1.0 1]
 } -result 1
 
-test bootloop-vgs-tt {simulated vgs at tt 27 C 1.2 V against the hand figure with the estimated C_P} -body {
-    bootloop_within [dict get [bootloop_figures tt 27 1.2] vgs_v] [bootloop_hand tt 27 1.2]
+test bootloop-vgs-tt {vgs of the extracted loop at tt 27 C 1.2 V against the hand figure with the sizing's C_P} -body {
+    bootloop_within [dict get [bootloop_drawn tt 27 1.2] vgs_v] [bootloop_hand tt 27 1.2]
 } -result 1
 
 test bootloop-settled-ss {C_B holds vdd at the end of hold, and gate and C_B move under 1 mV in the last 14 ns} -body {

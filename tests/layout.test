@@ -92,11 +92,12 @@ test boosted-capacitors-garbled {a capacitor line with a missing field, and a ne
         [refuses {sizing::boosted::capacitors "R1 a b 10\n"} "*no capacitor*"]
 } -result {1 1}
 
-test boosted-wiring-split {coupling inside the node is left out, to the following nets apart, every other net counts} -body {
-    set caps [dict create {g vss} 1e-15 {ct in} 2e-15 {ct g} 5e-15 {cb vss} 9e-15 {ct hold} 0.5e-15]
+test boosted-wiring-split {coupling inside the node is left out, ct to cb adds to C_B, out and cb follow, the rest is fixed} -body {
+    set caps [dict create {g vss} 1e-15 {ct in} 2e-15 {ct g} 5e-15 {cb vss} 9e-15 {ct hold} 0.5e-15 {cb g} 0.7e-15 \
+        {cb ct} 3e-15 {g out} 0.2e-15]
     set w [sizing::boosted::wiring $caps]
-    lmap key {fixed following} { format %.3g [dict get $w $key] }
-} -result {1.5e-15 2e-15}
+    lmap key {fixed following boost} { format %.3g [dict get $w $key] }
+} -result {3.5e-15 9e-16 3e-15}
 
 test boosted-wiring-unlabelled {a netlist in which ct touches no capacitor fails, naming ct} -body {
     refuses {sizing::boosted::wiring [dict create {g vss} 1e-15]} "*net ct*"
@@ -147,7 +148,7 @@ proc boosted_loops {} {
 }
 
 # Second simulation of the wiring figure: the slope of vgs against vin gives C_P of each netlist, and the two
-# differ by what the layout adds; the read-back must agree within 15 %.
+# differ by the layout's fixed wiring, which the slope sees; the read-back must agree within 15 %.
 test boosted-slope-second-simulation {C_P by slope, extracted less schematic, agrees with the read-back's wiring at ss -40 C} -body {
     set loops [dict get [boosted_loops] {ss -40 1.08}]
     set added [expr {[dict get $loops extracted c_slope_f] - [dict get $loops schematic c_slope_f]}]
