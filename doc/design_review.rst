@@ -717,9 +717,10 @@ Weaknesses found while building
        dB): C_B 167 fF with precharge 11.5 / 1.0 and discharge 1.5 (commit 4d17f7e), 88.1 / 77.7; on copies of
        commit 734cb32, 505 fF with 28 / 1.0 and 4.5, 82.7 / 73.9; 505 fF with 14 / 0.5 and 4.5, 85.7 / 76.0; 505 fF with
        14 / 0.5 and 1.5, 91.1 / 73.3; 505 fF with 11.5 / 1.0 and 1.5, 91.0 / 71.6; 409 fF with 14 / 0.5 and 4.5,
-       the sizes kept, 82.1 / 69.8 (early read 73.1). C_B cut to a fifth still gave 74.0 at fs_cold. The boost
-       therefore does not limit SFDR there, and no mechanism was found. Every value meets the 50 dB row and the
-       60 dB stretch row.
+       82.1 / 69.8 (early read 73.1). With the clock-phase gates three times wider (L-1), the short form of
+       ``.ci/run`` on a clean clone of commit 3e672b9 gives 83.8 / 75.4, and C_B cut to a fifth 86.1 / 75.3. The
+       boost therefore does not limit SFDR at fs_cold, and no mechanism was found. Every value meets the 50 dB
+       row and the 60 dB stretch row.
      - medium
      - None yet. The hold-phase path from the input to the floating bottom plates (S1's off capacitance and its
        p-well junction at the input, through the top plate held by the weak S3) is the next thing to measure,
