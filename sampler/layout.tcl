@@ -64,7 +64,7 @@ namespace eval layout {
     }
 
     # A ring cell is drawn in the top cell's coordinates round BOX and placed without a shift.
-    proc ring {name kind box net params} {
+    proc ring {name kind box params} {
         variable drawn
         variable recording
         variable out
@@ -192,7 +192,6 @@ namespace eval layout {
 
     # A metal2 pin is led sideways at its own height to a via2 at column x; returns the via's y.
     proc escape {instance port x} {
-        variable w2
         set rect [pin $instance $port]
         lassign $rect layer x0 y0 x1 y1
         if {$layer ne "m2"} { error "layout: $instance $port is on $layer, not m2" }
@@ -224,10 +223,8 @@ namespace eval layout {
 
     # An nfet whose b is its body net: a metal1 bridge from the b riser down to the body strip.
     proc tie_b {instance} {
-        variable placed
         lassign [pin $instance b] layer x0 y0 x1 y1
         lassign [pin $instance body] layer bx0 by0 bx1 by1
-        set g [prim::switch::geometry]
         set hw [expr {[r via.1a] / 2.0 + [r via.4a]}]
         set xc [expr {($x0 + $x1) / 2.0}]
         rect m1 [expr {$xc - $hw}] $by1 [expr {min($xc + $hw, $bx1)}] [expr {$y0 + 0.1}]
@@ -295,7 +292,7 @@ namespace eval layout {
         set x_ct [expr {[right xprecharge] + $pitch3}]
         set xq [expr {$x_ct + 0.565}]
         place xpass sampler_pass $xq 0
-        set nring [ring bootswitch_nring nring [union [list [bbox xprecharge] [bbox xpass]]] ct \
+        set nring [ring bootswitch_nring nring [union [list [bbox xprecharge] [bbox xpass]]] \
             [dict create ring_width $band]]
         bodies {xprecharge xpass} $nring
 
@@ -307,7 +304,7 @@ namespace eval layout {
         place xdischarge sampler_discharge $xb 0
         set xc [expr {$xb + 0.745 + 0.55 + $pitch3 + 0.565}]
         place xfollow sampler_follow $xc 0
-        set pring [ring bootswitch_pring pring [union [list [bbox xpulldown] [bbox xdischarge] [bbox xfollow]]] vss \
+        set pring [ring bootswitch_pring pring [union [list [bbox xpulldown] [bbox xdischarge] [bbox xfollow]]] \
             [dict create ring_width $band]]
         bodies {xpulldown xdischarge xfollow} $pring
         tie_b xpulldown
@@ -477,7 +474,7 @@ namespace eval layout {
             place $nf [cell $sch $nf] $xo 0
         }
         set nfets [lmap entry $plan {lindex $entry 1}]
-        set pring [ring phases_pring pring [union [lmap i $nfets {bbox $i}]] vss [dict create ring_width $band]]
+        set pring [ring phases_pring pring [union [lmap i $nfets {bbox $i}]] [dict create ring_width $band]]
         bodies $nfets $pring
         foreach inst $nfets {
             if {[net $nets $inst b] ne "vss"} { error "layout: $inst's b is not on vss" }
@@ -509,7 +506,7 @@ namespace eval layout {
             place $p [cell $sch $p] $xo $yp
         }
         set pfets [lmap entry $plan {lindex $entry 0}]
-        set nring [ring phases_nring nring [union [lmap i $pfets {bbox $i}]] vdd [dict create ring_width $band]]
+        set nring [ring phases_nring nring [union [lmap i $pfets {bbox $i}]] [dict create ring_width $band]]
         bodies $pfets $nring
 
         foreach entry $plan next [lrange $plan 1 end] {
