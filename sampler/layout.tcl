@@ -201,14 +201,6 @@ namespace eval layout {
         return $y
     }
 
-    # pin led to column x and up or down on metal3 to a via3 at y
-    proc riser {instance port x y} {
-        set yp [escape $instance $port $x]
-        column $x $yp $y
-        up3 $x $y
-        return $x
-    }
-
     # The body strip of each device in a row, joined on metal1 to the ring's two sides.
     proc bodies {instances outline} {
         set strip [pin [lindex $instances 0] body]
