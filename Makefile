@@ -11,7 +11,7 @@ $(error prims/sets.tcl gave no test cell: the primitive library does not load in
 endif
 PRIMS := $(wildcard prims/*.tcl)
 BLOCKS := sampler bootswitch phases
-LAYOUTS := bootswitch phases
+LAYOUTS := bootswitch phases sampler
 RINGCHECK_CELLS := $(CELLS) $(LAYOUTS)
 
 .PHONY: all views test signoff ringcheck primcheck sizing devices stress clean
@@ -28,6 +28,9 @@ $(LAYOUTS:%=build/mag/%.mag): build/mag/%.mag: sampler/layout.tcl sampler/params
 	@mkdir -p build/mag build/log
 	CELL=$* OUT=build/mag $(MAGIC) sampler/layout.tcl </dev/null >build/log/$*.layout.log 2>&1 || { cat build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
+
+# the sampler places the two blocks as they were built
+build/mag/sampler.mag: build/mag/bootswitch.mag build/mag/phases.mag
 
 build/spice/%.spice: $(PRIMS)
 	@mkdir -p build/spice

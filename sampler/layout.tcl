@@ -6,7 +6,7 @@ source [file join $sampler_dir params.tcl]
 namespace eval layout {
     namespace path ::prim
     variable here $::sampler_dir
-    variable cells {bootswitch phases}
+    variable cells {bootswitch phases sampler}
 
     # routing widths and pitches, um
     variable w2 0.26
@@ -22,6 +22,34 @@ namespace eval layout {
     # instance -> {cell x y orient}
     variable placed [dict create]
     variable recording ""
+
+    # The right half of the sampler is drawn by the code of the left half through a mirror about the centre
+    # line and a shift in y: x -> sign x, y -> y + shift.
+    variable flip {1 0.0}
+
+    proc rect {layer x0 y0 x1 y1} {
+        variable flip
+        lassign $flip s dy
+        ::prim::rect $layer [expr {$s * $x0}] [expr {$y0 + $dy}] [expr {$s * $x1}] [expr {$y1 + $dy}]
+    }
+
+    # a rectangle of the top cell as the left half sees it
+    proc unflip {rect} {
+        variable flip
+        lassign $flip s dy
+        lassign $rect x0 y0 x1 y1
+        set a [expr {$s * $x0}]; set b [expr {$s * $x1}]
+        return [list [snap [expr {min($a, $b)}]] [snap [expr {$y0 - $dy}]] [snap [expr {max($a, $b)}]] [snap [expr {$y1 - $dy}]]]
+    }
+
+    proc mirrored {dy script} {
+        variable flip
+        set saved $flip
+        set flip [list -1 $dy]
+        set rc [catch {uplevel 1 $script} out opts]
+        set flip $saved
+        return -options $opts $out
+    }
 
     proc record {name layer x0 y0 x1 y1} {
         variable recording
@@ -63,12 +91,35 @@ namespace eval layout {
         ::magic::save [file join $out $name]
     }
 
+    # A block drawn by an earlier run is read back from its file: its labels as pins, and its bounding box.
+    proc subcell {name} {
+        variable drawn
+        variable out
+        set path [file join $out $name.mag]
+        if {![file exists $path]} { error "layout: $path is not built; make it first" }
+        set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+        if {"magscale 1 2" ni $lines} { error "layout: $path is not at magscale 1 2" }
+        set layers {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
+        foreach line $lines {
+            if {![regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x0 y0 x1 y1 net]} continue
+            if {![dict exists $layers $layer]} { error "layout: label $net of $name is on $layer" }
+            dict set drawn $name pins $net [list [dict get $layers $layer] {*}[lmap v [list $x0 $y0 $x1 $y1] {snap [expr {$v * 0.005}]}]]
+        }
+        ::magic::load $name
+        ::magic::select top cell
+        dict set drawn $name bbox [lmap v [::magic::box values] {snap $v}]
+    }
+
     # A ring cell is drawn in the top cell's coordinates round BOX and placed without a shift.
     proc ring {name kind box params} {
         variable drawn
         variable recording
         variable out
         variable top
+        variable flip
+        set saved $flip
+        set box [unflip_inverse $box]
+        set flip {1 0.0}
         fresh $name
         set recording $name
         set outline [prim::${kind}::around {*}$box $params]
@@ -81,7 +132,17 @@ namespace eval layout {
         ::magic::save [file join $out $name]
         ::magic::load $top
         place $name $name 0 0
-        return $outline
+        set flip $saved
+        return [unflip $outline]
+    }
+
+    # a rectangle of the left half's view as drawn in the top cell
+    proc unflip_inverse {rect} {
+        variable flip
+        lassign $flip s dy
+        lassign $rect x0 y0 x1 y1
+        set a [expr {$s * $x0}]; set b [expr {$s * $x1}]
+        return [list [expr {min($a, $b)}] [expr {$y0 + $dy}] [expr {max($a, $b)}] [expr {$y1 + $dy}]]
     }
 
     proc transform {orient x y px py} {
@@ -103,7 +164,14 @@ namespace eval layout {
     # places CELL as INSTANCE with the cell's origin at X Y; orient n, v (flipped top to bottom) or h
     proc place {instance cell x y {orient n}} {
         variable placed
+        variable flip
         if {[dict exists $placed $instance]} { error "layout: instance $instance placed twice" }
+        lassign $flip s dy
+        if {$s < 0} {
+            if {$orient eq "v"} { error "layout: $instance cannot be mirrored from v" }
+            set orient [dict get {n h h n} $orient]
+        }
+        set x [expr {$s * $x}]; set y [expr {$y + $dy}]
         set how [dict get {n {} v v h h} $orient]
         ::magic::getcell $cell {*}$how child 0 0 parent [fmt $x] [fmt $y]
         ::magic::identify $instance
@@ -118,14 +186,14 @@ namespace eval layout {
         lassign [dict get $placed $instance] cell x y orient
         if {![dict exists $drawn $cell pins $port]} { error "layout: $cell has no port $port" }
         set rect [dict get $drawn $cell pins $port]
-        return [list [lindex $rect 0] {*}[moved $orient $x $y [lrange $rect 1 end]]]
+        return [list [lindex $rect 0] {*}[unflip [moved $orient $x $y [lrange $rect 1 end]]]]
     }
 
     proc bbox {instance} {
         variable placed
         variable drawn
         lassign [dict get $placed $instance] cell x y orient
-        return [moved $orient $x $y [dict get $drawn $cell bbox]]
+        return [unflip [moved $orient $x $y [dict get $drawn $cell bbox]]]
     }
 
     proc union {boxes} {
@@ -235,7 +303,10 @@ namespace eval layout {
 
     # a label on a shape, a port when index is given
     proc label {name layer x0 y0 x1 y1 {index ""}} {
-        ::magic::box values [fmt $x0] [fmt $y0] [fmt $x1] [fmt $y1]
+        variable flip
+        lassign $flip s dy
+        set a [expr {$s * $x0}]; set b [expr {$s * $x1}]
+        ::magic::box values [fmt [expr {min($a, $b)}]] [fmt [expr {$y0 + $dy}]] [fmt [expr {max($a, $b)}]] [fmt [expr {$y1 + $dy}]]
         ::magic::label $name c $layer
         if {$index ne ""} { ::magic::port make $index }
     }
@@ -439,6 +510,11 @@ namespace eval layout {
             {xreset1p xreset1n}
             {xresetdp xresetdn}
         }
+        # The outputs leave through a gap in both rows near the middle, so that the sampler can take them
+        # down its centre line.
+        set gap_after {xtrack2p xtrack2n}
+        set outputs {reset early earlyb hold}
+        variable pitch4
         set listed [concat {*}$gates]
         foreach inst [dict keys [dict get $sch instances]] {
             if {$inst ni $listed} { error "layout: phases has no place for $inst" }
@@ -458,7 +534,14 @@ namespace eval layout {
                 lappend plan [list [lindex $gate $k] [lindex $gate [expr {$n + $k}]] [expr {$x + $k * 2.76}] $k $n]
             }
             set x [expr {$x + ($n == 1 ? 3.5 : 6.25)}]
+            if {$gate eq $gap_after} {
+                set xgap [expr {$x - 3.5 + 2.195}]
+                set x [expr {$x + [llength $outputs] * $pitch4}]
+            }
         }
+        set xout [dict create]
+        set k 0
+        foreach port $outputs { dict set xout $port [expr {$xgap + [incr k] * $pitch4}] }
 
         # nfet row, sources on its ring
         foreach entry $plan {
@@ -475,7 +558,6 @@ namespace eval layout {
 
         # channel: nfet drains come up into it, inputs pass through it, pfet drains come down into it
         set xleft [expr {min([lindex $pring 0], -0.18 - $c - $band - $e)}]
-        set xright [expr {max([lindex $pring 2], [lindex $plan end 2] + 2.195 + 0.5)}]
         set spans [dict create]
         foreach entry $plan {
             lassign $entry p nf xo k n
@@ -484,7 +566,7 @@ namespace eval layout {
             if {$n == 1 || $k == 1} { dict lappend spans [net $nets $p b] [expr {$xo + 2.195}] }
         }
         dict lappend spans clk $xleft
-        foreach port {early earlyb hold reset} { dict lappend spans $port $xright }
+        dict for {port x} $xout { dict lappend spans $port $x }
         set spans [dict map {n xs} $spans {list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]
         set tracks [tracks $spans]
         set y0 [expr {[lindex $pring 3] + 0.6}]
@@ -524,6 +606,11 @@ namespace eval layout {
                 column $x [escape $p b $x] [escape $pb a $x]
             }
         }
+        dict for {port x} $xout {
+            set y [dict get $ytrack $port]
+            column $x [expr {[lindex $pring 1] + 0.2}] $y
+            up3 $x $y
+        }
         dict for {n span} $spans {
             set y [dict get $ytrack $n]
             trunk $y {*}$span
@@ -552,10 +639,252 @@ namespace eval layout {
                     label clk m4 [expr {$xleft - 0.2}] [expr {$y - 0.2}] [expr {$xleft + 0.2}] [expr {$y + 0.2}] $index
                 }
                 default {
-                    set y [dict get $ytrack $port]
-                    label $port m4 [expr {$xright - 0.2}] [expr {$y - 0.2}] [expr {$xright + 0.2}] [expr {$y + 0.2}] $index
+                    set x [dict get $xout $port]
+                    set y [lindex $pring 1]
+                    label $port m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}] $index
                 }
             }
+        }
+    }
+
+    # sampler
+
+    proc sampler {} {
+        variable pitch3
+        set sch [schematic sampler]
+        foreach name {sampler_s2 sampler_s3 sampler_hold} { primitive $name }
+        foreach name {bootswitch phases} { subcell $name }
+        load_top
+        set boot [dict get $::layout::drawn bootswitch]
+        set ph [dict get $::layout::drawn phases]
+
+        # rails and the hold trunk at the heights of the bootswitch's inner pins, the other phases under them
+        foreach port {vdd hold vss} { set y_$port [lindex [centre [dict get $boot pins $port]] 1] }
+        set ytrunk [dict create early [expr {$y_vdd - $pitch3}] earlyb [expr {$y_vdd - 2 * $pitch3}] \
+            reset [expr {$y_vdd - 3 * $pitch3}]]
+
+        # phases on the centre line, its outputs leaving its bottom edge there
+        set outputs {reset early earlyb hold}
+        set xs [lmap port $outputs {lindex [centre [dict get $ph pins $port]] 0}]
+        set x_gc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set y_ph [expr {$y_vss + 0.8 - [lindex [dict get $ph bbox] 1]}]
+        place xphases phases [snap [expr {-$x_gc}]] $y_ph
+        lassign [bbox xphases] px0 py0 px1 py1
+
+        # bootswitches, their inner edges towards phases; the wider side of phases sets the gap
+        set edge [expr {max(-$px0, $px1) + 2.7}]
+        set x_boot [expr {-$edge - [lindex [dict get $boot bbox] 2]}]
+        place xbootp bootswitch $x_boot 0
+        mirrored 0 { place xbootn bootswitch $x_boot 0 }
+        lassign [bbox xbootp] bx0 by0 bx1 by1
+
+        # holding array on the centre line between its lanes' ends, under the phase trunks
+        set hold [dict get $::layout::drawn sampler_hold]
+        lassign [lrange [dict get $hold pins t1] 1 end] lx0 ly0 lx1 ly1
+        set y_a [expr {[dict get $ytrunk reset] - 1.2 - [lindex [dict get $hold bbox] 3]}]
+        place xhold sampler_hold [snap [expr {-($lx0 + $lx1) / 2.0}]] $y_a
+        lassign [bbox xhold] ax0 ay0 ax1 ay1
+        set dy [expr {[lindex [centre [pin xhold t2]] 1] - [lindex [centre [pin xhold t1]] 1]}]
+        set half_a [expr {max(-$ax0, $ax1)}]
+
+        # bottom trunks and the two edges
+        set y_vssb [expr {min($ay0, $by0) - 0.7}]
+        set y_vcm [expr {$y_vssb - $pitch3}]
+        set y_bottom [expr {$y_vcm - 0.6}]
+        set y_top [expr {max($py1, $by1)}]
+        set rows [dict create ytrunk $ytrunk y_vss $y_vss y_vssb $y_vssb y_vcm $y_vcm y_bottom $y_bottom \
+            y_top $y_top half_a $half_a edge $edge ports [dict get $sch ports]]
+
+        # the two halves
+        half p $rows
+        mirrored $dy { half n $rows }
+
+        # rails and hold between the bootswitches
+        foreach port {vdd hold vss} {
+            set y [set y_$port]
+            trunk $y [expr {-$edge - 0.2}] [expr {$edge + 0.2}]
+        }
+
+        # phase outputs down the centre line to their trunks
+        dict set ytrunk hold $y_hold
+        foreach port $outputs {
+            lassign [pin xphases $port] layer x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            column $x [dict get $ytrunk $port] $y0
+            up3 $x [dict get $ytrunk $port]
+        }
+
+        # phases to the rails
+        lassign [pin xphases vss] layer x0 y0 x1 y1
+        set yb [expr {($y0 + $y1) / 2.0}]
+        foreach x {-12.0 12.0} {
+            up1 $x $yb
+            up2 $x $yb
+            column $x $y_vss $yb
+            up3 $x $y_vss
+        }
+        lassign [pin xphases vdd] layer x0 y0 x1 y1
+        set yb [expr {($y0 + $y1) / 2.0}]
+        foreach x [list [expr {-$edge + 2.1}] [expr {$edge - 2.1}]] {
+            rect m1 [expr {min($x - 0.2, $x0)}] $y0 [expr {max($x + 0.2, $x1)}] $y1
+            up1 $x $yb
+            up2 $x $yb
+            column $x $y_vdd $yb
+            up3 $x $y_vdd
+        }
+        set x_vdd [expr {-$edge + 2.1}]
+        column $x_vdd $yb [expr {$y_top - 0.2}]
+
+        # clock from the top edge
+        lassign [pin xphases clk] layer x0 y0 x1 y1
+        set x_clk [expr {-$edge + 2.8}]
+        set y [expr {($y0 + $y1) / 2.0}]
+        trunk $y $x_clk $x1
+        up3 $x_clk $y
+        column $x_clk $y [expr {$y_top - 0.2}]
+
+        # holding array's dummies to vss, and vcm to the bottom edge
+        lassign [pin xhold dum] layer x0 y0 x1 y1
+        rect m3 -0.2 [expr {$y_vssb - 0.2}] 0.2 [expr {$y0 + 0.2}]
+        up3 0 $y_vssb
+        column 0 [expr {$y_bottom + 0.2}] $y_vcm
+        up3 0 $y_vcm
+
+        # vss to the bottom edge on the left
+        set x_vl [expr {-$edge + 0.7}]
+        column $x_vl [expr {$y_bottom + 0.2}] $y_vssb
+
+        # ports
+        set index 0
+        foreach port [dict get $sch ports] {
+            incr index
+            switch -- $port {
+                vcm { set x 0; set y $y_bottom }
+                clk { set x $x_clk; set y [expr {$y_top - 0.4}] }
+                vdd { set x $x_vdd; set y [expr {$y_top - 0.4}] }
+                vss { set x $x_vl; set y $y_bottom }
+                default continue
+            }
+            label $port m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}] $index
+        }
+    }
+
+    # One half of the sampler as the left half sees it: S2 and S3 in their rings beside the array, the top
+    # plate from the bootswitch to the array and to S3, the output from the array to S2 and down to its port.
+    proc half {side rows} {
+        variable pitch3
+        variable flip
+        dict with rows {}
+        set dy [lindex $flip 1]
+        set c [prim::guardring::clearance]
+        set band 0.5
+        set s2 xs2$side; set s3 xs3$side; set bs xboot$side
+        set k [dict get {p 1 n 2} $side]
+        lassign [pin xhold t$k] layer lx0 ly0 lx1 ly1
+        set y_lane [expr {($ly0 + $ly1) / 2.0}]
+        set x_t [snap [expr {-$half_a - 1.2}]]
+        set x_o [expr {$x_t - $pitch3}]
+
+        # S2 beside the array, its b at the lane's height
+        set cell [dict get $::layout::drawn sampler_s2]
+        set b [dict get $cell pins b]
+        set y_s2 [expr {$y_lane - ([lindex $b 2] + [lindex $b 4]) / 2.0}]
+        set x_s2 [expr {$x_o - 0.35 - $c - $band - [lindex [dict get $cell bbox] 2]}]
+        place $s2 sampler_s2 $x_s2 $y_s2
+        set ring2 [ring sampler_${s2}_pring pring [bbox $s2] [dict create ring_width $band]]
+        bodies $s2 $ring2
+
+        # output
+        lassign [pin $s2 b] layer x0 y0 x1 y1
+        rect m2 [expr {$x1 - 0.1}] $y0 [expr {$lx0 + 0.1}] $y1
+        up2 $x_o $y_lane
+        column $x_o [expr {$y_bottom + 0.2 - $dy}] $y_lane
+
+        # top plate: the lane on metal4 to a riser, up to the bootswitch's output
+        rect m4 [expr {$x_t - 0.2}] $ly0 [expr {$lx0 + 0.1}] $ly1
+        up3 $x_t $y_lane
+        lassign [pin $bs out] layer x0 y0 x1 y1
+        set y_out [expr {($y0 + $y1) / 2.0}]
+        set x_up [expr {$x1 + 2 * $pitch3}]
+        rect m2 [expr {$x1 - 0.1}] $y0 $x_up $y1
+        up2 $x_up $y_out
+        column $x_up $y_out $y_out
+        up3 $x_up $y_out
+        trunk $y_out $x_up $x_t
+        column $x_t $y_lane $y_out
+        up3 $x_t $y_out
+
+        # S2's gates and vcm
+        lassign [pin $s2 a] layer ax0 ay0 ax1 ay1
+        lassign [pin $s2 g] layer gx0 gy0 gx1 gy1
+        set x_g [expr {max($gx1, $ax1) + 0.14 + 0.2}]
+        set y [escape $s2 g $x_g]
+        column $x_g $y [expr {[dict get $ytrunk early] - $dy}]
+        lassign [pin $s2 gn] layer nx0 ny0 nx1 ny1
+        set x_n [expr {$nx0 - 0.55}]
+        set y [escape $s2 gn $x_n]
+        column $x_n $y [expr {[dict get $ytrunk earlyb] - $dy}]
+        set x_a [expr {$x_n - $pitch3}]
+        set y [escape $s2 a $x_a]
+        column $x_a [expr {$y_vcm - $dy}] $y
+        set hooks [dict create early $x_g earlyb $x_n]
+        set bottom [dict create vcm $x_a]
+
+        # S3 left of S2
+        set cell [dict get $::layout::drawn sampler_s3]
+        set x_s3 [expr {[lindex $ring2 0] - 1.0 - $c - $band - [lindex [dict get $cell bbox] 2]}]
+        place $s3 sampler_s3 $x_s3 $y_s2
+        set ring3 [ring sampler_${s3}_pring pring [bbox $s3] [dict create ring_width $band]]
+        bodies $s3 $ring3
+
+        # S3's top plate and vcm to its left, reset to its right
+        lassign [pin $s3 a] layer x0 y0 x1 y1
+        set x_p [expr {$x0 - 0.55}]
+        set y [escape $s3 a $x_p]
+        column $x_p $y $y_out
+        up3 $x_p $y_out
+        set y [escape $s3 b $x_p]
+        column $x_p [expr {$y_vcm - $dy}] $y
+        lassign [pin $s3 g] layer x0 y0 x1 y1
+        set x_r [expr {$x1 + 0.55}]
+        set y [escape $s3 g $x_r]
+        column $x_r $y [expr {[dict get $ytrunk reset] - $dy}]
+
+        # phase trunks to the centre line
+        foreach {port x} [list early $x_g earlyb $x_n reset $x_r] {
+            set y [expr {[dict get $ytrunk $port] - $dy}]
+            up3 $x $y
+            trunk $y $x 0
+        }
+
+        # vcm and vss along the bottom to the centre line
+        foreach x [list $x_a $x_p] { up3 $x [expr {$y_vcm - $dy}] }
+        trunk [expr {$y_vcm - $dy}] $x_p 0
+        set x_vl [expr {-$edge + 0.7}]
+        column $x_vl [expr {$y_vssb - $dy}] [expr {$y_vss - $dy}]
+        up3 $x_vl [expr {$y_vss - $dy}]
+        set ties [list $x_vl]
+        foreach ring [list $ring2 $ring3] {
+            lassign $ring x0 y0 x1 y1
+            set x [snap [expr {($x0 + $x1) / 2.0}]]
+            set y [expr {$y0 + $band / 2.0}]
+            up1 $x $y
+            up2 $x $y
+            column $x [expr {$y_vssb - $dy}] $y
+            lappend ties $x
+        }
+        foreach x $ties { up3 $x [expr {$y_vssb - $dy}] }
+        trunk [expr {$y_vssb - $dy}] $x_vl 0
+
+        # input from the top edge
+        lassign [pin $bs in] layer x0 y0 x1 y1
+        set x_in [expr {($x0 + $x1) / 2.0}]
+        column $x_in $y0 [expr {$y_top - 0.2 - $dy}]
+
+        # ports
+        foreach {port x y} [list vin$side $x_in [expr {$y_top - 0.4}] vout$side $x_o $y_bottom] {
+            set index [expr {[lsearch $ports $port] + 1}]
+            label $port m3 [expr {$x - 0.2}] [expr {$y - $dy}] [expr {$x + 0.2}] [expr {$y + 0.4 - $dy}] $index
         }
     }
 
