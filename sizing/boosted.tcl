@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks parasitics.tcl]
+
 namespace eval sizing::boosted {
     # the boosted node's nets; out and cb rise with the input from hold to track, so the slope of vgs against
     # vin does not see their coupling, and ct to cb is the boot capacitor's own
@@ -7,35 +9,6 @@ namespace eval sizing::boosted {
 
     # n-well to substrate, F per um^2: the kit's Magic extraction takes defaultareacap nwell 120 aF/um^2
     variable nwell_f_um2 120e-18
-
-    proc value {word} {
-        if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumak]?)$} $word -> number suffix]} {
-            error "boosted: '$word' is not a SPICE number"
-        }
-        set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18 k 1e3 meg 1e6} [string tolower $suffix]]
-        return [expr {$number * $scale}]
-    }
-
-    # Magic's pieces of a net under rc are NET__LABEL...
-    proc base {net} { return [lindex [split [string map {__ \x01} $net] \x01] 0] }
-
-    # capacitors of an extracted netlist as a dict of sorted base-net pairs to F
-    proc capacitors {text} {
-        set out [dict create]
-        set n 0
-        foreach line [split $text \n] {
-            incr n
-            if {![regexp -nocase {^c} $line]} continue
-            set words [regexp -all -inline {\S+} $line]
-            if {[llength $words] != 4} { error "boosted: line $n is no two-terminal capacitor: '$line'" }
-            lassign $words name a b v
-            set pair [lsort [list [base $a] [base $b]]]
-            if {[lindex $pair 0] eq [lindex $pair 1]} continue
-            dict set out $pair [expr {[expr {[dict exists $out $pair] ? [dict get $out $pair] : 0.0}] + [value $v]}]
-        }
-        if {![dict size $out]} { error "boosted: the netlist holds no capacitor" }
-        return $out
-    }
 
     # The boosted node's wiring, F, by what the net at its far end does from hold to track: fixed for a net that
     # keeps its level or moves by a constant (vss, vdd, hold, in), which loads the boost like ground; following
@@ -68,15 +41,6 @@ namespace eval sizing::boosted {
         return $out
     }
 
-    # every net's capacitance to all others, F
-    proc totals {caps} {
-        set out [dict create]
-        dict for {pair c} $caps {
-            foreach net $pair { dict set out $net [expr {([dict exists $out $net] ? [dict get $out $net] : 0.0) + $c}] }
-        }
-        return $out
-    }
-
     # nwell area of a saved .mag cell, um^2; the rectangles must not overlap
     proc nwell_area {text} {
         if {![regexp -line {^magscale (\d+) (\d+)$} $text -> a b]} { error "boosted: the layout has no magscale line" }
@@ -99,11 +63,5 @@ namespace eval sizing::boosted {
         }
         if {$area <= 0} { error "boosted: the layout holds no nwell" }
         return $area
-    }
-
-    proc read_file {path} {
-        if {![file readable $path]} { error "boosted: cannot read $path" }
-        set fh [open $path]; set text [read $fh]; close $fh
-        return $text
     }
 }

@@ -72,24 +72,24 @@ test layout-device-in-top {a device layer painted into the top cell of a copy's 
 } -result {0 {primcheck: bootswitch passed (9 subcells)} 1 {primcheck: device layer ndiff painted in the top cell of bootswitch at (X,Y) um}}
 
 # extraction read-back
-test boosted-value {SPICE numbers with and without a scale} -body {
-    lmap word {1.5f 2e-18 3.1E-15 4a 0.5p 7} { format %.4g [sizing::boosted::value $word] }
+test parasitics-value {SPICE numbers with and without a scale} -body {
+    lmap word {1.5f 2e-18 3.1E-15 4a 0.5p 7} { format %.4g [parasitics::value $word] }
 } -result {1.5e-15 2e-18 3.1e-15 4e-18 5e-13 7}
 
-test boosted-value-garbled {a word that is no number fails} -body {
-    list [refuses {sizing::boosted::value x1f} "*not a SPICE number*"] \
-        [refuses {sizing::boosted::value {}} "*not a SPICE number*"] \
-        [refuses {sizing::boosted::value 1.5q} "*not a SPICE number*"]
+test parasitics-value-garbled {a word that is no number fails} -body {
+    list [refuses {parasitics::value x1f} "*not a SPICE number*"] \
+        [refuses {parasitics::value {}} "*not a SPICE number*"] \
+        [refuses {parasitics::value 1.5q} "*not a SPICE number*"]
 } -result {1 1 1}
 
-test boosted-capacitors-order {a pair's capacitance adds up whichever terminal comes first, pieces joined by base name} -body {
-    set caps [sizing::boosted::capacitors "* deck\nC1 g vss 1f\nC2 vss g__label2xt0 2f\nR1 g g__label2xt0 10\nC3 ct ct__x 4f\n"]
+test parasitics-capacitors-order {a pair's capacitance adds up whichever terminal comes first, pieces joined by base name} -body {
+    set caps [parasitics::capacitors "* deck\nC1 g vss 1f\nC2 vss g__label2xt0 2f\nR1 g g__label2xt0 10\nC3 ct ct__x 4f\n"]
     list [dict keys $caps] [format %.3g [dict get $caps {g vss}]]
 } -result {{{g vss}} 3e-15}
 
-test boosted-capacitors-garbled {a capacitor line with a missing field, and a netlist without capacitors, fail} -body {
-    list [refuses {sizing::boosted::capacitors "C1 g vss\n"} "*no two-terminal capacitor*"] \
-        [refuses {sizing::boosted::capacitors "R1 a b 10\n"} "*no capacitor*"]
+test parasitics-capacitors-garbled {a capacitor line with a missing field, and a netlist without capacitors, fail} -body {
+    list [refuses {parasitics::capacitors "C1 g vss\n"} "*no two-terminal capacitor*"] \
+        [refuses {parasitics::capacitors "R1 a b 10\n"} "*no capacitor*"]
 } -result {1 1}
 
 test boosted-wiring-split {coupling inside the node is left out, ct to cb adds to C_B, out and cb follow, the rest is fixed} -body {
@@ -114,13 +114,13 @@ test boosted-nwell-area {n-well area from a .mag at magscale 1 2, and its refusa
 proc boosted_extracted {} {
     if {![info exists ::boosted_caps]} {
         set path [lindex [extracted bootswitch] 0]
-        set ::boosted_caps [sizing::boosted::capacitors [sizing::boosted::read_file $path]]
+        set ::boosted_caps [parasitics::capacitors [parasitics::read_file $path]]
     }
     return $::boosted_caps
 }
 
 proc boosted_nwell_f {} {
-    set area [sizing::boosted::nwell_area [sizing::boosted::read_file [file join $::root build mag bootswitch_nring.mag]]]
+    set area [sizing::boosted::nwell_area [parasitics::read_file [file join $::root build mag bootswitch_nring.mag]]]
     return [expr {$area * $sizing::boosted::nwell_f_um2}]
 }
 
@@ -181,8 +181,8 @@ test boosted-sizing-covers {the sizing's C_P at ss -40 C covers the extracted lo
         [expr {$ratio >= $least ? 1 : "ratio $ratio under the least $least"}]
 } -result {1 1}
 
-test boosted-net-totals {each net's whole capacitance, coupling counted once a side, in both orders} -body {
+test parasitics-net-totals {each net's whole capacitance, coupling counted once a side, in both orders} -body {
     set caps [dict create {a b} 1e-15 {b c} 2e-15 {a c} 4e-15]
-    set t [sizing::boosted::totals $caps]
+    set t [parasitics::totals $caps]
     lmap net {a b c} { format %.3g [dict get $t $net] }
 } -result {5e-15 3e-15 6e-15}
