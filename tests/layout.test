@@ -169,6 +169,7 @@ test boosted-vgs-extracted {S1's boosted vgs after extraction lies within 8 % un
 # The sizing's C_P must cover the drawn one, taken from the slope of vgs against vin on the extracted loop, which
 # is the C_P of the hand formula; the least ratio is the sizing's at ss -40 C.
 test boosted-sizing-covers {the sizing's C_P at ss -40 C covers the extracted loop's, and the ratio meets the least} -body {
+    extracted caparray_mid
     set vin [expr {$::sampler::params::vcm + 0.15}]
     set drawn [dict get [boosted_loops] {ss -40 1.08} extracted c_slope_f]
     set w1 [dict get $::sampler::params::s1 w]
