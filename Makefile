@@ -14,7 +14,7 @@ BLOCKS := sampler bootswitch phases
 LAYOUTS := bootswitch phases
 RINGCHECK_CELLS := $(CELLS) $(LAYOUTS)
 
-.PHONY: all views test signoff ringcheck primcheck sizing devices stress clean
+.PHONY: all views test signoff ringcheck primcheck symmetry sizing devices stress clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(LAYOUTS:%=build/mag/%.mag)
@@ -65,6 +65,10 @@ primcheck: $(LAYOUTS:%=build/mag/%.mag)
 		fi; \
 		[ $$status -le $$worst ] || worst=$$status; \
 	done; exit $$worst
+
+symmetry: views
+	signoff extract signoff/sampler.toml sampler
+	tclsh checks/symmetry.tcl build/extracted/sampler.spice
 
 sizing: views
 	signoff extract signoff/sampler.toml switch_mid dnwtub_mid caparray_mid bootswitch
