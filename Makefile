@@ -14,7 +14,7 @@ BLOCKS := sampler bootswitch phases
 LAYOUTS := bootswitch phases sampler
 RINGCHECK_CELLS := $(CELLS) $(LAYOUTS)
 
-.PHONY: all views test signoff ringcheck primcheck symmetry sizing devices stress clean
+.PHONY: all views test signoff ringcheck primcheck symmetry sizing devices stress probes clean
 all: views signoff
 
 views: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(LAYOUTS:%=build/mag/%.mag)
@@ -24,7 +24,7 @@ build/mag/%.mag: $(PRIMS)
 	CELL=$* OUT=build/mag $(MAGIC) prims/build.tcl </dev/null >build/log/$*.build.log 2>&1 || { cat build/log/$*.build.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
 
-$(LAYOUTS:%=build/mag/%.mag): build/mag/%.mag: sampler/layout.tcl sampler/params.tcl sampler/%.spice $(PRIMS)
+$(LAYOUTS:%=build/mag/%.mag): build/mag/%.mag: sampler/layout.tcl sampler/params.tcl sampler/%.spice sampler/probed.txt benches/probes.tcl $(PRIMS)
 	@mkdir -p build/mag build/log
 	CELL=$* OUT=build/mag $(MAGIC) sampler/layout.tcl </dev/null >build/log/$*.layout.log 2>&1 || { cat build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written"; exit 1; }
@@ -82,6 +82,9 @@ devices:
 
 stress: build/spice/sampler.spice
 	tclsh benches/stress.tcl build/spice/sampler.spice $(wildcard benches/*.sp)
+
+probes:
+	tclsh benches/probes.tcl $(wildcard benches/*.sp) >sampler/probed.txt.tmp && mv sampler/probed.txt.tmp sampler/probed.txt
 
 test: views
 	tclsh tests/run.tcl

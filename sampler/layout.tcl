@@ -2,6 +2,7 @@ set sampler_dir [file dirname [file normalize [info script]]]
 source [file join $sampler_dir .. prims load.tcl]
 source [file join $sampler_dir .. prims paint.tcl]
 source [file join $sampler_dir params.tcl]
+source [file join $sampler_dir .. benches probes.tcl]
 
 namespace eval layout {
     namespace path ::prim
@@ -21,6 +22,8 @@ namespace eval layout {
     variable drawn [dict create]
     # instance -> {cell x y orient}
     variable placed [dict create]
+    # net -> {layer x0 y0 x1 y1} in the top cell, where a probed net can take its label
+    variable spots [dict create]
     variable recording ""
 
     # The right half of the sampler is drawn by the code of the left half through a mirror about the centre
@@ -603,7 +606,11 @@ namespace eval layout {
                 # series node of the nor's pfets
                 set pb [lindex $next 0]
                 if {[net $nets $p b] ne [net $nets $pb a]} { error "layout: $p and $pb do not share a node" }
-                column $x [escape $p b $x] [escape $pb a $x]
+                set y0 [escape $p b $x]
+                set y1 [escape $pb a $x]
+                column $x $y0 $y1
+                set y [expr {($y0 + $y1) / 2.0}]
+                label [net $nets $p b] m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             }
         }
         dict for {port x} $xout {
@@ -710,8 +717,10 @@ namespace eval layout {
         foreach port $outputs {
             lassign [pin xphases $port] layer x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2.0}]
-            column $x [dict get $ytrunk $port] $y0
-            up3 $x [dict get $ytrunk $port]
+            set y [dict get $ytrunk $port]
+            column $x $y $y0
+            up3 $x $y
+            spot $port m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
 
         # phases to the rails
@@ -767,6 +776,32 @@ namespace eval layout {
             }
             label $port m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}] $index
         }
+
+        # Every net that a deck probes is labelled in the top cell, because under a layout fault signoff finds
+        # only those. A net inside a block gets a patch of its own metal over the block's label.
+        variable spots
+        variable here
+        foreach net [probes::listed [file join $here probed.txt]] {
+            set parts [split $net .]
+            if {[llength $parts] == 1} {
+                if {![dict exists $spots $net]} { error "layout: probed net $net has no place for a label" }
+                label $net {*}[dict get $spots $net]
+            } elseif {[llength $parts] == 2} {
+                lassign $parts instance inner
+                set rect [pin $instance $inner]
+                rect {*}$rect
+                label ${instance}_$inner {*}$rect
+            } else {
+                error "layout: probed net $net lies more than one level down"
+            }
+        }
+    }
+
+    # a place on a net's metal where its label can go, in the top cell's coordinates
+    proc spot {net layer x0 y0 x1 y1} {
+        variable spots
+        variable flip
+        dict set spots $net [list $layer {*}[unflip_inverse [list $x0 $y0 $x1 $y1]]]
     }
 
     # One half of the sampler as the left half sees it: S2 and S3 in their rings beside the array, the top
@@ -813,6 +848,7 @@ namespace eval layout {
         trunk $y_out $x_up $x_t
         column $x_t $y_lane $y_out
         up3 $x_t $y_out
+        spot t$side m4 [expr {$x_t - 0.2}] [expr {$y_out - 0.2}] [expr {$x_t + 0.2}] [expr {$y_out + 0.2}]
 
         # S2's gates and vcm
         lassign [pin $s2 a] layer ax0 ay0 ax1 ay1
