@@ -153,6 +153,8 @@ namespace eval layout {
             n { return [list [expr {$x + $px}] [expr {$y + $py}]] }
             v { return [list [expr {$x + $px}] [expr {$y - $py}]] }
             h { return [list [expr {$x - $px}] [expr {$y + $py}]] }
+            r { return [list [expr {$x - $px}] [expr {$y - $py}]] }
+            l { return [list [expr {$x - $py}] [expr {$y + $px}]] }
             default { error "layout: unknown orientation '$orient'" }
         }
     }
@@ -164,18 +166,19 @@ namespace eval layout {
         return [list [snap [expr {min($a, $c)}]] [snap [expr {min($b, $d)}]] [snap [expr {max($a, $c)}]] [snap [expr {max($b, $d)}]]]
     }
 
-    # places CELL as INSTANCE with the cell's origin at X Y; orient n, v (flipped top to bottom) or h
+    # places CELL as INSTANCE with the cell's origin at X Y; orient n, v (flipped top to bottom), h (flipped
+    # left to right), r (turned half round) or l (turned a quarter to the left)
     proc place {instance cell x y {orient n}} {
         variable placed
         variable flip
         if {[dict exists $placed $instance]} { error "layout: instance $instance placed twice" }
         lassign $flip s dy
         if {$s < 0} {
-            if {$orient eq "v"} { error "layout: $instance cannot be mirrored from v" }
-            set orient [dict get {n h h n} $orient]
+            if {$orient eq "l"} { error "layout: $instance cannot be mirrored from l" }
+            set orient [dict get {n h h n v r r v} $orient]
         }
         set x [expr {$s * $x}]; set y [expr {$y + $dy}]
-        set how [dict get {n {} v v h h} $orient]
+        set how [dict get {n {} v v h h r 180 l 270} $orient]
         ::magic::getcell $cell {*}$how child 0 0 parent [fmt $x] [fmt $y]
         ::magic::identify $instance
         dict set placed $instance [list $cell $x $y $orient]
@@ -664,9 +667,11 @@ namespace eval layout {
         load_top
         set boot [dict get $::layout::drawn bootswitch]
         set ph [dict get $::layout::drawn phases]
+        set c [prim::guardring::clearance]
+        set band 0.5
 
         # rails and the hold trunk at the heights of the bootswitch's inner pins, the other phases under them
-        foreach port {vdd hold vss} { set y_$port [lindex [centre [dict get $boot pins $port]] 1] }
+        foreach port {vdd hold vss out} { set y_$port [lindex [centre [dict get $boot pins $port]] 1] }
         set ytrunk [dict create early [expr {$y_vdd - $pitch3}] earlyb [expr {$y_vdd - 2 * $pitch3}] \
             reset [expr {$y_vdd - 3 * $pitch3}]]
 
@@ -685,26 +690,44 @@ namespace eval layout {
         mirrored 0 { place xbootn bootswitch $x_boot 0 }
         lassign [bbox xbootp] bx0 by0 bx1 by1
 
-        # holding array on the centre line between its lanes' ends, under the phase trunks
+        # Holding array turned a quarter to the left, so that its two lanes run down the centre line, the
+        # top plates leaving upwards and the bottom plates downwards. The top-plate risers keep capm.11 to it.
         set hold [dict get $::layout::drawn sampler_hold]
-        lassign [lrange [dict get $hold pins t1] 1 end] lx0 ly0 lx1 ly1
-        set y_a [expr {[dict get $ytrunk reset] - 1.2 - [lindex [dict get $hold bbox] 3]}]
-        place xhold sampler_hold [snap [expr {-($lx0 + $lx1) / 2.0}]] $y_a
+        set y1 [lindex [centre [dict get $hold pins t1]] 1]
+        set y2 [lindex [centre [dict get $hold pins t2]] 1]
+        set y_a [expr {$y_out - 1.6 - [lindex [dict get $hold bbox] 2]}]
+        place xhold sampler_hold [snap [expr {($y1 + $y2) / 2.0}]] [snap $y_a] l
         lassign [bbox xhold] ax0 ay0 ax1 ay1
-        set dy [expr {[lindex [centre [pin xhold t2]] 1] - [lindex [centre [pin xhold t1]] 1]}]
         set half_a [expr {max(-$ax0, $ax1)}]
 
-        # bottom trunks and the two edges
-        set y_vssb [expr {min($ay0, $by0) - 0.7}]
-        set y_vcm [expr {$y_vssb - $pitch3}]
-        set y_bottom [expr {$y_vcm - 0.6}]
+        # side columns, capm.11 from the array's units, and the rows under S2
+        set x_side [snap [expr {-$half_a - 1.3}]]
+        set sides [dict create early $x_side earlyb [expr {$x_side - $pitch3}] vcm [expr {$x_side - 2 * $pitch3}] \
+            vss [expr {$x_side - 3 * $pitch3}]]
+
+        # S2 of each side under the array, in one ring
+        set cell [dict get $::layout::drawn sampler_s2]
+        lassign [dict get $cell bbox] sx0 sy0 sx1 sy1
+        lassign [lrange [pin xhold t1] 1 end] lx0 ly0 lx1 ly1
+        set x_lane [expr {($lx0 + $lx1) / 2.0}]
+        # The two S2 stand apart, so that the outputs do not run down side by side: their coupling counts twice.
+        set x_s2 [snap [expr {$lx0 - 2.0 - $sx1}]]
+        set y_s2 [snap [expr {$ay0 - 0.3 - $band - $c + $sy0}]]
+        place xs2p sampler_s2 $x_s2 $y_s2 v
+        mirrored 0 { place xs2n sampler_s2 $x_s2 $y_s2 v }
+        set ring2 [ring sampler_s2_pring pring [union [list [bbox xs2p] [bbox xs2n]]] [dict create ring_width $band]]
+        bodies {xs2p xs2n} $ring2
+        set y_rows [expr {[lindex $ring2 1] - 0.6}]
+        set rows [dict create early $y_rows earlyb [expr {$y_rows - $pitch3}] vcm [expr {$y_rows - 2 * $pitch3}] \
+            vss [expr {$y_rows - 3 * $pitch3}]]
+        set y_bottom [expr {[dict get $rows vss] - 0.6}]
         set y_top [expr {max($py1, $by1)}]
-        set rows [dict create ytrunk $ytrunk y_vss $y_vss y_vssb $y_vssb y_vcm $y_vcm y_bottom $y_bottom \
-            y_top $y_top half_a $half_a edge $edge ports [dict get $sch ports]]
 
         # the two halves
-        half p $rows
-        mirrored $dy { half n $rows }
+        set plan [dict create ytrunk $ytrunk sides $sides rows $rows y_bottom $y_bottom y_top $y_top y_out $y_out \
+            y_vss $y_vss ring2 $ring2 ports [dict get $sch ports]]
+        half p $plan
+        mirrored 0 { half n $plan }
 
         # rails and hold between the bootswitches
         foreach port {vdd hold vss} {
@@ -752,30 +775,20 @@ namespace eval layout {
         up3 $x_clk $y
         column $x_clk $y [expr {$y_top - 0.2}]
 
-        # holding array's dummies to vss, and vcm to the bottom edge
-        lassign [pin xhold dum] layer x0 y0 x1 y1
-        rect m3 -0.2 [expr {$y_vssb - 0.2}] 0.2 [expr {$y0 + 0.2}]
-        up3 0 $y_vssb
-        column 0 [expr {$y_bottom + 0.2}] $y_vcm
-        up3 0 $y_vcm
-
-        # vss to the bottom edge on the left
-        set x_vl [expr {-$edge + 0.7}]
-        column $x_vl [expr {$y_bottom + 0.2}] $y_vssb
-
-        # ports
+        # ports on the edges
         set index 0
         foreach port [dict get $sch ports] {
             incr index
             switch -- $port {
-                vcm { set x 0; set y $y_bottom }
+                vcm { set x [dict get $sides vcm]; set y $y_bottom }
                 clk { set x $x_clk; set y [expr {$y_top - 0.4}] }
                 vdd { set x $x_vdd; set y [expr {$y_top - 0.4}] }
-                vss { set x $x_vl; set y $y_bottom }
+                vss { set x [dict get $sides vss]; set y $y_bottom }
                 default continue
             }
             label $port m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}] $index
         }
+        foreach port {vcm vss} { column [dict get $sides $port] [expr {$y_bottom + 0.2}] [dict get $rows $port] }
 
         # Every net that a deck probes is labelled in the top cell, because under a layout fault signoff finds
         # only those. A net inside a block gets a patch of its own metal over the block's label.
@@ -797,131 +810,131 @@ namespace eval layout {
         }
     }
 
-    # a place on a net's metal where its label can go, in the top cell's coordinates
-    proc spot {net layer x0 y0 x1 y1} {
-        variable spots
-        variable flip
-        dict set spots $net [list $layer {*}[unflip_inverse [list $x0 $y0 $x1 $y1]]]
-    }
-
-    # One half of the sampler as the left half sees it: S2 and S3 in their rings beside the array, the top
-    # plate from the bootswitch to the array and to S3, the output from the array to S2 and down to its port.
-    proc half {side rows} {
+    # One half of the sampler as the left half sees it: the top plate from the bootswitch to its lane and to S3,
+    # the bottom plate from its lane to S2 and down to the port, and S2's and S3's gates and vcm along the side.
+    proc half {side plan} {
         variable pitch3
-        variable flip
-        dict with rows {}
-        set dy [lindex $flip 1]
+        dict with plan {}
         set c [prim::guardring::clearance]
         set band 0.5
         set s2 xs2$side; set s3 xs3$side; set bs xboot$side
         set k [dict get {p 1 n 2} $side]
         lassign [pin xhold t$k] layer lx0 ly0 lx1 ly1
-        set y_lane [expr {($ly0 + $ly1) / 2.0}]
-        set x_t [snap [expr {-$half_a - 1.2}]]
-        set x_o [expr {$x_t - $pitch3}]
+        set x_lane [expr {($lx0 + $lx1) / 2.0}]
+        lassign [bbox xhold] ax0 ay0 ax1 ay1
 
-        # S2 beside the array, its b at the lane's height
-        set cell [dict get $::layout::drawn sampler_s2]
-        set b [dict get $cell pins b]
-        set y_s2 [expr {$y_lane - ([lindex $b 2] + [lindex $b 4]) / 2.0}]
-        set x_s2 [expr {$x_o - 0.35 - $c - $band - [lindex [dict get $cell bbox] 2]}]
-        place $s2 sampler_s2 $x_s2 $y_s2
-        set ring2 [ring sampler_${s2}_pring pring [bbox $s2] [dict create ring_width $band]]
-        bodies $s2 $ring2
-
-        # output
+        # bottom plate: the lane on metal2 down to S2's b, and beside S2 to the bottom edge
         lassign [pin $s2 b] layer x0 y0 x1 y1
-        rect m2 [expr {$x1 - 0.1}] $y0 [expr {$lx0 + 0.1}] $y1
-        up2 $x_o $y_lane
-        column $x_o [expr {$y_bottom + 0.2 - $dy}] $y_lane
+        rect m2 [expr {$x1 - 0.1}] $y0 $lx1 $y1
+        rect m2 $lx0 $y0 $lx1 [expr {$ly0 + 0.1}]
+        set x_port [snap [expr {[lindex [bbox $s2] 2] + 0.3}]]
+        rect m2 [expr {$x_port - 0.13}] $y_bottom [expr {$x_port + 0.13}] $y1
+        set index [expr {[lsearch $ports vout$side] + 1}]
+        label vout$side m2 [expr {$x_port - 0.13}] $y_bottom [expr {$x_port + 0.13}] [expr {$y_bottom + 0.4}] $index
 
-        # top plate: the lane on metal4 to a riser, up to the bootswitch's output
-        rect m4 [expr {$x_t - 0.2}] $ly0 [expr {$lx0 + 0.1}] $ly1
-        up3 $x_t $y_lane
+        # top plate: the lane on metal4 up out of the array and across to the bootswitch's output
+        rect m4 $lx0 [expr {$ly1 - 0.1}] $lx1 [expr {$y_out + 0.2}]
         lassign [pin $bs out] layer x0 y0 x1 y1
-        set y_out [expr {($y0 + $y1) / 2.0}]
         set x_up [expr {$x1 + 2 * $pitch3}]
         rect m2 [expr {$x1 - 0.1}] $y0 $x_up $y1
         up2 $x_up $y_out
         column $x_up $y_out $y_out
         up3 $x_up $y_out
-        trunk $y_out $x_up $x_t
-        column $x_t $y_lane $y_out
-        up3 $x_t $y_out
-        spot t$side m4 [expr {$x_t - 0.2}] [expr {$y_out - 0.2}] [expr {$x_t + 0.2}] [expr {$y_out + 0.2}]
+        trunk $y_out $x_up $x_lane
+        spot t$side m4 [expr {$x_lane - 0.2}] [expr {$y_out - 0.2}] [expr {$x_lane + 0.2}] [expr {$y_out + 0.2}]
 
-        # S2's gates and vcm
+        # S2's gates and vcm drop to the rows under the ring and run out to the side columns
         lassign [pin $s2 a] layer ax0 ay0 ax1 ay1
         lassign [pin $s2 g] layer gx0 gy0 gx1 gy1
-        set x_g [expr {max($gx1, $ax1) + 0.14 + 0.2}]
-        set y [escape $s2 g $x_g]
-        column $x_g $y [expr {[dict get $ytrunk early] - $dy}]
         lassign [pin $s2 gn] layer nx0 ny0 nx1 ny1
-        set x_n [expr {$nx0 - 0.55}]
-        set y [escape $s2 gn $x_n]
-        column $x_n $y [expr {[dict get $ytrunk earlyb] - $dy}]
-        set x_a [expr {$x_n - $pitch3}]
-        set y [escape $s2 a $x_a]
-        column $x_a [expr {$y_vcm - $dy}] $y
-        set hooks [dict create early $x_g earlyb $x_n]
-        set bottom [dict create vcm $x_a]
+        set drops [dict create vcm [expr {$ax0 - 0.9}] earlyb [expr {$nx0 - 0.3}] early [expr {max($gx1, $ax1) + 0.34}]]
+        foreach {net port} {vcm a earlyb gn early g} {
+            set x [dict get $drops $net]
+            set y [escape $s2 $port $x]
+            set y_row [dict get $rows $net]
+            column $x $y_row $y
+            up3 $x $y_row
+            trunk $y_row $x [dict get $sides $net]
+            up3 [dict get $sides $net] $y_row
+        }
 
-        # S3 left of S2
+        # S3 left of the side columns, over the top plate's wire
         set cell [dict get $::layout::drawn sampler_s3]
-        set x_s3 [expr {[lindex $ring2 0] - 1.0 - $c - $band - [lindex [dict get $cell bbox] 2]}]
-        place $s3 sampler_s3 $x_s3 $y_s2
+        lassign [dict get $cell bbox] sx0 sy0 sx1 sy1
+        set a3 [dict get $cell pins a]
+        set x_s3 [snap [expr {[dict get $sides vss] - 2.0 - $c - $band - $sx1}]]
+        set y_s3 [snap [expr {$y_out + 1.2 - [lindex $a3 2]}]]
+        place $s3 sampler_s3 $x_s3 $y_s3
         set ring3 [ring sampler_${s3}_pring pring [bbox $s3] [dict create ring_width $band]]
         bodies $s3 $ring3
-
-        # S3's top plate and vcm to its left, reset to its right
         lassign [pin $s3 a] layer x0 y0 x1 y1
         set x_p [expr {$x0 - 0.55}]
         set y [escape $s3 a $x_p]
         column $x_p $y $y_out
         up3 $x_p $y_out
-        set y [escape $s3 b $x_p]
-        column $x_p [expr {$y_vcm - $dy}] $y
+        set y_b [escape $s3 b [dict get $sides vcm]]
         lassign [pin $s3 g] layer x0 y0 x1 y1
         set x_r [expr {$x1 + 0.55}]
         set y [escape $s3 g $x_r]
-        column $x_r $y [expr {[dict get $ytrunk reset] - $dy}]
+        column $x_r $y [dict get $ytrunk reset]
+        up3 $x_r [dict get $ytrunk reset]
+        trunk [dict get $ytrunk reset] $x_r 0
 
-        # phase trunks to the centre line
-        foreach {port x} [list early $x_g earlyb $x_n reset $x_r] {
-            set y [expr {[dict get $ytrunk $port] - $dy}]
+        # side columns up to the phase trunks, to S3's vcm and to the rails
+        foreach net {early earlyb} {
+            set x [dict get $sides $net]
+            set y [dict get $ytrunk $net]
+            column $x [dict get $rows $net] $y
             up3 $x $y
             trunk $y $x 0
         }
+        # vcm crosses to the other half above the array, under the reset trunk
+        set x_vc [dict get $sides vcm]
+        set y_vc [expr {[dict get $ytrunk reset] - $pitch3}]
+        column $x_vc [dict get $rows vcm] $y_vc
+        up3 $x_vc $y_vc
+        trunk $y_vc $x_vc 0
+        set x_vs [dict get $sides vss]
+        column $x_vs [dict get $rows vss] $y_vss
+        up3 $x_vs $y_vss
 
-        # vcm and vss along the bottom to the centre line
-        foreach x [list $x_a $x_p] { up3 $x [expr {$y_vcm - $dy}] }
-        trunk [expr {$y_vcm - $dy}] $x_p 0
-        set x_vl [expr {-$edge + 0.7}]
-        column $x_vl [expr {$y_vssb - $dy}] [expr {$y_vss - $dy}]
-        up3 $x_vl [expr {$y_vss - $dy}]
-        set ties [list $x_vl]
-        foreach ring [list $ring2 $ring3] {
-            lassign $ring x0 y0 x1 y1
-            set x [snap [expr {($x0 + $x1) / 2.0}]]
-            set y [expr {$y0 + $band / 2.0}]
-            up1 $x $y
-            up2 $x $y
-            column $x [expr {$y_vssb - $dy}] $y
-            lappend ties $x
-        }
-        foreach x $ties { up3 $x [expr {$y_vssb - $dy}] }
-        trunk [expr {$y_vssb - $dy}] $x_vl 0
+        # vss to the rings and to the array's dummies
+        lassign $ring2 x0 y0 x1 y1
+        set x [snap [expr {([dict get $drops earlyb] + [dict get $drops early]) / 2.0}]]
+        set y [expr {$y0 + $band / 2.0}]
+        up1 $x $y
+        up2 $x $y
+        column $x $y [dict get $rows vss]
+        up3 $x [dict get $rows vss]
+        trunk [dict get $rows vss] $x $x_vs
+        lassign $ring3 x0 y0 x1 y1
+        set y [expr {$y0 + $band / 2.0}]
+        set x [expr {$x1 - $band / 2.0}]
+        up1 $x $y
+        up2 $x $y
+        column $x $y $y
+        up3 $x $y
+        trunk $y $x $x_vs
+        up3 $x_vs $y
+        lassign [bbox xhold] hx0 hy0 hx1 hy1
+        set y [expr {($hy0 + $hy1) / 2.0}]
+        up3 [expr {$hx0 + 0.3}] $y
+        trunk $y [expr {$hx0 + 0.3}] $x_vs
+        up3 $x_vs $y
 
         # input from the top edge
         lassign [pin $bs in] layer x0 y0 x1 y1
         set x_in [expr {($x0 + $x1) / 2.0}]
-        column $x_in $y0 [expr {$y_top - 0.2 - $dy}]
+        column $x_in $y0 [expr {$y_top - 0.2}]
+        set index [expr {[lsearch $ports vin$side] + 1}]
+        label vin$side m3 [expr {$x_in - 0.2}] [expr {$y_top - 0.4}] [expr {$x_in + 0.2}] $y_top $index
+    }
 
-        # ports
-        foreach {port x y} [list vin$side $x_in [expr {$y_top - 0.4}] vout$side $x_o $y_bottom] {
-            set index [expr {[lsearch $ports $port] + 1}]
-            label $port m3 [expr {$x - 0.2}] [expr {$y - $dy}] [expr {$x + 0.2}] [expr {$y + 0.4 - $dy}] $index
-        }
+    # a place on a net's metal where its label can go, in the top cell's coordinates
+    proc spot {net layer x0 y0 x1 y1} {
+        variable spots
+        variable flip
+        dict set spots $net [list $layer {*}[unflip_inverse [list $x0 $y0 $x1 $y1]]]
     }
 
     # instance -> port -> net, the ports of each primitive in its own order

@@ -12,7 +12,7 @@ namespace eval sampler::params {
     variable s2 {flavour nfet w 4.52 l 0.15 nf 4 dummies {a 1 b 1}}
 
     # top-plate reset
-    variable s3 {flavour nfet w 0.42 l 0.15 nf 1 dummies {a 0 b 0}}
+    variable s3 {flavour nfet w 1.0 l 0.15 nf 1 dummies {a 0 b 0}}
 
     # holding capacitors, 60 fF a side
     variable hold {caps 2 units 4 w 2.59 l 2.59}

@@ -206,7 +206,7 @@ namespace eval sizing::report {
                 [fmt %.1f [expr {[dict get $c c_top] * 1e15}]] [fmt %.1f [expr {[dict get $c c_bottom] * 1e15}]] \
                 [fmt %.3f [dict get $c gain]] [fmt %.0f [expr {[dict get $c tau3] * 1e12}]] [fmt %.1f [dict get $c settle_taus]]]
         }
-        append out [table {case "f_3dB (GHz)" "C_top (fF)" "C_bottom (fF)" "held gain" "S3 tau (ps)" "time constants in 5 ns"} $rows]
+        append out [table {case "f_3dB (GHz)" "C_top (fF)" "C_bottom (fF)" "held gain" "S3 tau (ps)" "time constants from reset to the read"} $rows]
 
         append out "Boot capacitor\n--------------\n\n"
         append out "S1's gate-source voltage in track is r vdd - (1 - r) vin with r = C_B / (C_B + C_P), C_P taken to ground.\n"

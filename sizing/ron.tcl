@@ -18,6 +18,7 @@ namespace eval sizing::ron {
         share_boot 25e-6
         settle_taus 6
         settle_time 5e-9
+        reset_delay 2.5e-9
         vcm_least 0.2
         vcm_most 0.4
         vcm_step 0.005
@@ -37,6 +38,9 @@ namespace eval sizing::ron {
     # extracted bootswitch gives C_P = 50.9 fF at ss -40 C from the slope of vgs against vin, 39.3 fF over S1's
     # gate by the device data, of which 31.3 fF is wiring to fixed nets with the n-well on ct (sizing/boosted.tcl,
     # tests/layout.test). ratio is C_B/C_P of the bootstrap, settled in bootcap.tcl.
+    # S3 settles each top plate to vcm on its own, between the reset phase's rise and the read 5 ns into hold.
+    # reset_delay is that rise on the extracted sampler at fs -40 C, 1.08 V: reset crosses vdd / 2 1.96 ns after
+    # the clock edge and is fully up about 0.5 ns later.
 
     proc input {name} {
         variable inputs
@@ -98,7 +102,7 @@ namespace eval sizing::ron {
         set cgg [per_um cgg 0 [finger s2 $w2]]
         set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
         set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
-        set r3 [expr {[input settle_time] / [input settle_taus] / (($c_top + $c_series) / 2.0)}]
+        set r3 [expr {([input settle_time] - [input reset_delay]) / [input settle_taus] / ($c_top + $c_series)}]
         lassign [sizing::model::worst_ron_w $cases n15 $vcm [expr {$vdd - $vcm}] [expr {[input width_least] * 1e6}]] rho3
         set w3 [expr {max([input width_least] * 1e6, $rho3 / $r3)}]
         set c_top [expr {[sizing::hold::top_wiring] + $cjd_top * ($w1 + $w3)}]
@@ -198,10 +202,10 @@ namespace eval sizing::ron {
         set c_hold [c_hold [cap_corner $corner]]
         set tau [expr {($r1 + $r2) * $c_hold + $r1 * $c_top + $r2 * $c_bottom}]
         set c_series [expr {$c_hold * $c_bottom / ($c_hold + $c_bottom)}]
-        set tau3 [expr {$r3 * ($c_top + $c_series) / 2.0}]
+        set tau3 [expr {$r3 * ($c_top + $c_series)}]
         return [dict create r1 $r1 r2 $r2 r3 $r3 c_top $c_top c_bottom $c_bottom \
             f3db [expr {1.0 / (2 * acos(-1) * $tau)}] \
             gain [sizing::hold::gain [sizing::hold::capacitor $sampler::params::hold [cap_corner $corner]] $devices] \
-            tau3 $tau3 settle_taus [expr {[input settle_time] / $tau3}]]
+            tau3 $tau3 settle_taus [expr {([input settle_time] - [input reset_delay]) / $tau3}]]
     }
 }
