@@ -662,7 +662,19 @@ namespace eval layout {
     proc sampler {} {
         variable pitch3
         set sch [schematic sampler]
-        foreach name {sampler_s2 sampler_s3 sampler_hold} { primitive $name }
+        # the ports of each primitive as this drawing connects them
+        set nets [nets $sch]
+        set roles {
+            xhold {t1 tp b1 voutp t2 tn b2 voutn dum vss}
+            xs2p {a vcm b voutp g early gn earlyb body vss} xs2n {a vcm b voutn g early gn earlyb body vss}
+            xs3p {a tp b vcm g reset gn vss body vss} xs3n {a tn b vcm g reset gn vss body vss}
+        }
+        dict for {inst role} $roles {
+            if {![dict exists $nets $inst] || [dict get $nets $inst] ne $role} {
+                error "layout: the sampler draws $inst as $role, but its schematic has [expr {[dict exists $nets $inst] ? [dict get $nets $inst] : {no such instance}}]"
+            }
+            primitive [cell $sch $inst]
+        }
         foreach name {bootswitch phases} { subcell $name }
         load_top
         set boot [dict get $::layout::drawn bootswitch]
@@ -692,11 +704,11 @@ namespace eval layout {
 
         # Holding array turned a quarter to the left, so that its two lanes run down the centre line, the
         # top plates leaving upwards and the bottom plates downwards. The top-plate risers keep capm.11 to it.
-        set hold [dict get $::layout::drawn sampler_hold]
+        set hold [dict get $::layout::drawn [cell $sch xhold]]
         set y1 [lindex [centre [dict get $hold pins t1]] 1]
         set y2 [lindex [centre [dict get $hold pins t2]] 1]
         set y_a [expr {$y_out - 1.6 - [lindex [dict get $hold bbox] 2]}]
-        place xhold sampler_hold [snap [expr {($y1 + $y2) / 2.0}]] [snap $y_a] l
+        place xhold [cell $sch xhold] [snap [expr {($y1 + $y2) / 2.0}]] [snap $y_a] l
         lassign [bbox xhold] ax0 ay0 ax1 ay1
         set half_a [expr {max(-$ax0, $ax1)}]
 
@@ -706,15 +718,15 @@ namespace eval layout {
             vss [expr {$x_side - 3 * $pitch3}]]
 
         # S2 of each side under the array, in one ring
-        set cell [dict get $::layout::drawn sampler_s2]
+        set cell [dict get $::layout::drawn [cell $sch xs2n]]
         lassign [dict get $cell bbox] sx0 sy0 sx1 sy1
         lassign [lrange [pin xhold t1] 1 end] lx0 ly0 lx1 ly1
         set x_lane [expr {($lx0 + $lx1) / 2.0}]
         # The two S2 stand apart, so that the outputs do not run down side by side: their coupling counts twice.
         set x_s2 [snap [expr {$lx0 - 2.0 - $sx1}]]
         set y_s2 [snap [expr {$ay0 - 0.3 - $band - $c + $sy0}]]
-        place xs2p sampler_s2 $x_s2 $y_s2 v
-        mirrored 0 { place xs2n sampler_s2 $x_s2 $y_s2 v }
+        place xs2p [cell $sch xs2p] $x_s2 $y_s2 v
+        mirrored 0 { place xs2n [cell $sch xs2n] $x_s2 $y_s2 v }
         set ring2 [ring sampler_s2_pring pring [union [list [bbox xs2p] [bbox xs2n]]] [dict create ring_width $band]]
         bodies {xs2p xs2n} $ring2
         set y_rows [expr {[lindex $ring2 1] - 0.6}]
@@ -725,7 +737,7 @@ namespace eval layout {
 
         # the two halves
         set plan [dict create ytrunk $ytrunk sides $sides rows $rows y_bottom $y_bottom y_top $y_top y_out $y_out \
-            y_vss $y_vss ring2 $ring2 ports [dict get $sch ports]]
+            y_vss $y_vss ring2 $ring2 ports [dict get $sch ports] sch $sch]
         half p $plan
         mirrored 0 { half n $plan }
 
@@ -859,12 +871,12 @@ namespace eval layout {
         }
 
         # S3 left of the side columns, over the top plate's wire
-        set cell [dict get $::layout::drawn sampler_s3]
+        set cell [dict get $::layout::drawn [cell $sch $s3]]
         lassign [dict get $cell bbox] sx0 sy0 sx1 sy1
         set a3 [dict get $cell pins a]
         set x_s3 [snap [expr {[dict get $sides vss] - 2.0 - $c - $band - $sx1}]]
         set y_s3 [snap [expr {$y_out + 1.2 - [lindex $a3 2]}]]
-        place $s3 sampler_s3 $x_s3 $y_s3
+        place $s3 [cell $sch $s3] $x_s3 $y_s3
         set ring3 [ring sampler_${s3}_pring pring [bbox $s3] [dict create ring_width $band]]
         bodies $s3 $ring3
         lassign [pin $s3 a] layer x0 y0 x1 y1
