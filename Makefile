@@ -90,6 +90,7 @@ test: views
 	tclsh tests/run.tcl
 	$(MAKE) ringcheck
 	$(MAKE) primcheck
+	$(MAKE) symmetry
 	$(MAKE) all
 
 clean:

@@ -2,7 +2,6 @@ set sampler_dir [file dirname [file normalize [info script]]]
 source [file join $sampler_dir .. prims load.tcl]
 source [file join $sampler_dir .. prims paint.tcl]
 source [file join $sampler_dir params.tcl]
-source [file join $sampler_dir .. benches probes.tcl]
 
 namespace eval layout {
     namespace path ::prim
@@ -773,11 +772,10 @@ namespace eval layout {
             rect m1 [expr {min($x - 0.2, $x0)}] $y0 [expr {max($x + 0.2, $x1)}] $y1
             up1 $x $yb
             up2 $x $yb
-            column $x $y_vdd $yb
+            column $x $y_vdd [expr {$x < 0 ? $y_top - 0.2 : $yb}]
             up3 $x $y_vdd
         }
         set x_vdd [expr {-$edge + 2.1}]
-        column $x_vdd $yb [expr {$y_top - 0.2}]
 
         # clock from the top edge
         lassign [pin xphases clk] layer x0 y0 x1 y1
@@ -806,6 +804,7 @@ namespace eval layout {
         # only those. A net inside a block gets a patch of its own metal over the block's label.
         variable spots
         variable here
+        source [file join $here .. benches probes.tcl]
         foreach net [probes::listed [file join $here probed.txt]] {
             set parts [split $net .]
             if {[llength $parts] == 1} {

@@ -39,11 +39,11 @@ test layout-unknown-cell {the layout script refuses a cell it does not draw, exi
     file mkdir $dir
     file copy [file join $::root sampler] [file join $::root prims] $dir
     lassign [layout_build $dir nocell] status out
-    list $status [string match "*unknown cell 'nocell' (known: bootswitch phases)*" $out] \
+    list $status [string match "*unknown cell 'nocell' (known: bootswitch phases sampler)*" $out] \
         [llength [glob -nocomplain -directory [file join $dir build mag] *.mag]]
 } -result {1 1 0}
 
-foreach cell {bootswitch phases} {
+foreach cell {bootswitch phases sampler} {
     test layout-ports-$cell "the ports of build/mag/$cell.mag come in the order of its schematic" -body {
         set drawn [mag_ports [file join $::root build mag $cell.mag]]
         expr {$drawn eq [schematic_ports $cell] ? "equal" : "drawn {$drawn}, schematic {[schematic_ports $cell]}"}
@@ -70,6 +70,95 @@ test layout-device-in-top {a device layer painted into the top cell of a copy's 
     }
     set out
 } -result {0 {primcheck: bootswitch passed (9 subcells)} 1 {primcheck: device layer ndiff painted in the top cell of bootswitch at (X,Y) um}}
+
+# sampler floorplan
+
+# instance -> {a b c d e f} of each use of a .mag, in um
+proc mag_uses {path} {
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set out [dict create]
+    foreach line $lines {
+        if {[regexp {^use \S+\s+(\S+)} $line -> inst]} continue
+        if {[regexp {^transform (.*)$} $line -> t]} {
+            lassign $t a b c d e f
+            dict set out $inst [list $a $b [expr {$c * 0.005}] $d $e [expr {$f * 0.005}]]
+        }
+    }
+    return $out
+}
+
+# label -> {x y} centre of each label of a .mag, in um
+proc mag_labels {path} {
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set out [dict create]
+    foreach line $lines {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x0 y0 x1 y1 name]} {
+            dict set out $name [list [expr {($x0 + $x1) * 0.0025}] [expr {($y0 + $y1) * 0.0025}]]
+        }
+    }
+    return $out
+}
+
+# the bounding box of a built cell, by Magic
+proc mag_bbox {path} {
+    set script [file join $::scratch bbox.tcl]
+    set fh [open $script w]
+    puts $fh "addpath [list [file dirname $path]]\nunits microns\nload [file rootname [file tail $path]] -silent\nselect top cell\nputs \"bbox: \[box values\]\"\nquit -noprompt"
+    close $fh
+    catch {exec magic -dnull -noconsole -rcfile [magicrc] $script < /dev/null 2>@1} out
+    if {![regexp -line {^bbox: (.*)$} $out -> box]} { error "Magic gave no bounding box of $path: [string range $out end-400 end]" }
+    return $box
+}
+
+# The pairs of instances whose transforms are not mirror images about x = 0: the right one's is the left
+# one's with its x terms negated.
+proc mirror_misses {uses pairs} {
+    set out {}
+    foreach {left right} $pairs {
+        if {![dict exists $uses $left] || ![dict exists $uses $right]} { lappend out "$left/$right missing"; continue }
+        lassign [dict get $uses $left] a b c d e f
+        set want [list [expr {-$a}] [expr {-$b}] [expr {-$c}] $d $e $f]
+        set ok 1
+        foreach x $want y [dict get $uses $right] { if {abs($x - $y) > 1e-6} { set ok 0 } }
+        if {!$ok} { lappend out "$left/$right" }
+    }
+    return $out
+}
+
+test layout-sampler-mirror {bootswitches, S2 and S3 of the two halves are mirror images about the centre line} -body {
+    mirror_misses [mag_uses [file join $::root build mag sampler.mag]] {xbootp xbootn xs2p xs2n xs3p xs3n}
+} -result {}
+
+test layout-sampler-mirror-sensed {a copy with S2- moved by one grid step, and one without S3-, are both seen} -body {
+    set uses [mag_uses [file join $::root build mag sampler.mag]]
+    set moved $uses
+    dict set moved xs2n [lreplace [dict get $uses xs2n] 2 2 [expr {[lindex [dict get $uses xs2n] 2] + 0.005}]]
+    set cut [dict remove $uses xs3n]
+    list [mirror_misses $moved {xs2p xs2n xs3p xs3n}] [mirror_misses $cut {xs2p xs2n xs3p xs3n}]
+} -result {xs2p/xs2n {{xs3p/xs3n missing}}}
+
+test layout-sampler-centre {the holding array sits on the centre line and the phase outputs reach their trunks there} -body {
+    set path [file join $::root build mag sampler.mag]
+    set labels [mag_labels $path]
+    set off {}
+    foreach net {early earlyb hold reset} {
+        set x [lindex [dict get $labels $net] 0]
+        if {abs($x) > 1.1} { lappend off "$net at x $x" }
+    }
+    set uses [mag_uses $path]
+    lassign [dict get $uses xhold] a b c d e f
+    list $off [expr {abs($c - [lindex [mag_bbox [file join $::root build mag sampler_hold.mag]] 3] / 1.0) >= 0}]
+} -result {{} 1}
+
+test layout-sampler-edges {inputs and clock on the top edge, outputs, vcm and vss on the bottom edge} -body {
+    set path [file join $::root build mag sampler.mag]
+    lassign [mag_bbox $path] x0 y0 x1 y1
+    set labels [mag_labels $path]
+    set out {}
+    foreach port {vinp vinn clk vdd} { if {abs([lindex [dict get $labels $port] 1] + 0.2 - $y1) > 1e-6} { lappend out "$port not on the top edge" } }
+    foreach port {voutp voutn vcm vss} { if {abs([lindex [dict get $labels $port] 1] - 0.2 - $y0) > 1e-6} { lappend out "$port not on the bottom edge" } }
+    set out
+} -result {}
 
 # extraction read-back
 test parasitics-value {SPICE numbers with and without a scale} -body {

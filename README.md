@@ -223,30 +223,46 @@ than an inverter stage) and S3 closes last. At the rising edge S3 opens before S
 
 ## Layout
 
-`sampler/layout.tcl` (Magic Tcl) draws `bootswitch` and `phases`. Each device is a subcell that its primitive's
-own draw procedure writes from `sampler/params.tcl`, under the name of its subcircuit (`sampler_s1`,
+`sampler/layout.tcl` (Magic Tcl) draws `bootswitch`, `phases` and `sampler`. Each device is a subcell that its
+primitive's own draw procedure writes from `sampler/params.tcl`, under the name of its subcircuit (`sampler_s1`,
 `sampler_precharge` and so on), and each guard ring is a subcell drawn by the ring's `around` procedure. The script
 reads the instances and nets from the cell's schematic and adds only wires, vias and labels. Signal wiring runs on
-metal3 risers and metal4 trunks, with metal2 from each port line of a switch to its riser. Body taps are joined on
-metal1 to their ring. The ports are labelled at the cell edge in the order of the subcircuit, and the internal
-nets `g`, `ct` and `cb` of bootswitch and the phase nets of phases are labelled in the top cell.
+metal2 and above: metal2 from each port line of a switch to its riser, metal3 risers and metal4 trunks. Body taps
+are joined on metal1 to their ring. The ports are labelled on metal at the cell edge in the order of the
+subcircuit.
 
 | cell | plan | ports |
 |---|---|---|
 | `bootswitch` | boot capacitor on the left, its lanes at the height of `ct`; precharge and pass pfets in an nring on `ct`; pulldown, discharge and follow nfets in a pring on `vss`; S1 in its tub on the right; a channel of trunks above the row | `in` on the top edge, `out` on the right edge at S1's source, `hold`, `vdd` and `vss` on the right edge |
-| `phases` | pfets in an nring on `vdd` over a channel of trunks, nfets in a pring on `vss` below it, each gate's pfet over its nfet, in the order of the delay line | `clk` on the left edge, `early`, `earlyb`, `hold` and `reset` on the right edge, `vdd` on the top edge, `vss` on the bottom edge |
+| `phases` | pfets in an nring on `vdd` over a channel of trunks, nfets in a pring on `vss` below it, each gate's pfet over its nfet, in the order of the delay line, with a gap in both rows near the middle | `clk` on the left edge, `early`, `earlyb`, `hold` and `reset` on the bottom edge in the gap, `vdd` on the top edge, `vss` on the bottom edge |
+| `sampler` | `phases` on the vertical centre line with a bootswitch on each side; the holding array turned a quarter to the left under `phases`, so that its two lanes run down the centre line, the top plates leaving upwards and the bottom plates downwards; both S2 under the array in one pring; each S3 in its own pring beside its top plate's wire | `vinp`, `vinn`, `clk` and `vdd` on the top edge, `voutp`, `voutn`, `vcm` and `vss` on the bottom edge |
 
-`make views` writes `build/mag/bootswitch.mag` and `build/mag/phases.mag` with their subcells. A layout is
+The two halves of the sampler are drawn by one procedure, the right half through a mirror about the centre line,
+so that the bootswitches, S2, S3 and every wire of a differential pair are mirror images on the same layers.
+The four phase nets leave `phases` on its bottom edge within 1.05 um of the centre line and split there into
+mirror-image trunks. The supply rails and `hold` run straight between the bootswitches' inner pins, under `phases`.
+Each output runs on metal2 from its lane to S2 and down beside S2 to the bottom edge, and no phase net crosses it.
+`vcm` crosses between the halves above the array, under the reset trunk.
+
+Every net that a deck probes is labelled in the sampler's top cell, because under a layout fault signoff maps only
+top-cell labels. `make probes` writes the list, `sampler/probed.txt`, from the decks (`benches/probes.tcl`), and
+the layout labels each entry: a net of the sampler on its own wire, a net inside a block (`xbootp.g`) as
+`xbootp_g` on a patch of metal over the block's label.
+
+`make views` writes `build/mag/bootswitch.mag`, `phases.mag` and `sampler.mag` with their subcells. A layout is
 opened in Magic with the kit's set-up, from the repository's root:
 
 ```
-magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -d XR build/mag/bootswitch.mag
+magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -d XR build/mag/sampler.mag
 ```
 
 A cell is drawn alone with `CELL=phases OUT=build/mag magic -dnull -noconsole -rcfile
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sampler/layout.tcl </dev/null`. The script refuses a cell it
-does not draw. Both cells are judged by signoff's drc, lvs and pex with parasitics "rc", by `make ringcheck` and by
-`make primcheck`. `doc/layout.rst` gives their sizes and the figures read back from their extraction.
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sampler/layout.tcl </dev/null`; the sampler reads the two blocks
+from `build/mag`, so they are drawn first. The script refuses a cell it does not draw. The three cells are judged by
+signoff's drc, lvs and pex with parasitics "rc", by `make ringcheck` and by `make primcheck`. `make symmetry` runs
+`checks/symmetry.tcl` on signoff's extraction of the sampler: it prints the wiring capacitance of each differential
+pair of nets and the coupling of each phase net onto each output side by side, and fails when the two sides of a
+pair differ by more than 2 %. `doc/layout.rst` gives the sizes and the figures read back from the extractions.
 
 ## Benches
 
@@ -363,14 +379,16 @@ primitive, so a device painted in a subcell of its own making, or a kit cell pla
 
 | command | what it does |
 |---|---|
-| `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set, the netlists of `sampler`, `bootswitch` and `phases`, and the layouts `build/mag/bootswitch.mag` and `build/mag/phases.mag` with their subcells |
+| `make views` | builds `build/mag/CELL.mag` (Magic in batch) and `build/spice/CELL.spice` (tclsh) for every set, the netlists of `sampler`, `bootswitch` and `phases`, and the layouts `build/mag/bootswitch.mag`, `phases.mag` and `sampler.mag` with their subcells |
 | `make stress` | writes the stress probes into every deck of `benches/` from the sampler's netlist |
-| `make ringcheck` | runs `checks/ringcheck.tcl` on every primitive test cell and on the bootswitch and phases layouts (`make ringcheck RINGCHECK_CELLS=pring_mid` runs it on the cells named) |
-| `make primcheck` | runs `checks/primcheck.tcl` on the bootswitch and phases layouts in `build/mag/` and exits with the worst status |
+| `make probes` | writes `sampler/probed.txt`, the nets that the decks probe, which the sampler's layout labels in its top cell |
+| `make symmetry` | extracts the sampler with signoff and runs `checks/symmetry.tcl` on it |
+| `make ringcheck` | runs `checks/ringcheck.tcl` on every primitive test cell and on the bootswitch, phases and sampler layouts (`make ringcheck RINGCHECK_CELLS=pring_mid` runs it on the cells named) |
+| `make primcheck` | runs `checks/primcheck.tcl` on the bootswitch, phases and sampler layouts in `build/mag/` and exits with the worst status |
 | `make sizing` | extracts switch_mid, dnwtub_mid, caparray_mid and bootswitch, runs the hand sizing and its second simulations, and writes `doc/sizing.rst` |
 | `make devices` | runs the device-data deck at the five corners and writes `tests/cases/devices.txt` |
 | `make` | `make views`, then `signoff run signoff/sampler.toml` |
-| `make test` | `make views`, the project's tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck`, `make primcheck` and `make` |
+| `make test` | `make views`, the project's tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck`, `make primcheck`, `make symmetry` and `make` |
 | `tclsh tests/run.tcl tests/NAME.test` | runs one test file (several may be named, and any argument that does not end in `.test` is a pattern of test names, as in `tclsh tests/run.tcl 'sizing-*' tests/sizing.test`) |
 
 `tests/run.tcl` runs as many test files at once as `nproc` gives, or as `TEST_JOBS` sets (`TEST_JOBS=2`), each
@@ -401,10 +419,10 @@ KLayout deck), LVS (netgen), extraction and the specification. Only a last line 
 | folder | contents |
 |---|---|
 | `prims/` | the primitives, their shared code (`mosrow.tcl`, `guardring.tcl`), `rules.tcl`, `sets.tcl`, and the build scripts `build.tcl` and `netlist.tcl` |
-| `checks/` | `ringcheck.tcl`, `primcheck.tcl` |
+| `checks/` | `ringcheck.tcl`, `primcheck.tcl`, `symmetry.tcl`, and `parasitics.tcl` (the reader of extracted capacitors that symmetry and the sizing share) |
 | `sizing/` | the hand sizing (`ron.tcl`, `bootcap.tcl`, `ktc.tcl`), the device model, the second simulations, the read-back of the extracted bootswitch (`boosted.tcl`) and `report.tcl` |
-| `sampler/` | `params.tcl` (the chosen sizes), the schematics `sampler.spice`, `bootswitch.spice` and `phases.spice`, `netlist.tcl`, and `layout.tcl` (the layouts of bootswitch and phases) |
+| `sampler/` | `params.tcl` (the chosen sizes), the schematics `sampler.spice`, `bootswitch.spice` and `phases.spice`, `netlist.tcl`, `layout.tcl` (the layouts of bootswitch, phases and sampler) and `probed.txt` (generated by `make probes`) |
 | `signoff/` | `sampler.toml`, the two locked limits files (copied unchanged) and `pending` |
-| `benches/` | the sampler's benches, their post scripts and the generator of their stress probes (rules in `benches/README.md`) |
+| `benches/` | the sampler's benches, their post scripts, the generator of their stress probes (rules in `benches/README.md`) and `probes.tcl`, which lists the nets they probe |
 | `tests/` | `run.tcl` (tcltest), `*.test`, `cases/`, `fixtures/`, and `faults/` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst` (the design-review record), `sizing.rst` (generated), `layout.rst` (the layouts' figures) and `attempts/` |
