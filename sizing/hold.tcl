@@ -141,6 +141,12 @@ namespace eval sizing::hold {
         return [list $own $cross $load]
     }
 
+    # the magnitude of one side's charge sharing: OWN steps with the input, CROSS against it, and LOAD, which
+    # holds CROSS, stays
+    proc share {own cross load} {
+        return [expr {($own - $cross) / ($own + $load)}]
+    }
+
     # The differential held gain as a magnitude, the lesser of the two sides: in hold the top plates step by
     # the negated input and each bottom plate shares the charge of its own capacitor and of the cross coupling
     # with its load. C_DEVICES is what the devices put on a bottom plate, F.
@@ -149,7 +155,7 @@ namespace eval sizing::hold {
         set least Inf
         foreach k {1 2} {
             lassign [terms $k $c_hold $c_devices] own cross load
-            set least [expr {min($least, ($own - $cross) / ($own + $load + $route_bottom))}]
+            set least [expr {min($least, [share $own $cross [expr {$load + $route_bottom}]])}]
         }
         return $least
     }
