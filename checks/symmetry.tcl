@@ -1,9 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] parasitics.tcl]
 
 namespace eval symmetry {
-    # Net names in signoff's flat extraction of the sampler, where a subcell's net x1/n is x1_n. The sampler has no
-    # layout yet, so these are the schematic's names. {LEFT RIGHT} compares the two nets' wiring capacitance,
-    # {PHASE LEFT RIGHT} the coupling of PHASE onto each of the two.
+    # Net names in signoff's flat extraction of the sampler, where a subcell's net x1/n is x1_n. {LEFT RIGHT}
+    # compares the two nets' wiring capacitance, {PHASE LEFT RIGHT} the coupling of PHASE onto each of the two.
     variable pairs {
         {vinp vinn}
         {tp tn}

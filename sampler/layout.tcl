@@ -674,6 +674,18 @@ namespace eval layout {
             }
             primitive [cell $sch $inst]
         }
+        set blocks {
+            xbootp {{vinp tp hold vdd vss} bootswitch} xbootn {{vinn tn hold vdd vss} bootswitch}
+            xphases {{clk early earlyb hold reset vdd vss} phases}
+        }
+        dict for {inst entry} $blocks {
+            if {![dict exists $sch instances $inst] || [dict get $sch instances $inst] ne $entry} {
+                error "layout: the sampler draws $inst as $entry, but its schematic has [expr {[dict exists $sch instances $inst] ? [dict get $sch instances $inst] : {no such instance}}]"
+            }
+        }
+        if {[dict size [dict get $sch instances]] != [dict size $roles] + [dict size $blocks]} {
+            error "layout: the sampler's schematic has instances that the drawing does not place: [dict keys [dict get $sch instances]]"
+        }
         foreach name {bootswitch phases} { subcell $name }
         load_top
         set boot [dict get $::layout::drawn bootswitch]
@@ -834,11 +846,18 @@ namespace eval layout {
         set x_lane [expr {($lx0 + $lx1) / 2.0}]
         lassign [bbox xhold] ax0 ay0 ax1 ay1
 
-        # bottom plate: the lane on metal2 down to S2's b, and beside S2 to the bottom edge
+        # S2's gates and vcm drop beside it to the rows under the ring
+        lassign [pin $s2 a] layer ax0 ay0 ax1 ay1
+        lassign [pin $s2 g] layer gx0 gy0 gx1 gy1
+        lassign [pin $s2 gn] layer nx0 ny0 nx1 ny1
+        set drops [dict create vcm [expr {$ax0 - 0.9}] earlyb [expr {$nx0 - 0.3}] early [expr {max($gx1, $ax1) + 0.34}]]
+
+        # bottom plate: the lane on metal2 down to S2's b, and beside S2 to the bottom edge, clear of the early drop
         lassign [pin $s2 b] layer x0 y0 x1 y1
         rect m2 [expr {$x1 - 0.1}] $y0 $lx1 $y1
         rect m2 $lx0 $y0 $lx1 [expr {$ly0 + 0.1}]
-        set x_port [snap [expr {[lindex [bbox $s2] 2] + 0.3}]]
+        set x_port [snap [expr {max([lindex [bbox $s2] 2] + 0.3, [dict get $drops early] + 0.5)}]]
+        if {$x_port + 0.13 + 0.14 > $lx0} { error "layout: the output of side $side has no room between S2 and its lane" }
         rect m2 [expr {$x_port - 0.13}] $y_bottom [expr {$x_port + 0.13}] $y1
         set index [expr {[lsearch $ports vout$side] + 1}]
         label vout$side m2 [expr {$x_port - 0.13}] $y_bottom [expr {$x_port + 0.13}] [expr {$y_bottom + 0.4}] $index
@@ -854,11 +873,7 @@ namespace eval layout {
         trunk $y_out $x_up $x_lane
         spot t$side m4 [expr {$x_lane - 0.2}] [expr {$y_out - 0.2}] [expr {$x_lane + 0.2}] [expr {$y_out + 0.2}]
 
-        # S2's gates and vcm drop to the rows under the ring and run out to the side columns
-        lassign [pin $s2 a] layer ax0 ay0 ax1 ay1
-        lassign [pin $s2 g] layer gx0 gy0 gx1 gy1
-        lassign [pin $s2 gn] layer nx0 ny0 nx1 ny1
-        set drops [dict create vcm [expr {$ax0 - 0.9}] earlyb [expr {$nx0 - 0.3}] early [expr {max($gx1, $ax1) + 0.34}]]
+        # the drops run out under the ring to the side columns
         foreach {net port} {vcm a earlyb gn early g} {
             set x [dict get $drops $net]
             set y [escape $s2 $port $x]

@@ -18,7 +18,7 @@ namespace eval sizing::ron {
         share_boot 25e-6
         settle_taus 6
         settle_time 5e-9
-        reset_delay 2.5e-9
+        reset_delay 2.8e-9
         vcm_least 0.2
         vcm_most 0.4
         vcm_step 0.005
@@ -39,8 +39,8 @@ namespace eval sizing::ron {
     # gate by the device data, of which 31.3 fF is wiring to fixed nets with the n-well on ct (sizing/boosted.tcl,
     # tests/layout.test). ratio is C_B/C_P of the bootstrap, settled in bootcap.tcl.
     # S3 settles each top plate to vcm on its own, between the reset phase's rise and the read 5 ns into hold.
-    # reset_delay is that rise on the extracted sampler at fs -40 C, 1.08 V: reset crosses vdd / 2 1.96 ns after
-    # the clock edge and is fully up about 0.5 ns later.
+    # reset_delay is that rise on the extracted sampler at the slowest corner, ss -40 C, 1.08 V: reset crosses
+    # vdd / 2 2.41 ns after the clock edge and 90 % of vdd at 2.79 ns.
 
     proc input {name} {
         variable inputs

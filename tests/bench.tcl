@@ -130,7 +130,7 @@ proc track_boost {process temp vdd dir} {
 proc sampler_copy {dir {patch {}}} {
     file delete -force $dir
     file mkdir $dir
-    file copy [file join $::root sampler] [file join $::root prims] $dir
+    file copy [file join $::root sampler] [file join $::root prims] [file join $::root benches] $dir
     if {$patch ne ""} { exec patch -p1 -s -d $dir < [file join $::root tests faults $patch] }
     return $dir
 }

@@ -134,3 +134,17 @@ proc extracted {args} {
     }
     return $paths
 }
+
+# builds CELL with sampler/layout.tcl of the copy in DIR into DIR/build/mag; returns {status output}
+proc layout_build {dir cell} {
+    file mkdir [file join $dir build mag]
+    set rc [catch {exec env CELL=$cell OUT=[file join $dir build mag] magic -dnull -noconsole -rcfile [magicrc] \
+        [file join $dir sampler layout.tcl] < /dev/null 2>@1} out opts]
+    set status 0
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "layout.tcl did not run: $out" }
+        set status [lindex $code 2]
+    }
+    return [list $status $out]
+}

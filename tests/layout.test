@@ -2,19 +2,6 @@ source [file join $::root tests bench.tcl]
 source [file join $::root sizing boosted.tcl]
 sizing::model::load [file join $::root tests cases devices.txt]
 
-proc layout_build {dir cell} {
-    file mkdir [file join $dir build mag]
-    set rc [catch {exec env CELL=$cell OUT=[file join $dir build mag] magic -dnull -noconsole -rcfile [magicrc] \
-        [file join $dir sampler layout.tcl] < /dev/null 2>@1} out opts]
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "layout.tcl did not run: $out" }
-        set status [lindex $code 2]
-    }
-    return [list $status $out]
-}
-
 proc layout_primcheck {mag} {
     set rc [catch {exec env MAG=$mag magic -dnull -noconsole -rcfile [magicrc] \
         [file join $::root checks primcheck.tcl] < /dev/null 2>@1} out opts]
@@ -147,8 +134,15 @@ test layout-sampler-centre {the holding array sits on the centre line and the ph
     }
     set uses [mag_uses $path]
     lassign [dict get $uses xhold] a b c d e f
-    list $off [expr {abs($c - [lindex [mag_bbox [file join $::root build mag sampler_hold.mag]] 3] / 1.0) >= 0}]
-} -result {{} 1}
+    # turned a quarter to the left, the array's lanes at t1 and t2 of the cell land at x = c - y
+    set lanes {}
+    foreach pin {t1 t2} {
+        set fh [open [file join $::root build mag sampler_hold.mag]]; set text [read $fh]; close $fh
+        regexp -line "^rlabel metal4 -?\\d+ (-?\\d+) -?\\d+ (-?\\d+) \\d+ $pin\$" $text -> y0 y1
+        lappend lanes [expr {$c - ($y0 + $y1) * 0.0025}]
+    }
+    list $off [expr {abs([lindex $lanes 0] + [lindex $lanes 1]) < 0.006}] [expr {[lindex $lanes 0] < 0}]
+} -result {{} 1 1}
 
 test layout-sampler-edges {inputs and clock on the top edge, outputs, vcm and vss on the bottom edge} -body {
     set path [file join $::root build mag sampler.mag]

@@ -1,4 +1,5 @@
 source [file join $::root benches probes.tcl]
+source [file join $::root tests bench.tcl]
 
 proc probes_text {path} {
     set fh [open $path]; set text [read $fh]; close $fh
@@ -15,13 +16,14 @@ proc probes_scratch_file {name text} {
 }
 
 # Magic's own flat extraction of the built sampler, without the net names that signoff takes from LVS
-proc probes_magic_flat {} {
+proc probes_magic_flat {{mags {}}} {
+    if {$mags eq ""} { set mags [file join $::root build mag] }
     set dir [file join $::scratch probes magic]
     file delete -force $dir
     file mkdir $dir
     set script [file join $dir ext.tcl]
     set fh [open $script w]
-    puts $fh "drc off\ncd [list $dir]\naddpath [list [file join $::root build mag]]\nload sampler\nselect top cell"
+    puts $fh "drc off\ncd [list $dir]\naddpath [list $mags]\nload sampler\nselect top cell"
     puts $fh "extract path [list $dir]\nextract all\next2spice lvs\next2spice hierarchy off\next2spice subcircuit top on"
     puts $fh "ext2spice -o [list [file join $dir sampler.spice]]\nquit -noprompt"
     close $fh
@@ -55,6 +57,15 @@ test probes-labelled-in-sampler {every probed net is a label of the sampler's to
 
 test probes-magic-names {Magic's own flat extraction of the sampler names every probed net, as under a layout fault} -body {
     probes::unresolved [probes::nets [probes_decks]] [probes_magic_flat]
+} -result {}
+
+test probes-magic-names-dummy-removed {under the dummy_removed fault every probed net keeps its own node, so that no wire of the layout shorts two of them} -body {
+    set dir [sampler_copy [file join $::scratch probes-fault] dummy_removed.patch]
+    foreach cell {bootswitch phases sampler} {
+        lassign [layout_build $dir $cell] status log
+        if {$status} { error "layout of $cell in the fault's copy failed: [string range $log end-600 end]" }
+    }
+    probes::unresolved [probes::nets [probes_decks]] [probes_magic_flat [file join $dir build mag]]
 } -result {}
 
 test probes-resolve-extracted {every probe of every deck names a node of signoff's extracted sampler (R3-2)} -body {
