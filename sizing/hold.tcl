@@ -3,10 +3,10 @@ namespace eval sizing::hold {
     # edge, at 77 aF/um for a 0.38 um wire. The 2 fF more junction that Magic's extraction gives S2's b-side
     # dummy, whose drain and source are one net, is left out because the layout does not draw it.
     variable route_bottom 2.5e-15
-    # wiring on each top plate outside the holding array, F: in the extracted sampler tp has 12.05 fF to nets
-    # other than voutp, of which the array's own lane gives 4.75 fF; 2.9 fF of the rest is S1's input beside its
-    # output in the bootswitch
-    variable route_top 7.3e-15
+    # wiring on each top plate outside the holding array, F: in the extracted sampler tn has 13.15 fF to nets
+    # other than voutn (tp 12.95 fF), of which the array's own lane gives 4.75 fF; 2.9 fF of the rest is S1's input
+    # beside its output in the bootswitch
+    variable route_top 8.4e-15
 
     # the kit's library section of each capacitor corner
     variable sections {low ll nominal tt high hh}

@@ -151,7 +151,7 @@ namespace eval sizing::report {
         }
         lappend rows [list "metal4 pad counted through the capm" "[fmt %.2f [expr {[sizing::hold::pad_count $sampler::params::hold] * 1e15}]] fF" "Magic's tech file"]
         lappend rows [list "C_route on each output" "[fmt %.1f [expr {$sizing::hold::route_bottom * 1e15}]] fF" "allowance"]
-        lappend rows [list "routing on each top plate" "[fmt %.1f [expr {$sizing::hold::route_top * 1e15}]] fF" "allowance"]
+        lappend rows [list "routing on each top plate" "[fmt %.1f [expr {$sizing::hold::route_top * 1e15}]] fF" "the extracted sampler"]
         append out [table {quantity value source} $rows]
 
         append out "The output wiring budget is the greatest capacitance from each output to ground that the layout may add\n"
