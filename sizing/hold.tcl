@@ -1,7 +1,7 @@
 namespace eval sizing::hold {
     # Routing allowance on each output, F: about 30 um of metal2 from the array's lane to S2 and to the cell
-    # edge, at 77 aF/um for a 0.38 um wire. The 2 fF more junction that Magic's extraction gives S2's b-side
-    # dummy, whose drain and source are one net, is left out because the layout does not draw it.
+    # edge, at 77 aF/um for a 0.38 um wire. The extracted sampler adds 2.7 fF of S2's own lines and about 1.6 fF
+    # of routing, with which no common mode meets the held gain at ff (doc/attempts/held_gain.rst).
     variable route_bottom 2.5e-15
     # wiring on each top plate outside the holding array, F: in the extracted sampler tn has 13.15 fF to nets
     # other than voutn (tp 12.95 fF), of which the array's own lane gives 4.75 fF; 2.9 fF of the rest is S1's input

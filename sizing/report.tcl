@@ -156,8 +156,8 @@ namespace eval sizing::report {
 
         append out "The output wiring budget is the greatest capacitance from each output to ground that the layout may add\n"
         append out "to the holding array's extracted wiring and S2 (in place of C_route) before the held gain falls to the\n"
-        append out "held_gain row's [sizing::ron::input gain_row], at the chosen sizes. Magic's count of S2's b-side dummy junction is\n"
-        append out "part of what the extracted layout adds.\n\n"
+        append out "held_gain row's [sizing::ron::input gain_row], at the chosen sizes. S2's own metal2 lines are part of what the\n"
+        append out "extracted layout adds.\n\n"
         set rows {}
         dict for {case value} $budget {
             lappend rows [list "[lindex $case 0] [lindex $case 1] C 1.32 V, MIM low" "[fmt %.2f [expr {$value * 1e15}]] fF" \

@@ -164,16 +164,18 @@ sized for 1.26 GHz, a margin of 1.26 on the specification, into the holding capa
 is sized at ff, -40 C and 85 C, where the kit's low MIM corner makes each holding capacitor 49.8 fF while the wiring
 does not scale. The MIM model's parameters at each corner are read from the kit's library under `$PDK_ROOT`, and the
 holding array's wiring from `signoff extract` of caparray_mid. `sizing/hold.tcl` adds a routing allowance of 2.5 fF
-on each output for about 30 um of metal2 to S2 and the cell edge. The extra junction that Magic's extraction gives
-S2's b-side dummy (about 2 fF, because its drain and source are one net) is not counted, because the layout does not
-draw it. The metal4 pad that Magic counts through the capm is taken off the extracted wiring between the plates,
+on each output for about 30 um of metal2 to S2 and the cell edge. The metal4 pad that Magic counts through the capm is taken off the extracted wiring between the plates,
 because the MIM model already holds it. The held gain must reach 0.76, 0.01 over the project's held_gain row, and S2
 takes the greatest share of the track resistance, up to 0.8, that meets it.
 
 The output wiring budget is the greatest capacitance from each output to ground that the layout may add to the
 holding array and S2 before the held gain falls to 0.75 at ff. `doc/sizing.rst` gives it at -40 C and 85 C (about
 3.4 fF), and test `heldgain-budget-ff_hot` runs the sfdr bench at ff_hot with that capacitance on each output of
-the schematic with the extracted holding array. Magic's count of S2's b-side dummy junction is part of the budget.
+the schematic with the extracted holding array. In the extracted sampler S2's own metal2 lines put 2.7 fF on each
+output and the routing about 1.6 fF, so the held gain misses its row at ff (doc/attempts/held_gain.rst). Magic gives
+S2's b-side dummy, whose drain and source are one net, only its drain junction under "rc" (0.49 of the drawn
+0.98 um^2), which makes the extracted held gain 0.0055 larger in magnitude at tt than the drawn junctions would
+(`tclsh sizing/heldgain.tcl`).
 
 ## Sampler
 
