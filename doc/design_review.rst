@@ -4,7 +4,7 @@ Design review record
 Each finding of the design review of the first release's plan (DR-1 to DR-10), each case of the second
 review of the plan (R2-1, R2-2), each case of the third review, of the schematic as built (R3-1 to R3-4), and each
 case of the fourth review (R4-1 to R4-6, with the test gaps of its mutation draw) and each case of the
-review of the bootswitch and phases layouts (L-1 to L-7) is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
+review of the bootswitch and phases layouts (L-1 to L-7) and of the sampler layout (S-1 to S-11) is listed with its failing case, its severity, the fix or the reason for none, the test or run that covers it and its
 state. High severity marks a case that would fail a binding row or let a
 planted fault through. A finding whose part is not built yet is open, and its part stands as a row of
 signoff/pending, which is named in the state column. The figures of the schematic in the state column come from
@@ -163,7 +163,9 @@ Findings of the reviews
        within 0.02), hold-* and hold-extracted-shield.
      - fixed on the schematic with the extracted array: held_gain -0.7904 at ff_hot and -0.7924 at ff_cold,
        margins 0.040 and 0.042 before routing. The same tests on a copy of 23e6d03, with the former array and
-       sizes, gave -0.7463 and -0.7489. The extracted sampler is open (todo:sampler:layout)
+       sizes, gave -0.7463 and -0.7489. On the extracted sampler the row is missed at ff (-0.7350 at ff_hot,
+       ``signoff sim signoff/sampler.toml sfdr --corner fs_cold,ff_hot,ss_cold``, commit 9788298), because S2's
+       own lines and the routing add 4.3 fF to each output (S-1): open (sampler:spec:held_gain)
    * - R3-2
      - Every transient bench read its stress probes with ``source benches/stress.inc``. signoff maps schematic
        probe names onto the extracted netlist in the deck's own text only, so every run on the extracted sampler
@@ -175,15 +177,19 @@ Findings of the reviews
        -stale-netlist, stress-no-sourced-probes over every deck, stress-reads-planted. One run of each bench at
        tt on the schematic gave the same figures before and after the move (vn_uv apart, which follows the
        trnoise draw).
-     - fixed in the decks; probe names resolving in the extracted sampler are open (todo:sampler:layout)
+     - fixed: test probes-resolve-extracted finds every probe of every deck in signoff's extraction of the
+       sampler, and every transient bench prints vstress_v at every short-form corner after extraction
    * - R3-3
      - Under a layout fault signoff maps only nets labelled in the top cell, and the stress pairs probe 11 nets
        inside the clock-phase gates, so runs under dummy_removed and boot_cap_fifth would be voided and a fault
        caught today would count as a miss.
      - medium
-     - The top-cell label list is to be generated from the probe list and tested against the built sampler.
-     - None yet: the sampler has no layout.
-     - open (todo:sampler:layout)
+     - ``make probes`` writes sampler/probed.txt from the decks, and the sampler's layout labels each entry in its
+       top cell, a net inside a block on a patch of its own metal over the block's label.
+     - Tests probes-list-current, probes-labelled-in-sampler, probes-magic-names (Magic's own flat extraction,
+       without LVS names, names every probed net) and probes-magic-names-dummy-removed (the same under the
+       fault); the spec faults judged after extraction.
+     - fixed
    * - R3-4
      - vn_uv was the output noise, scaled by the held gain, while the stretch row compares it with 2kT/C, an
        input figure. A layout that lowered the gain would print less noise with no better signal-to-noise ratio.
@@ -356,7 +362,8 @@ No requirement was eased.
        dB at ss_cold and 71.4 dB at fs_cold, against 38.0 and 56.3 dB before the change.
      - The splice of signoff's sfdr run deck (doc/layout.rst). The sampler's own extraction, in the next
        issue, judges it.
-     - fixed on the splice; open until the sampler is extracted (todo:sampler:layout)
+     - fixed: on the extracted sampler, with S3 at 1.0 um, the read 5 ns into hold gives 81.9 dB at ss_cold and
+       fs_cold (``signoff sim signoff/sampler.toml sfdr --corner fs_cold,ff_hot,ss_cold``, commit 9788298)
    * - L-2
      - The boot_cap_fifth patch still named 4.42 um units after the resize, so it no longer applied, and its
        pending row gave figures of the former capacitor.
@@ -412,6 +419,126 @@ the precharge's settling, track bandwidth and droop with both drawn cells splice
 checked: the full form, the pedestal Monte Carlo and the noise bench with the drawn cells, sfdr at tt, ss_hot and
 sf_cold with them, and CI time.
 
+Review of the sampler layout
+----------------------------
+
+One reviewer who had no part in the change read the requirements, the plan (sections 2, 3, 5, 6 and 7), the third
+review and the change from dfb6da3 to d3548e0: the sampler drawn whole by sampler/layout.tcl, the phase outputs
+moved to the bottom edge of phases, S3 widened after its sizing rule was corrected, and the benches run on the
+sampler's R+C extraction. The reviewer ran ``signoff sim`` on a copy at fs_cold, ff_hot and ss_cold, the pedestal
+over 40 samples, copies under the dummy_removed fault, and read the extracted netlist. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - S-1
+     - held_gain -0.7350 at ff_hot on the extracted sampler. Each output carries 5.25 fF that the layout adds to
+       the holding array and S2's devices: 2.68 fF of S2's own metal2 lines (switch_mid's extraction: b to a
+       0.87, gn 0.83, body 0.78, g 0.20 fF) and 2.56 fF of routing, against the sizing's budget of 3.43 fF at
+       ff 85 C.
+     - high
+     - None in the layout: S2's own lines spend most of the budget. Turning the array shortened the routing to
+       vss by 0.9 fF and raised the coupling between the outputs, with no net gain. The sizing with the extracted
+       wiring finds no feasible design; the architecture's fallback, a boosted S2 gate, changes the topology and
+       is reviewed before it is built.
+     - doc/attempts/held_gain.rst; the sfdr bench at ff_hot and ff_cold; ``sizing::ron::choose`` with
+       route_bottom 4.3 fF.
+     - open (sampler:spec:held_gain)
+   * - S-2
+     - Under "rc" Magic gives S2's b-side dummy only its drain junction: 1.147 um^2 and 9.94 um on each output
+       against 1.638 um^2 and 14.2 um drawn. With the drawn areas in the run deck, held_gain at ff_hot is -0.7298
+       against -0.7350 extracted, so the extracted figure is optimistic, the other way from the tool notes'
+       figure for "c".
+     - medium
+     - None: the extraction is signoff's. The hand figure counts the junctions as drawn and prints the
+       difference; the held_gain row is missed either way.
+     - tclsh sizing/heldgain.tcl (0.605 fF, 0.0055 in gain at tt); tests heldgain-*.
+     - open, named in the held_gain row of signoff/pending
+   * - S-3
+     - Under dummy_removed S2+ is narrower, and the output's metal2 down to the bottom edge, placed from S2's
+       bounding box, overlapped the early drop placed from the gate pin: voutp was shorted to early, LVS failed
+       and the pedestal fault was caught by the short (-210.9 mV) rather than by the missing dummy (-47.7 mV
+       drawn correctly).
+     - medium
+     - The output column keeps 0.5 um from the early drop whatever S2's width, and the script fails if no room
+       is left.
+     - Test probes-magic-names-dummy-removed: Magic's flat extraction of the fault's copy names every probed net
+       on its own node.
+     - fixed
+   * - S-4
+     - At fs_cold the top plate is 2.04 mV from vcm 5 ns into hold and swings by about 2 mV at the input
+       frequency all through hold: the input feeds tp through S1's off junction and the 2.9 fF from vinp to tp
+       into S3. held_gain reads -0.762 at 5 ns and -0.743 at 19 ns. SFDR is not affected, because the error is
+       linear.
+     - medium
+     - None yet. S3's rule counts settling only; a feedthrough term R_S3 C_ft 2 pi f_in, or a shorter input
+       wire beside S1's output in bootswitch, would bound it.
+     - The sfdr run deck's waveforms at fs_cold.
+     - open
+   * - S-5
+     - signoff/pending still said that the sampler was not drawn, and the pedestal row had nothing failing under
+       it after extraction (1.133 mV over 40 samples).
+     - medium
+     - The rows were rewritten from the extracted short form.
+     - .ci/run prints signoff/pending.
+     - fixed
+   * - S-6
+     - dummy_removed.patch still showed S3 at 0.42 um in its context and applied only with fuzz.
+     - low
+     - Every patch in tests/faults/ takes the present line numbers and context.
+     - patch -p1 -F0 --dry-run of each patch on a clean archive.
+     - fixed
+   * - S-7
+     - The script checked the nets of the primitive instances only: a schematic with xbootn's hold on reset, or
+       with early and earlyb swapped on xphases, gave the same sampler.mag and exit 0.
+     - low
+     - The script compares the nets of xbootp, xbootn and xphases too, and refuses an instance it does not place.
+     - The script's own check; tests layout-ports-*.
+     - fixed
+   * - S-8
+     - earlyb reaches S2+'s dummies 1.2 ps later than S2-'s at fs_cold (Elmore delay 6.14 against 4.99 ps),
+       because Magic's resistor network for earlyb is not a mirror image although the drawing is. The pedestal
+       without mismatch at tt is +0.348 mV with "rc" and -0.040 mV with "c". The row is met.
+     - low
+     - None yet. An extraction of a copy flipped left to right would tell whether it is physical.
+     - The reviewer's Elmore sums of the extracted earlyb; the pedestal bench with "rc" and "c".
+     - open
+   * - S-9
+     - reset_delay (2.5 ns) was taken at fs_cold; at ss_cold reset crosses vdd / 2 at 2.41 ns and 90 % at
+       2.79 ns.
+     - low
+     - reset_delay is 2.8 ns, from ss_cold. S3 needs 0.90 um and has 1.0 um (doc/sizing.rst).
+     - Test sizing-params-cases.
+     - fixed
+   * - S-10
+     - doc/sizing.rst was generated before S3 changed, README gave S3 at 0.42 um, checks/symmetry.tcl said the
+       sampler had no layout, and route_top's comment gave an older figure.
+     - low
+     - Regenerated and reworded; route_top is 8.4 fF from tn's 13.15 fF.
+     - Test sizing-doc-current.
+     - fixed
+   * - S-11
+     - The centring term of test layout-sampler-centre was always true.
+     - low
+     - The test finds the two lanes' x in the top cell and asks that they lie within one grid step of a mirror
+       image about x = 0.
+     - Test layout-sampler-centre.
+     - fixed
+
+The reviewer also found sound: early, hold and reset reach both halves with no difference in delay and S1's gates
+within 0.2 ps at fs_cold; no full-swing net couples onto an output or a top plate more on one side than the other
+(within 0.1 aF), the only unequal couplings being the holding array's own; ringcheck sees a deleted S2 or S3 ring;
+every probed net resolves under boot_cap_fifth. Not checked by the reviewer: droop, startup and noise after
+extraction, KLU against ngspice's default solver, the gate_via_open, device_in_top and guard_ring_deleted faults on
+the new layout, and CI time.
+
 Weaknesses found while building
 -------------------------------
 
@@ -433,8 +560,10 @@ Weaknesses found while building
      - None in the layout: the kit's own MIM generator draws the same full contact, so the figure is the
        extraction's and not the layout's. The sizing takes the pad, read as the metal4 over metal3 overlap of
        Magic's tech file (2.25 fF on caparray_mid), off the extracted wiring between the plates.
-     - Test hold-pad-count. ``signoff extract`` of caparray_mid.
-     - open for the extracted sampler, whose figures carry the pad (todo:sampler:layout)
+     - Test hold-pad-count. ``signoff extract`` of caparray_mid. sizing/heldgain.tcl takes the pad off the
+       extracted coupling between tp and voutp (2.255 of 4.51 fF at tt).
+     - the extracted sampler carries the pad, as signoff simulates it; the hand figure of the held gain leaves it
+       out and agrees with the bench within 0.8 % at tt (test heldgain-bench-tt)
    * - W-2
      - The same extraction puts 2.6 fF between b1 and b2 and 3.2 fF between t1 and t2 of caparray_mid. The
        coupling is differential, so it scales the held gain rather than adding distortion.
@@ -442,7 +571,8 @@ Weaknesses found while building
      - The third review showed its cost (R3-1). Shield lanes on dum and grouped units cut it to 0.73 fF between
        the bottom plates and 0.98 fF between the top plates.
      - Test hold-extracted-shield, and the held_gain row on the extracted sampler.
-     - fixed in caparray; the extracted sampler is open (todo:sampler:layout)
+     - fixed in caparray; in the extracted sampler the outputs couple by 0.97 fF, 0.24 fF of it from the
+       routing below the array (S-1)
    * - W-3
      - LVS drops a capacitor whose two plates share one net, so it checks neither the count nor the wiring of
        caparray's dummies. A copy with the dummies removed from the schematic still matched.
@@ -569,7 +699,7 @@ Weaknesses found while building
      - The probes stand in each deck's own text (R3-2).
      - tests stress-include-missing-vector (no vstress_v printed when a vector is missing) and
        stress-no-sourced-probes.
-     - fixed in the decks; the extracted run is open (todo:sampler:layout)
+     - fixed: every transient bench prints vstress_v at every short-form corner on the extracted sampler
    * - W-18
      - ngspice's default reltol sets a numerical floor under the SFDR. The same probe as W-16, after the fix,
        gave 64.7 dB at ff 85 C 1.32 V with the default reltol, while signoff's run with reltol 1e-4 gave 87.5 dB
@@ -722,8 +852,11 @@ Weaknesses found while building
        boost therefore does not limit SFDR at fs_cold, and no mechanism was found. Every value meets the 50 dB
        row and the 60 dB stretch row.
      - medium
-     - None yet. The hold-phase path from the input to the floating bottom plates (S1's off capacitance and its
-       p-well junction at the input, through the top plate held by the weak S3) is the next thing to measure,
-       with the sampler's extraction.
-     - The sfdr bench at the short-form corners.
-     - open
+     - The hold-phase path from the input to the held outputs: the input feeds the top plate through S1's off
+       junction and, after extraction, 2.9 fF of wiring, and S3 at 0.42 um held the top plate weakly (S-4). S3's
+       sizing rule halved the top plate's capacitance, from the time when one S3 joined the two plates, counted
+       settling from the clock edge rather than from the reset phase, and took a 2 fF top-plate allowance
+       against 8.4 fF extracted. With the rule corrected S3 is 1.0 um.
+     - The sfdr bench at fs_cold on the extracted sampler: 49.3 dB (early read; late 72.4) with S3 at 0.42 um,
+       commit ef01f91; 80.6 dB (early 81.9) with 1.0 um, commit 9788298.
+     - fixed
