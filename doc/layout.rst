@@ -1,14 +1,13 @@
-Layout of the bootstrapped switch and the clock phases
-=====================================================
+Layout of the sampler
+=====================
 
-``bootswitch`` and ``phases`` are drawn by ``sampler/layout.tcl`` from primitive instances, ring instances, wires,
-vias and labels (README, section Layout). Both pass signoff's drc (Magic's full rules and the kit's KLayout deck),
-lvs and pex with parasitics "rc", ``make ringcheck`` and ``make primcheck``. The figures on this page come from
-runs on commit 423cfc0 for bootswitch and on the commit that widened the phase gates for phases:
-``signoff run signoff/sampler.toml --only drc,lvs,pex -j 4 -v`` for sizes, device counts and wiring,
-``signoff extract signoff/sampler.toml bootswitch phases`` read by ``sizing/boosted.tcl`` for the capacitances, and
-``sizing::bootloop::netlist_run`` (sizing/bootloop.tcl) for S1's gate-source voltage. ``doc/sizing.rst`` gives the
-same vgs and C_P figures from ``make sizing``.
+``sampler``, ``bootswitch`` and ``phases`` are drawn by ``sampler/layout.tcl`` from primitive instances, ring
+instances, wires, vias and labels (README, section Layout). The three cells pass signoff's drc (Magic's full rules
+and the kit's KLayout deck), lvs and pex with parasitics "rc", ``make ringcheck``, ``make primcheck`` and
+``make symmetry``. Unless a section names another run, the figures on this page come from
+``signoff run signoff/sampler.toml -j 6 -v`` (short form, commit 8ef0437) for sizes, device counts and wiring, and
+from ``signoff extract signoff/sampler.toml sampler phases`` at commit 1d43204 read by ``checks/parasitics.tcl``
+for the capacitances of single nets.
 
 Cells
 -----
@@ -21,19 +20,137 @@ Cells
      - area by signoff (um^2)
      - devices matched by LVS
      - extracted wiring
+   * - sampler
+     - 178.96 x 72.60
+     - 12992
+     - 118
+     - 551.1 fF, 4275 resistors
    * - bootswitch
      - 58.28 x 36.44
      - 2124
      - 23 (6 transistors and a second finger of the precharge, 4 MIM units and 12 dummy units)
      - 99.5 fF, 198 resistors
    * - phases
-     - 51.74 x 25.59
-     - 1330
+     - 54.04 x 24.89
+     - @PHASES_AREA@
      - 30 transistors
-     - 218.4 fF, 1300 resistors
+     - 218.2 fF, 1355 resistors
+
+Sampler
+-------
+
+The two halves are mirror images about the vertical centre line, the right half drawn by the left half's code
+through the mirror. ``make symmetry`` compares the extracted wiring of each differential pair and the coupling of
+each phase net onto the two outputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - left (fF)
+     - right (fF)
+     - difference
+   * - vinp / vinn
+     - 14.13
+     - 14.13
+     - 0.05 %
+   * - tp / tn
+     - 17.30
+     - 17.45
+     - 0.83 %
+   * - voutp / voutn
+     - 14.89
+     - 14.72
+     - 1.10 %
+   * - g of xbootp / xbootn
+     - 14.13
+     - 14.13
+     - 0.00 %
+   * - ct of xbootp / xbootn
+     - 44.20
+     - 44.20
+     - 0.00 %
+   * - early onto voutp / voutn
+     - 0.214
+     - 0.214
+     - 0.00 %
+   * - earlyb onto voutp / voutn
+     - 1.106
+     - 1.106
+     - 0.00 %
+
+hold, reset and clk do not couple onto either output. The differences of tp / tn and voutp / voutn are the
+holding array's own: it couples tn onto voutp by 0.649 fF and tp onto voutn by 0.384 fF, as caparray_mid does
+alone.
+
+Each output carries the following extracted wiring. The coupling to tp lies in parallel with the holding
+capacitor, and that to voutn counts twice in the differential gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - far end
+     - voutp (fF)
+     - of it, the holding array alone (fF)
+   * - vss (the array's dummies and the substrate included)
+     - 6.72
+     - 4.15
+   * - tp
+     - 4.35
+     - 4.34
+   * - earlyb (S2's dummies' gate line beside b)
+     - 1.11
+     - 0
+   * - voutn
+     - 0.97
+     - 0.73
+   * - vcm
+     - 0.88
+     - 0
+   * - tn
+     - 0.65
+     - 0.65
+   * - early
+     - 0.21
+     - 0
+
+S2's own lines give 2.68 fF of it (the extraction of switch_mid, the same switch: b to a 0.87, gn 0.83, body 0.78
+and g 0.20 fF), the routing below the array about 1.6 fF. With these the held gain misses its row at ff
+(doc/attempts/held_gain.rst). ``tclsh sizing/heldgain.tcl`` sums the bottom plate's load by hand from this
+extraction and S2's capacitances at the operating point, and gives -0.762 at tt against -0.768 from the sfdr
+bench (commit ef01f91, test heldgain-bench-tt holds them within 5 %).
+
+The phase nets carry the following wiring in the sampler, phases' own included. Each is driven by one gate of
+phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+   * - clk
+     - 18.8
+   * - early
+     - 40.5
+   * - earlyb
+     - 43.1
+   * - hold
+     - 43.3
+   * - reset
+     - 27.3
+
+The supply current rose with them from 8.5 uA at tt on the schematic to 23.4 uA after extraction, and to 42.3 uA at
+fs_hot, against the row's 50 uA.
+
+Bootstrapped switch
+-------------------
+
+The boosted-node figures below come from runs on commit 423cfc0: ``signoff extract signoff/sampler.toml
+bootswitch`` read by ``sizing/boosted.tcl`` and ``sizing::bootloop::netlist_run`` (sizing/bootloop.tcl) for S1's
+gate-source voltage. ``doc/sizing.rst`` gives the same vgs and C_P figures from ``make sizing``.
 
 Boosted node
-------------
+~~~~~~~~~~~~
 
 C_P is the capacitance of the boosted node (S1's gate ``g`` and the boot capacitor's top plate ``ct``, one node
 while S1 tracks) to nets that stay put in track. Coupling to ``in``, ``out`` and ``cb`` moves with the input and
@@ -111,7 +228,9 @@ with the first widths, a copy of signoff's sfdr run deck at ss_cold (``signoff s
 --corner ss_cold --schematic``, commit ce85a1a) with the subcircuits bootswitch and phases replaced by their
 ``signoff extract`` netlists gave 38.0 dB at the read 5 ns into hold, because the reset phase reached S3 4.25 ns
 after the clock edge (design review L-1). With the present widths the same splice gives 76.7 dB (early read 80.7,
-late read 76.7). The sampler's own extraction is the next issue's.
+late read 76.7). The outputs now leave phases on its bottom edge near the middle, so the table below is from the
+extraction at commit 1d43204. On the sampler's own extraction the read 5 ns into hold gives 81.9 dB at ss_cold and
+fs_cold (design review L-1).
 
 .. list-table::
    :header-rows: 1
@@ -119,21 +238,21 @@ late read 76.7). The sampler's own extraction is the next issue's.
    * - net
      - wiring (fF)
    * - clk (port)
-     - 16.1
+     - 16.3
    * - early (port)
-     - 18.8
+     - 14.2
    * - earlyb (port)
-     - 13.4
+     - 9.6
    * - hold (port)
-     - 15.7
+     - 11.4
    * - reset (port)
-     - 12.9
+     - 16.8
    * - clkb, track, tracka
-     - 9.8, 11.5, 6.2
+     - 9.7, 11.3, 6.2
    * - track1 to track5
-     - 13.9, 9.0, 8.7, 8.4, 10.5
+     - 13.6, 9.2, 8.1, 8.7, 9.5
    * - reseta, reset1, resetd
-     - 6.2, 8.7, 19.0
+     - 6.2, 8.1, 18.6
 
-The switches without dummies leave their ``gn`` line unconnected in both cells, so each is a floating stub of
+The switches without dummies leave their ``gn`` line unconnected in the three cells, so each is a floating stub of
 metal2 of about 0.07 fF. LVS ignores them.

@@ -88,8 +88,11 @@ proc bench_deck {bench process temp vdd netlist {extra {}} {overrides {}}} {
 
 # a deck of tests/cases with PARAMS, the options and the sampler's netlist
 proc case_deck {case process temp params {overrides {}}} {
-    deck_assemble [deck_read [file join $::root tests cases $case]] $process $temp $params \
-        [bench_options $overrides] [file join $::root build spice sampler.spice] {}
+    set text [deck_read [file join $::root tests cases $case]]
+    set options [bench_options $overrides]
+    # ngspice runs no noise analysis under KLU
+    if {[regexp -line -nocase {^\s*\.?noise\s} $text]} { set options [join [lsearch -all -inline -not -exact $options klu]] }
+    deck_assemble $text $process $temp $params $options [file join $::root build spice sampler.spice] {}
 }
 
 # whether signoff/sampler.toml gives BENCH a post script

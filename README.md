@@ -239,7 +239,8 @@ subcircuit.
 | `phases` | pfets in an nring on `vdd` over a channel of trunks, nfets in a pring on `vss` below it, each gate's pfet over its nfet, in the order of the delay line, with a gap in both rows near the middle | `clk` on the left edge, `early`, `earlyb`, `hold` and `reset` on the bottom edge in the gap, `vdd` on the top edge, `vss` on the bottom edge |
 | `sampler` | `phases` on the vertical centre line with a bootswitch on each side; the holding array turned a quarter to the left under `phases`, so that its two lanes run down the centre line, the top plates leaving upwards and the bottom plates downwards; both S2 under the array in one pring; each S3 in its own pring beside its top plate's wire | `vinp`, `vinn`, `clk` and `vdd` on the top edge, `voutp`, `voutn`, `vcm` and `vss` on the bottom edge |
 
-The two halves of the sampler are drawn by one procedure, the right half through a mirror about the centre line,
+The sampler measures 178.96 x 72.60 um (12992 um^2 by signoff, commit 8ef0437), of which the two bootswitches take
+2124 um^2 each and phases @PHASES_AREA@ um^2. The two halves of the sampler are drawn by one procedure, the right half through a mirror about the centre line,
 so that the bootswitches, S2, S3 and every wire of a differential pair are mirror images on the same layers.
 The four phase nets leave `phases` on its bottom edge within 1.05 um of the centre line and split there into
 mirror-image trunks. The supply rails and `hold` run straight between the bootswitches' inner pins, under `phases`.
