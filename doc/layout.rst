@@ -32,7 +32,7 @@ Cells
      - 99.5 fF, 198 resistors
    * - phases
      - 54.04 x 24.89
-     - @PHASES_AREA@
+     - 1352
      - 30 transistors
      - 218.2 fF, 1355 resistors
 

@@ -240,7 +240,7 @@ subcircuit.
 | `sampler` | `phases` on the vertical centre line with a bootswitch on each side; the holding array turned a quarter to the left under `phases`, so that its two lanes run down the centre line, the top plates leaving upwards and the bottom plates downwards; both S2 under the array in one pring; each S3 in its own pring beside its top plate's wire | `vinp`, `vinn`, `clk` and `vdd` on the top edge, `voutp`, `voutn`, `vcm` and `vss` on the bottom edge |
 
 The sampler measures 178.96 x 72.60 um (12992 um^2 by signoff, commit 8ef0437), of which the two bootswitches take
-2124 um^2 each and phases @PHASES_AREA@ um^2. The two halves of the sampler are drawn by one procedure, the right half through a mirror about the centre line,
+2124 um^2 each and phases 1352 um^2. The two halves of the sampler are drawn by one procedure, the right half through a mirror about the centre line,
 so that the bootswitches, S2, S3 and every wire of a differential pair are mirror images on the same layers.
 The four phase nets leave `phases` on its bottom edge within 1.05 um of the centre line and split there into
 mirror-image trunks. The supply rails and `hold` run straight between the bootswitches' inner pins, under `phases`.
