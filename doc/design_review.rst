@@ -860,3 +860,12 @@ Weaknesses found while building
      - The sfdr bench at fs_cold on the extracted sampler: 49.3 dB (early read; late 72.4) with S3 at 0.42 um,
        commit ef01f91; 80.6 dB (early 81.9) with 1.0 um, commit 9788298.
      - fixed
+   * - W-34
+     - On the R+C extraction of the sampler (4275 resistors) ngspice's default sparse solver ran 200 ns of the sfdr
+       deck at tt in 92.9 s, so one sfdr run took about 21 minutes and the short form would not fit CI.
+     - medium
+     - signoff/sampler.toml selects KLU in [spice] options: the same 200 ns in 12.7 s. Against the default solver
+       it gave idd_ua 23.428 against 23.426 and vstress_v 1.5536 against 1.5542, and the waveforms within 0.5 mV.
+       ngspice's noise analysis refuses KLU, so the test cases that run one leave it out (tests/bench.tcl).
+     - The two 200 ns runs, commit ef01f91; tests noise-integral-ngspice, noise-density, noise-trnoise-static.
+     - fixed
