@@ -459,7 +459,7 @@ over 40 samples, copies under the dummy_removed fault, and read the extracted ne
      - medium
      - None: the extraction is signoff's. The hand figure counts the junctions as drawn and prints the
        difference; the held_gain row is missed either way.
-     - tclsh sizing/heldgain.tcl (0.605 fF, 0.0055 in gain at tt); tests heldgain-*.
+     - ``tclsh sizing/heldgain.tcl`` (0.605 fF, 0.0055 in gain at tt); tests ``heldgain-*``.
      - open, named in the held_gain row of signoff/pending
    * - S-3
      - Under dummy_removed S2+ is narrower, and the output's metal2 down to the bottom edge, placed from S2's
@@ -500,7 +500,7 @@ over 40 samples, copies under the dummy_removed fault, and read the extracted ne
        with early and earlyb swapped on xphases, gave the same sampler.mag and exit 0.
      - low
      - The script compares the nets of xbootp, xbootn and xphases too, and refuses an instance it does not place.
-     - The script's own check; tests layout-ports-*.
+     - The script's own check; tests ``layout-ports-*``.
      - fixed
    * - S-8
      - earlyb reaches S2+'s dummies 1.2 ps later than S2-'s at fs_cold (Elmore delay 6.14 against 4.99 ps),
