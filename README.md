@@ -286,7 +286,7 @@ finds no vector prints `stress: error` lines in place of `vstress_v`.
 | `startup` | vdd ramped from 0 in 100 ns with clk running, both inputs at vcm, 20 cycles from 0 V (uic) | `vstress_v`; its post script `startup.tcl` prints `t_boot_ns` |
 | `droop` | +full scale sampled at 140 ns, the input stepped to -full scale 2 ns later | `droop_mv`, the change of `voutp - voutn` from 6 ns to 26 ns into hold, and `vstress_v` |
 | `pedestal` | both inputs at vcm | `ped_mv`, `voutp - voutn` 5 ns into the second hold, and `vstress_v` |
-| `noise` | a trnoise source in series with each input, both at vcm, and a 20 mV differential square wave at fs/2, 4 + 256 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` (referred to the input) with `vn_low_uv` and `vn_high_uv`, `vn_output_uv` and `noise_gain` |
+| `noise` | a trnoise source in series with each input, both at vcm, and a 20 mV differential square wave at fs/2, 4 + 128 cycles | `vstress_v`; its post script `noise.tcl` prints `vn_uv` (referred to the input) with `vn_low_uv` and `vn_high_uv`, `vn_output_uv` and `noise_gain` |
 
 `sfdr.tcl` reads the waveforms that the deck writes to `sfdr.txt` in the run folder, and the input frequency that
 the deck prints from its source to `sfdr_fin.txt` as `fin_hz`. It reads each held sample 5 ns after the falling edge
