@@ -327,10 +327,10 @@ The pedestal row runs its bench over 40 fixed-seed mismatch samples at tt and 1.
 schematic gives no pedestal, because both sides are alike.
 
 The noise bench stands in for the switches' thermal noise, which a transient does not simulate. Each trnoise source
-has the density of the switches' noise in track referred to its input, 8.0883e-18 V^2/Hz, from a `.noise` run of
+has the density of the switches' noise in track referred to its input, 7.8447e-18 V^2/Hz, from a `.noise` run of
 the static track case at tt and 16.85 C (`tests/cases/noise_static.sp`). trnoise joins its samples with straight
-lines, so its density falls as sinc^4(f T) with its 50 ps step T and carries only 0.58 of the noise that the
-track bandwidth passes. The factor `noise_shape` (1.719) raises its power to the `.noise` integral, and
+lines, so its density falls as sinc^4(f T) with its 100 ps step T and carries only 0.39 of the noise that the
+track bandwidth passes. The factor `noise_shape` (2.596) raises its power to the `.noise` integral, and
 `tests/noise.test` recomputes both numbers. A known input of +/-10 mV on each side, whose sign changes from one
 sample to the next, is added to vcm, and its edges fall 10 ns after each read. `noise.tcl` reads the held
 differential samples 5 ns into each hold and the known input at each falling edge. It fits the held gain and the
