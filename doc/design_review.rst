@@ -869,3 +869,17 @@ Weaknesses found while building
        ngspice's noise analysis refuses KLU, so the test cases that run one leave it out (tests/bench.tcl).
      - The two 200 ns runs, commit ef01f91; tests noise-integral-ngspice, noise-density, noise-trnoise-static.
      - fixed
+   * - W-35
+     - On the extracted sampler the noise bench did not end within signoff's 30 minutes at tt, so the ktc_noise
+       row was not measured, and the short form's benches took 46 core-minutes besides. With the noise source
+       written after its square wave, ngspice's gmin and source stepping failed under KLU and every time point took
+       dozens of iterations; each trnoise sample, every 50 ps, is also a breakpoint.
+     - medium
+     - Each noise source is written before its square wave. The bench runs 4 + 128 cycles with trnoise and the
+       time step at 100 ps, noise_shape 2.596 from the static case. sfdr's time step is 100 ps, startup's 200 ps,
+       and track's 100 ps with breakpoints 4 ps apart for 1 ns after the step. Each cut was measured at tt and
+       fs_cold against the former settings on the extracted sampler.
+     - Tests noise-density and noise-trnoise-static (the static case at 100 ps within 0.5 % of the .noise
+       integral); the short form in .ci/run at commit 398b6e5: noise 677 s, sfdr 120 s a run, 37.5 core-minutes
+       for the benches.
+     - fixed

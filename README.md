@@ -11,16 +11,16 @@ Two commands run the project from its root:
 
 | command | what it does | time here |
 |---|---|---|
-| `make` | the main job: builds every netlist and layout (`make views`), then runs `signoff run signoff/sampler.toml`, whose last line is the verdict | 7 minutes with `-j 8` |
-| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck`, `make primcheck` and `make` | 8 minutes with `-j 8` |
+| `make` | the main job: builds every netlist and layout (`make views`), then runs `signoff run signoff/sampler.toml`, whose last line is the verdict | 31 minutes with `-j 6` |
+| `make test` | the project's own tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), then `make ringcheck`, `make primcheck`, `make symmetry` and `make` | 34 minutes with `-j 6` |
 
 Both need Magic 8.3, netgen, ngspice, openvaf, tclsh 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT` and
 `signoff` on the PATH (see Tools). signoff uses the cores that `SIGNOFF_FLAGS` gives it (for example
 `make SIGNOFF_FLAGS="-j 8"`). Only a last line `SIGNOFF PASS` is signed off, and `signoff/pending` lists what is
-still unmet. The times were taken on an 8-core machine: `make` on a clean clone of commit 1f504a0, and
-`make test` within `.ci/run` (which passes `-j` with the machine's core count) on a clean clone of commit 00557a9,
-where the tests took about 65 s of its 456 s. Under `taskset -c 0,1 .ci/run` (2 cores) on a clean clone of commit
-3ac2754, `make test` took 788 s and the whole run 13.1 minutes.
+still unmet. The times were taken within `taskset -c 2-7 .ci/run` (6 cores of an 8-core machine; `.ci/run` passes
+`-j` with the cores it may use) on a clean clone of commit 398b6e5, while another run used the other two cores.
+signoff's spec took 938 s and its faults 916 s, because every bench runs on the sampler's R+C extraction. The
+longest single bench run is the noise bench, 677 s, and one sfdr run takes about 120 s.
 
 ## Primitives
 
